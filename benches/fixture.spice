@@ -1,0 +1,37 @@
+* bench fixture: RF source, reference current, LO phases, next-stage load
+
+* 200 ohm differential source, off-chip 10 nF blocks, 200 fF pad per pin
+* The 1 Gohm legs only give the floating EMF a DC reference and are kept silent.
+.subckt rf_source emfp emfn rfp rfn
+rgp emfp 0 1e9 noisy=0
+rgn emfn 0 1e9 noisy=0
+rsp emfp sp 100 noisy={source_noisy}
+rsn emfn sn 100 noisy={source_noisy}
+cbp sp rfp 10n
+cbn sn rfn 10n
+cpadp rfp 0 200f
+cpadn rfn 0 200f
+.ends rf_source
+
+* 20 uA as a bandgap voltage over res_high_po, so it follows the resistor corner
+.subckt iref_source iref vdd
+vbg bg 0 1.2
+vsense bg rs 0
+xr rs 0 0 sky130_fd_pr__res_high_po w=0.69 l=126
+fmirror vdd iref vsense 1
+.ends iref_source
+
+* next filter stage, 20 kohm to its virtual ground and 0.5 pF per output
+.subckt next_stage out vground vss
+xr out vground vss sky130_fd_pr__res_high_po w=0.69 l=41
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+.ends next_stage
+
+* one LO phase, 25% at half swing, 30 ps edges through 50 ohm
+.subckt lo_phase out delay=0
+vlo raw 0 pulse(0 {vdd} {delay} 30p 30p {lo_period/4-30p} {lo_period})
+rs raw out 50
+.ends lo_phase
+
+.param lo_period={1/2.444e9}
+.param source_noisy=1

@@ -1,0 +1,33 @@
+* bias: iref mirror, LNA and baseband currents, baseband common-mode reference
+.subckt bias iref ilna ibb_i ibb_q vcm vdd vss
+* iref diode, two units of 10 uA
+xn0a iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn0b iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sink into the pfet diode, 20 uA
+xn1a pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1b pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pfet diode, two units of 10 uA
+xp0a pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0b pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* LNA replica, five units, 50 uA
+xpl1 ilna pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl2 ilna pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl3 ilna pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl4 ilna pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpl5 ilna pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* baseband op-amps, two units each, 20 uA
+xpi1 ibb_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpi2 ibb_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpq1 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpq2 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vcm at half supply, about 9 uA
+xrtop vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=200
+xrbot vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=200
+* 2 pF keeps LO and supply ripple off the CMFB reference
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+.ends bias

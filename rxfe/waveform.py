@@ -1,0 +1,67 @@
+"""Reading ngspice data files and taking Fourier sums over a window."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_wrdata(path):
+    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: too few lines")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def fourier(time, signal, frequency, start, stop):
+    """Complex amplitude of signal at frequency over [start, stop].
+
+    The window must hold a whole number of periods of every tone that matters.
+    Trapezoidal sums on the simulator's own time points, with the window's ends
+    interpolated, so a variable time step needs no resampling.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if stop <= start:
+        raise MeasurementError("empty window")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the data "
+                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    phasor = values * np.exp(-2j * math.pi * frequency * grid)
+    integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
+    return 2.0 * integral / (stop - start)
+
+
+def db(ratio):
+    return 20.0 * math.log10(ratio)
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0

@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+from rxfe import chain
+from rxfe.chain import IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, conversion
+from rxfe.waveform import MeasurementError
+
+LO_PERIOD = 1.0 / LO_FREQUENCY
+
+
+def ideal_mixer(amplitude, stop=600e-9, step=2e-12):
+    """A 25% voltage-mode mixer into ideal hold capacitors.
+
+    Each capacitor holds, for one LO cycle, the mean of the RF across its two
+    windows (one side in its own phase, the other side in the opposite phase),
+    which is what an ideal high-impedance baseband sees.
+    """
+    time = np.arange(0.0, stop, step)
+    emf = amplitude * np.cos(2 * math.pi * RF_FREQUENCY * time + 0.3)
+    cycles = int(stop / LO_PERIOD)
+    outputs = []
+    for first in (0, 1):
+        held = np.zeros_like(time)
+        for cycle in range(cycles):
+            base = cycle * LO_PERIOD
+            start = base + first * LO_PERIOD / 4
+            straight = (time >= start) & (time < start + LO_PERIOD / 4)
+            crossed = (time >= start + LO_PERIOD / 2) & (time < start + 3 * LO_PERIOD / 4)
+            value = 0.5 * (emf[straight].mean() - emf[crossed].mean())
+            held[(time >= base + LO_PERIOD) & (time < base + 2 * LO_PERIOD)] = value
+        outputs.append(held)
+    return time, emf, outputs[0], outputs[1]
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return conversion(*ideal_mixer(1e-3))
+
+
+def test_ideal_25_percent_mixer_gives_minus_0p91_db(ideal):
+    expected = 20 * math.log10(math.sin(math.pi / 4) / (math.pi / 4))
+    assert expected == pytest.approx(-0.912, abs=1e-3)
+    assert ideal["gain_i_db"] == pytest.approx(expected, abs=0.02)
+    assert ideal["gain_q_db"] == pytest.approx(expected, abs=0.02)
+    assert ideal["gain_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_ideal_mixer_is_in_quadrature(ideal):
+    assert ideal["iq_gain_error_db"] < 0.01
+    # Q samples a quarter LO period after I, about 0.2 degrees of the IF
+    assert ideal["iq_phase_error_deg"] < 0.5
+
+
+def test_gain_does_not_move_with_source_amplitude(ideal):
+    large = conversion(*ideal_mixer(40e-3))
+    assert large["gain_db"] == pytest.approx(ideal["gain_db"], abs=1e-6)
+
+
+def test_inverted_q_is_a_180_degree_error():
+    time, emf, out_i, out_q = ideal_mixer(1e-3)
+    assert conversion(time, emf, out_i, -out_q)["iq_phase_error_deg"] > 179.0
+    assert conversion(time, emf, out_q, out_i)["iq_phase_error_deg"] > 179.0
+
+
+def test_worst_path_in_both_orders():
+    time, emf, out_i, out_q = ideal_mixer(1e-3)
+    low_i = conversion(time, emf, 0.5 * out_i, out_q)
+    low_q = conversion(time, emf, out_i, 0.5 * out_q)
+    for figures, low in ((low_i, "gain_i_db"), (low_q, "gain_q_db")):
+        assert figures["gain_db"] == figures[low]
+        assert figures["iq_gain_error_db"] == pytest.approx(6.02, abs=0.01)
+    assert low_i["gain_db"] == pytest.approx(low_q["gain_db"], abs=1e-3)
+
+
+def test_phase_error_sign_in_both_orders():
+    time = np.linspace(0, 500e-9, 50001)
+    emf = np.cos(2 * math.pi * RF_FREQUENCY * time)
+    omega = 2 * math.pi * IF_FREQUENCY
+    for skew in (+2.0, -2.0):
+        out_i = np.cos(omega * time)
+        out_q = np.cos(omega * time + math.radians(90 + skew))
+        assert conversion(time, emf, out_i, out_q)["iq_phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_no_output_fails():
+    time = np.linspace(0, 500e-9, 5001)
+    emf = np.cos(2 * math.pi * RF_FREQUENCY * time)
+    with pytest.raises(MeasurementError):
+        conversion(time, emf, np.zeros_like(time), np.zeros_like(time))
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    time, emf, out_i, out_q = ideal_mixer(1e-3)
+    rows = "\n".join(f"{t:.6e} {a:.9e} {b:.9e} {c:.9e}" for t, a, b, c in zip(time[::2], emf[::2], out_i[::2], out_q[::2]))
+    (tmp_path / "chain.dat").write_text(" time v(emf) v(i) v(q)\n" + rows + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(-0.91, abs=0.05)
+
+
+def test_main_fails_without_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main() == 1

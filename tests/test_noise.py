@@ -1,0 +1,95 @@
+import math
+
+import pytest
+
+from rxfe import noise
+from rxfe.noise import (MeasurementError, device_totals, mixer_conversion, noise_factor,
+                        parse_values, run_ngspice, source_psd)
+
+
+def test_mixer_conversion_of_the_odd_harmonics():
+    assert mixer_conversion(1) == pytest.approx(0.9003, abs=1e-4)
+    for k in (3, 5, 7):
+        assert mixer_conversion(k) == pytest.approx(mixer_conversion(1) / k)
+
+
+def test_noiseless_chain_keeps_only_harmonic_folding():
+    flat = [(k, 10.0, 0.0) for k in (1, 3, 5, 7)]
+    expected = 1 + 1 / 9 + 1 / 25 + 1 / 49
+    assert noise_factor(flat, 0.0, 5.0) == pytest.approx(expected)
+    assert noise_factor([(1, 10.0, 0.0), (3, 0.0, 0.0)], 0.0, 5.0) == pytest.approx(1.0)
+
+
+def test_lna_noise_equal_to_the_source_doubles_the_factor():
+    assert noise_factor([(1, 4.0, source_psd())], 0.0, 3.0) == pytest.approx(2.0)
+
+
+def test_baseband_noise_is_referred_through_both_gains():
+    gain, baseband_gain = 4.0, 3.0
+    reference = 2 * (mixer_conversion(1) * gain * baseband_gain) ** 2 * source_psd()
+    assert noise_factor([(1, gain, 0.0)], reference, baseband_gain) == pytest.approx(2.0)
+    assert noise_factor([(1, 2 * gain, 0.0)], reference, baseband_gain) == pytest.approx(1.25)
+
+
+def test_no_fundamental_fails():
+    with pytest.raises(MeasurementError):
+        noise_factor([(3, 1.0, 0.0)], 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        noise_factor([(1, 0.0, 0.0)], 0.0, 1.0)
+
+
+def test_parse_values():
+    text = "noise run\n@@ gain_k1 = 3.5\n@@ input_k1 = 1e-9\nother = 2\n"
+    assert parse_values(text, "@@ ") == {"gain_k1": 3.5, "input_k1": 1e-9}
+
+
+@pytest.mark.parametrize("text", ["@@ gain_k1 = \n", "@@ gain_k1 = abc\n", "@@ gain_k1 = nan\n", "@@ gain_k1\n"])
+def test_garbled_values_fail(text):
+    with pytest.raises(MeasurementError):
+        parse_values(text, "@@ ")
+
+
+def test_device_totals_drop_the_parts():
+    values = {"onoise_spectrum": 9.0, "onoise_r.x1.rx": 2.0, "onoise_r.x1.rx_thermal": 2.0,
+              "onoise.m.x1.xm1.msky": 3.0, "onoise.m.x1.xm1.msky.1overf": 1.0,
+              "onoise.m.x1.xm10.msky": 4.0, "frequency": 1e6}
+    assert device_totals(values) == {"r.x1.rx": 2.0, "m.x1.xm1.msky": 3.0, "m.x1.xm10.msky": 4.0}
+
+
+def test_baseband_noise_leaves_out_the_rf_side():
+    values = {"onoise_m.x1.xcore.xlna.xm1.msky": 3.0, "onoise_m.x1.xbbi.xm2.msky": 2.0,
+              "onoise_r.xiref.xr.rbody": 5.0, "onoise_m.x1.xcore.xmix.xs0p.msky": 1.0}
+    assert noise.baseband_noise(values) == pytest.approx(5.0)
+
+
+
+def test_resistor_at_85_c_is_judged_against_a_290_k_source(tmp_path):
+    # ngspice must be present: a missing simulator fails this test rather than skipping it
+    deck = "\n".join([
+        "* series resistor after a silent 200 ohm source, at 85 C",
+        "vemf in 0 dc 0 ac 1",
+        "rs in a 200 noisy=0",
+        "rx a b 200",
+        "cl b 0 1f",
+        ".temp 85",
+        ".control",
+        "noise v(b) vemf lin 1 1e6 1e6",
+        'echo "@@ input = $&inoise_spectrum"',
+        ".endc",
+        ".end",
+    ])
+    log = run_ngspice(deck, tmp_path, "resistor")
+    psd = parse_values(log, "@@ ")["input"] ** 2
+    figure = 10 * math.log10(noise_factor([(1, 1.0, psd)], 0.0, 1.0))
+    assert figure == pytest.approx(10 * math.log10(1 + 358.15 / 290), abs=0.01)
+    assert figure > 3.3
+
+
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        run_ngspice("* broken\nr1 a\n.end\n", tmp_path, "broken")
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert noise.main() == 1
