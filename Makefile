@@ -14,7 +14,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # main job: the whole chain at the typical corner
-chain:
+chain: setup
 	signoff sim $(CONFIG) chain --corner tt
 
 pytest:
@@ -23,4 +23,4 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: setup pytest signoff

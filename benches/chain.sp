@@ -27,8 +27,9 @@ xloadin outin vhalf vss next_stage
 xloadqp outqp vhalf vss next_stage
 xloadqn outqn vhalf vss next_stage
 
-* 200 ns to settle, then 500 ns: 1225 RF, 1222 LO and 3 IF cycles
-.tran 2p 700n 200n 5p
+* 200 ns to settle, then 500 ns: 1225 RF, 1222 LO and 3 IF cycles. Saving starts
+* a little early so that the window lies inside the data.
+.tran 2p 700n 190n 10p
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) i(vdd)
 
 .control

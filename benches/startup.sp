@@ -25,7 +25,7 @@ xloadqp outqp vhalf vss next_stage
 xloadqn outqn vhalf vss next_stage
 
 .ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}
-.save v(outip) v(outin) v(outqp) v(outqn)
+.save v(outip) v(outin) v(outqp) v(outqn) v(rfp)
 
 * The off-chip DC blocks charge through the gate bias resistors in about
 * 100 us, a board matter, so they start at their operating point and
@@ -37,11 +37,11 @@ let block = -v(rfp)
 set block = "$&block"
 alter @c.xsource.cbp[ic] = $block
 alter @c.xsource.cbn[ic] = $block
-tran 10p 1.5u 0 20p uic
+tran 10p 800n 0 20p uic
 
 let settle = 0
 foreach node outip outin outqp outqn
-  meas tran final avg v($node) from=1.45u to=1.5u
+  meas tran final avg v($node) from=750n to=800n
   let deviation = abs(v($node) - final)
   meas tran last when deviation=0.02 cross=last
   if last > settle

@@ -1,0 +1,36 @@
+* bb_stage: active-RC baseband stage, gain R2/(R1 + mixer source)
+.include bb_opamp.spice
+
+* Passive network: hold capacitors, R1, and R2 with C2. sump and sumn are the
+* summing nodes. R2 from sump goes to outn, so the stage does not invert.
+.subckt bb_network inp inn sump sumn outp outn vss
+
+* hold capacitors
+* 1.2 pF across the inputs (two plates swapped for symmetry) and 0.3 pF a
+* side to vss: 2.7 pF a side for the difference, a pole near 60 MHz with the
+* mixer's effective 1 kohm.
+xchd1 inp inn sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xchd2 inn inp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
+
+* R1, 5 kohm
+xr1p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+xr1n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+
+* R2, 32 kohm (a little over 5 times R1 and source, for the finite loop gain),
+* and C2 for a pole near 47 MHz
+xr2p sump outn vss sky130_fd_pr__res_high_po w=1.41 l=137.6
+xr2n sumn outp vss sky130_fd_pr__res_high_po w=1.41 l=137.6
+xc2p sump outn sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+xc2n sumn outp sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+
+* wire estimate
+cwsp sump 0 10f
+cwsn sumn 0 10f
+.ends bb_network
+
+.subckt bb_stage inp inn outp outn vcm ibias vdd vss
+xnet inp inn sump sumn outp outn vss bb_network
+xamp sump sumn outp outn vcm ibias vdd vss bb_opamp
+.ends bb_stage
