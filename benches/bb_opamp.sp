@@ -12,9 +12,9 @@ xrref rs 0 0 sky130_fd_pr__res_high_po w=0.69 l=129
 fbias1 vdd ib1 vsense 1
 fbias2 vdd ib2 vsense 1
 
-* vcm from a res_high_po divider at vdd/2
-xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=107
-xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=107
+* vcm from a res_high_po divider at 0.35 vdd
+xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=139.1
+xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=74.9
 
 * Load of the next stage: 20 kohm to a virtual ground at vdd/2 and 0.5 pF a side.
 vvg vg 0 {vdd/2}
@@ -50,6 +50,9 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 gservo srv 0 outp outn 1u
 cservo srv 0 10u
+* A DC path on the integrator node keeps the operating point of each sweep
+* step from landing on a singular matrix.
+rservo srv 0 1g
 vshift shift 0 0
 vdiff vd 0 dc 0 ac 1
 bip ip 0 v = 0.5*(v(xst.sump)+v(xst.sumn)) + v(shift) + 0.5*v(srv) + 0.5*v(vd)

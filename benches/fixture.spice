@@ -34,4 +34,6 @@ rs raw out 50
 .ends lo_phase
 
 .param lo_period={1/2.444e9}
+* the next stage's virtual ground sits at the IP's vcm
+.param next_stage_ground={0.35*vdd}
 .param source_noisy=1

@@ -4,7 +4,7 @@ LO gap at the mixer switch gates, whole rxfe
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vhalf vhalf 0 {vdd/2}
+vground vground 0 {next_stage_ground}
 
 * RF input quiet
 vemf emfp emfn 0
@@ -22,10 +22,10 @@ x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
 
 * next filter stage
-xloadip outip vhalf vss next_stage
-xloadin outin vhalf vss next_stage
-xloadqp outqp vhalf vss next_stage
-xloadqn outqn vhalf vss next_stage
+xloadip outip vground vss next_stage
+xloadin outin vground vss next_stage
+xloadqp outqp vground vss next_stage
+xloadqn outqn vground vss next_stage
 
 .control
 save v(vdd) v(x1.xcore.g0) v(x1.xcore.g90) v(x1.xcore.g180) v(x1.xcore.g270)
@@ -44,6 +44,16 @@ meas tran floor90 min v(x1.xcore.g90) from=$&t0 to=$&t1
 meas tran floor180 min v(x1.xcore.g180) from=$&t0 to=$&t1
 meas tran floor270 min v(x1.xcore.g270) from=$&t0 to=$&t1
 let floor = max(max(floor0, floor90), max(floor180, floor270))
+
+* gate peaks, lowest phase as a share of the supply
+* A gate can pass the supply by some tens of millivolts as lo_final's input rises,
+* through the final stage's gate-drain capacitance, so 100 is not a ceiling.
+meas tran peak0 max v(x1.xcore.g0) from=$&t0 to=$&t1
+meas tran peak90 max v(x1.xcore.g90) from=$&t0 to=$&t1
+meas tran peak180 max v(x1.xcore.g180) from=$&t0 to=$&t1
+meas tran peak270 max v(x1.xcore.g270) from=$&t0 to=$&t1
+let gate_peak_pct = 100*min(min(peak0, peak90), min(peak180, peak270))/vsup
+echo "gate_peak_pct = $&gate_peak_pct"
 
 if floor > vh
   let gap_ps = -per*1e12

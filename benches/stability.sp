@@ -9,9 +9,9 @@ vsense ref rs 0
 xrref rs 0 0 sky130_fd_pr__res_high_po w=0.69 l=129
 fbias vdd ib vsense 1
 
-* vcm from a res_high_po divider at vdd/2
-xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=107
-xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=107
+* vcm from a res_high_po divider at 0.35 vdd
+xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=139.1
+xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=74.9
 
 * mixer as source
 * Per side, a res_high_po divider of vdd (3 kohm over 1.5 kohm): 1 kohm at
@@ -28,8 +28,8 @@ xrbn sn 0 0 sky130_fd_pr__res_high_po w=5.73 l=25.2
 * xp, xn and cmx are the driving sides of the breaks, yp, yn and cmy the
 * loaded sides.
 xnet sp sn sump sumn yp yn 0 bb_network
-xcore sump sumn xp xn cmy ib vdd 0 bb_opamp_core
-xcmfb yp yn vcm cmx ib vdd 0 bb_cmfb
+xcore sump sumn xp xn cmy vbp ib vdd 0 bb_opamp_core
+xcmfb yp yn vcm cmx vbp vdd 0 bb_cmfb
 
 * next stage: 20 kohm to a virtual ground at vdd/2 and 0.5 pF a side
 vvg vg 0 {vdd/2}

@@ -5,7 +5,7 @@
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vss vss 0 0
-vhalf vhalf 0 {vdd/2}
+vground vground 0 {next_stage_ground}
 
 vemf emfp emfn 0
 xsource emfp emfn rfp rfn rf_source
@@ -19,13 +19,13 @@ xlo270 lo270 lo_phase delay={3*lo_period/4}
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
 
-xloadip outip vhalf vss next_stage
-xloadin outin vhalf vss next_stage
-xloadqp outqp vhalf vss next_stage
-xloadqn outqn vhalf vss next_stage
+xloadip outip vground vss next_stage
+xloadin outin vground vss next_stage
+xloadqp outqp vground vss next_stage
+xloadqn outqn vground vss next_stage
 
 .ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}
-.save v(outip) v(outin) v(outqp) v(outqn) v(rfp)
+.save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(x1.vcm)
 
 * The off-chip DC blocks charge through the gate bias resistors in about
 * 100 us, a board matter, so they start at their operating point and
@@ -50,5 +50,15 @@ foreach node outip outin outqp outqn
 end
 let settle_ns = (settle - 50n) * 1e9
 echo "settle_ns = $&settle_ns"
+
+* An output held at a rail also settles, so the final common mode is
+* checked against vcm as well.
+meas tran reference avg v(x1.vcm) from=750n to=800n
+let common_i = (v(outip) + v(outin))/2
+let common_q = (v(outqp) + v(outqn))/2
+meas tran cm_i avg common_i from=750n to=800n
+meas tran cm_q avg common_q from=750n to=800n
+let cm_error_mv = max(abs(cm_i - reference), abs(cm_q - reference)) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

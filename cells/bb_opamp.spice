@@ -1,13 +1,13 @@
 * bb_opamp: two-stage Miller op-amp with CMFB on the second stage
 
 * Core: bias, input stage, output stage, compensation. The second-stage
-* pfet loads that the CMFB steers have their gates on cmfb.
-.subckt bb_opamp_core inp inn outp outn cmfb ibias vdd vss
+* pfet loads have their gates on cmfb, and vbp goes out to the CMFB tails.
+.subckt bb_opamp_core inp inn outp outn cmfb vbp ibias vdd vss
 
 * bias
 * 20 uA from ibias into an nfet diode, L = 1 for output resistance in the mirrors
 xmbn ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 20 uA pfet diode sets vbp for the tail and the fixed second-stage loads
+* 20 uA pfet diode sets vbp for the tail and the CMFB tails
 xmbm vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -53,12 +53,11 @@ xm5nd outn d2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 xm5ne outn d2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * pfet loads
-* A fixed part from vbp (7.5x the bias diode) and a part steered by the CMFB.
-* The fixed part keeps the cmfb node light and the CM loop gain moderate.
-xm6p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xm6n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=0.5 ad=26.1 as=26.1 pd=180.58 ps=180.58
-xm7p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xm7n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* The whole load is under the CMFB, none of it fixed from vbp. With the mixer
+* switches off, a fixed part can hold both outputs at vdd while the input pair,
+* its gates pulled up through R2, stays cut off.
+xm7p outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+xm7n outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
 
 * Miller compensation
 * Series res_high_po puts the zero in the left half plane.
@@ -74,10 +73,10 @@ cwop outp 0 10f
 cwon outn 0 10f
 .ends bb_opamp_core
 
-* CMFB: resistive sense of the output common mode, nfet pair against vcm.
-* The diode on the vcm side drives the steered loads, so a high output
-* common mode takes current away from them.
-.subckt bb_cmfb outp outn vcm cmfb ibias vdd vss
+* CMFB: resistive sense of the output common mode, pfet pair against vcm.
+* The sense side's current is mirrored into the pfet diode on cmfb, so a high
+* output common mode turns the loads down and, at the upper rail, off.
+.subckt bb_cmfb outp outn vcm cmfb vbp vdd vss
 xrsp outp cms vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=100
 * Capacitors across the sense resistors add a zero near 30 MHz for the CM
@@ -85,17 +84,28 @@ xrsn outn cms vss sky130_fd_pr__res_high_po w=0.35 l=100
 xcsp outp cms sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 xcsn outn cms sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 
-* 40 uA tail, 2x the bias diode
-xmct ct ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcr cmfb vcm ct vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmcs ds cms ct vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* two 40 uA tails, twice the bias diode
+xmtr tr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmts ts vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* diode on the vcm side is 1/5 of each steered load
-xmcd cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmcl ds ds vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* pair
+* Minimum length, wide, and each body on its source, as in the input pair, so
+* that it works with its gates at vcm at slow. The resistor between the
+* sources sets the CM loop gain.
+xmcr dr vcm tr tr sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmcs ds cms ts ts sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xrdeg tr ts vss sky130_fd_pr__res_high_po w=0.35 l=8
+
+* nfet diodes, the ref side only matches the drain voltages
+xmdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmds ds ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmm cmfb ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* diode on cmfb, 1/6 of each load
+xmcd cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends bb_cmfb
 
 .subckt bb_opamp inp inn outp outn vcm ibias vdd vss
-xcore inp inn outp outn cmfb ibias vdd vss bb_opamp_core
-xcmfb outp outn vcm cmfb ibias vdd vss bb_cmfb
+xcore inp inn outp outn cmfb vbp ibias vdd vss bb_opamp_core
+xcmfb outp outn vcm cmfb vbp vdd vss bb_cmfb
 .ends bb_opamp

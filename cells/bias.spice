@@ -25,9 +25,11 @@ xpi2 ibb_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpq1 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpq2 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vcm at half supply, about 9 uA
-xrtop vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=200
-xrbot vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=200
+* vcm at 0.35 vdd, about 9 uA
+* Below half supply, because with the mixer switches off the baseband inputs
+* settle at vcm, and the op-amp's pfet pair tops out near 0.7 V at slow.
+xrtop vdd vcm vss sky130_fd_pr__res_high_po w=0.69 l=260
+xrbot vcm vss vss sky130_fd_pr__res_high_po w=0.69 l=140
 * 2 pF keeps LO and supply ripple off the CMFB reference
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 .ends bias

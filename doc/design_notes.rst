@@ -4,6 +4,47 @@ Design notes
 Each entry is a design failure met while building the first cut, with its cause and
 the fix.
 
+LNA and mixer
+-------------
+
+Neutralisation sized on the wrong capacitance
+  The neutralising capacitors were first sized on Cdg (drive the gate, read the drain
+  current), 0.5 fF/um. The stage was then overneutralised: the input capacitance read
+  149 fF per pin but the input conductance was negative, about -1/750 S. Cgd, read by
+  driving the drain and measuring the gate current, is 0.25 fF/um, and 32 fF MIM
+  capacitors sized on it leave a small positive input resistance at most corners.
+
+Output resistance at minimum length
+  At L = 0.15 um the pair's output resistance is about 500 ohm at 2.75 mA a side, which
+  held the LNA to about 11 dB. L = 0.18 um doubles it for 25% more gate capacitance.
+
+Narrow replica against wide fingers
+  A 1.71 to 2.55 um replica mirroring into 10 um pair fingers let the ratio drift from
+  57 to 82 over the corners, from the models' narrow-width effect, and the shared node
+  went from 0.36 V at slow to 0.91 V at fast. Every pair finger is now identical to a
+  replica finger.
+
+Replica mismatch
+  A single replica finger at 50 uA gave a shared-node common-mode sigma of 82 mV. Eight
+  replica fingers fed by a local mirror that multiplies ibias by eight bring the LNA's
+  part down to 20 mV. The rest of the 31 mV sigma comes from the ilna mirror in the
+  bias block.
+
+Bias mirror in triode at slow
+  The first pfet mirror of the local bias (10/1 um) left its diode node at 0.2 V at
+  slow, which put the nfet mirror in triode and cost 8% of the current. A 40/1 um pfet
+  and an L = 2 um nfet bring the error within 4%.
+
+Output offset of the load
+  A single upper load resistor gave 17.5 mV of differential offset sigma at the shared
+  node, which the DC-coupled baseband amplifies. Two in parallel give 12.3 mV.
+
+Load and current against the plan
+  The plan's divider of 290 and 440 ohm needs 5 mA of static current. The pair's own
+  output resistance (about 1 kohm at L = 0.18 um) already loads the node, so the
+  divider is 356 ohm up and 1.9 kohm down (300 ohm a side), which costs 0.62 mA and
+  still sets the shared node near 0.33 vdd.
+
 Baseband op-amp
 ---------------
 
@@ -53,6 +94,27 @@ A small AOI made the slow corner fragile
   (8 um pfets, 3.2 um nfets), which the 50 ohm LO source drives easily, gives about the
   same gap at slow and typical (18 and 17 ps).
 
+Gate short of the rail at slow
+  The lo bench judged the gates at half supply only, where they looked fine, but in the
+  whole chain at slow the switch gates peaked at 1.36 V of 1.62 V. The shared node sits
+  near 0.55 V there and the switch threshold is about 0.88 V with body effect, so the
+  switches barely turned on and the conversion gain at slow fell to -23 dB. The 12 um
+  lo_final pfet could not charge about 80 fF of switch gate within an 84 ps pulse at
+  ss and -40 C. lo_final now has a 20 um pfet, the stage before it a stronger pull-down,
+  and the lo bench prints the least gate peak (``gate_peak_pct``), which a row holds
+  at 95% or more.
+
+The gap moved to the falling edge
+  The stronger final stage sped up the gate's rising edge and took the gap to -4 ps at
+  typical and -14 ps at slow. The gap is now made on the edge that turns the gate off
+  (first inverter nfet 6 um, second inverter pfet 14 um, lo_final nfet 8.5 um) instead
+  of by slowing the rising edge. A first inverter pfet kept at 5 to 6 um into the
+  larger second inverter collapsed the pulse at slow again, so it is 8 um.
+
+AOI stack sensitivity
+  With a 3.2 um AOI nfet stack, a 5% change moved the slow gap by +7 or -5 ps and the
+  slow gate peak down to 92%. A 5 um stack roughly halves that sensitivity.
+
 A gate that never turns off voided the lo bench
   Under the planted polarity fault at slow the gates never fell below half supply, so
   the crossing measures failed and the run was void instead of showing an overlap. The
@@ -77,3 +139,11 @@ Mismatch samples in a working run
 Two runs of one bench
   Two ``signoff sim`` runs of the same bench at once overwrite each other, because each
   run empties that bench's run folder. Runs of one bench go one after another.
+
+Chain run time
+  With every finger of the LNA pair and the op-amp input pairs as its own instance the
+  netlist held about 350 transistors, and a 700 ns chain run took about 8 CPU minutes.
+  The LNA pair is now seven instances a side with m = 10 and the op-amp pairs four a
+  side with m = 4, each with the kit's mult set to the same number so that the mismatch
+  draw is scaled to the whole group. The same run takes 3.1 CPU minutes, and the lna,
+  bb_opamp and stability benches print the same figures as before.

@@ -62,7 +62,7 @@ test does not exist yet, the entry says so, and the item stands in ``signoff/pen
    * - The DC-coupled op-amp can power up with its outputs at vdd and stay there.
      - serious
      - CMFB acts on the second stage.
-     - ``startup`` bench and its row ``startup_settle`` at every corner.
+     - ``startup`` bench and its rows ``startup_settle`` and ``startup_cm`` at every corner. The second row exists because an output latched at a rail also counts as settled.
    * - gain_db, the test-mode gains and nf_db had no reference.
      - serious
      - Gains against the source EMF, the test-mode gain on the held path, NF as the
