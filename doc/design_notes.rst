@@ -48,6 +48,33 @@ Load and current against the plan
 Baseband op-amp
 ---------------
 
+Latched at the upper rail at slow
+  With the LO static every mixer switch is off, so the stage inputs reach DC only
+  through R1 and R2 from the stage's own outputs, and the input common mode equals the
+  output common mode. At slow the whole chain's operating point had every baseband
+  node at 1.59 V: the input pair cut off, the first stage and the second-stage nfets
+  off, and fixed pfet loads holding the outputs up. The CMFB steered only part of the
+  load and could not pull the outputs down. The startup row did not see it, because
+  an output held at a rail also counts as settled. The whole second-stage pfet load is
+  now under the CMFB, vcm is 0.35 vdd (0.57 V at slow) so that the idle input common
+  mode stays inside the pair's range, and a second start-up row holds the final output
+  common mode within 50 mV of vcm.
+
+nfet CMFB pair out of headroom at the lower vcm
+  At slow the nfet CMFB pair needed about 0.74 V of Vgs, and its tail was left with
+  70 mV (24 of 40 uA) even at the old vcm of 0.81 V. The CMFB pair is now pfet, with
+  the sense side mirrored into the diode on the cmfb node.
+
+CM phase margin with the whole load on cmfb
+  Putting all 240 um of load gate on the cmfb node lowered that node's pole and the CM
+  phase margin at slow fell to 49 degrees. Doubling the CMFB current (diode at a sixth
+  of each load, 8 um source degeneration resistor) gives 61.5 degrees.
+
+False input limit in the op-amp bench
+  Two steps of the input-range sweep hit a singular matrix on the servo node and read
+  a gain of -94 dB, which gave a false lower limit of 0.46 V at typical. A 1 Gohm
+  resistor on that node leaves the AC result unchanged and removes it.
+
 pfet threshold above minimum length
   With the input pair at L = 0.35 um, Vsg was 1.03 V at the typical corner, the tail
   had 0.11 V across it and sat in triode, and the tail gave 128 uA instead of 200 uA.

@@ -31,9 +31,11 @@ def read_wrdata(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{path}: time does not increase")
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasurementError(f"{path}: time goes backwards")
+    # ngspice writes a breakpoint twice; the later row is kept
+    data = data[np.append(step > 0, True)]
     return {name: data[:, index] for index, name in enumerate(names)}
 
 

@@ -58,12 +58,18 @@ def test_read_wrdata(tmp_path):
     "time v(a)\n0 1\n1e-9 1.5 7\n2e-9 1\n",
     "time v(a)\n0 1\n1e-9 abc\n2e-9 1\n",
     "time v(a)\n0 1\n1e-9 nan\n2e-9 1\n",
-    "time v(a)\n0 1\n0 1\n2e-9 1\n",
+    "time v(a)\n0 1\n2e-9 1\n1e-9 1\n",
     "time v(a)\n",
 ])
 def test_garbled_data_fails(tmp_path, text):
     with pytest.raises(MeasurementError):
         read_wrdata(write(tmp_path, text))
+
+
+def test_repeated_time_keeps_the_later_row(tmp_path):
+    data = read_wrdata(write(tmp_path, "time v(a)\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n"))
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+    assert list(data["v(a)"]) == [1, 3, 4]
 
 
 def test_missing_data_fails(tmp_path):

@@ -39,7 +39,7 @@ RESULTS
 | tm, hold0 to hold270 | in | Test mode, static CMOS. tm = 1 with one hold high keeps that phase on |
 | sel0, sel1 | in | Analog mux select: 01 LNA bias, 10 LNA output common mode, 00 and 11 off |
 | atest | out | Analog mux output, high impedance when off |
-| outip, outin, outqp, outqn | out | I and Q outputs at vdd/2, for a next stage of 20 kohm and 0.5 pF per output |
+| outip, outin, outqp, outqn | out | I and Q outputs, common mode at vcm = 0.35 vdd, for a next stage of 20 kohm to a virtual ground at vcm and 0.5 pF per output |
 
 ## Using it
 
