@@ -97,12 +97,18 @@ xmcs ds cms ts ts sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58
 xrdeg tr ts vss sky130_fd_pr__res_high_po w=0.35 l=8
 
 * nfet diodes, the ref side only matches the drain voltages
-xmdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmds ds ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmm cmfb ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 0.5 for a light ds node, whose pole sits near the CM crossover at ss.
+xmdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmds ds ds vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 2.875x mirror, a little under 3 to centre the output common mode
+xmm cmfb ds vss vss sky130_fd_pr__nfet_01v8 w=23 l=0.5 ad=6.67 as=6.67 pd=46.58 ps=46.58
 
-* diode on cmfb, 1/6 of each load
-xmcd cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* diode on cmfb, 1/2 of each load
+* The CM loop gain grows at ss, 1.62 V, cold and low resistance (more bias,
+* tails near triode), and most of that growth is not from xrdeg. A heavier
+* diode puts the cmfb pole, which the loads' Miller capacitance pulls down,
+* three times higher at the same loop gain, so the crossover stays clear of it.
+xmcd cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 .ends bb_cmfb
 
 .subckt bb_opamp inp inn outp outn vcm ibias vdd vss

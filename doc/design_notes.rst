@@ -70,6 +70,19 @@ CM phase margin with the whole load on cmfb
   phase margin at slow fell to 49 degrees. Doubling the CMFB current (diode at a sixth
   of each load, 8 um source degeneration resistor) gives 61.5 degrees.
 
+CM phase margin at the passives crossing
+  At ss transistors with low resistors, 1.62 V and -40 C (a crossing run outside CI)
+  the CMFB loop had 44 degrees of phase margin, below the 45 that the specification
+  asks for. The loop gain there was 4.4 dB higher than at slow, mostly from the higher
+  bias (iref follows the resistors) and the CMFB tails near triode, and only 0.9 dB of
+  it from the lower degeneration resistor. The crossover moved to 38 MHz, near the
+  pole of the cmfb node. The diode on cmfb is now half of each load instead of a sixth,
+  fed by a 2.875 times mirror, so that pole sits three times higher at the same loop
+  gain. The margin is 57 degrees there and 70 to 84 degrees at the other corners.
+  Fixed degeneration, a capacitor from cmfb to vdd and larger sense capacitors were
+  tried and helped little or made it worse. The mirror ratio is a little under 3,
+  because a ratio of 3 put the fast corner's output common mode 31 mV above vcm.
+
 False input limit in the op-amp bench
   Two steps of the input-range sweep hit a singular matrix on the servo node and read
   a gain of -94 dB, which gave a false lower limit of 0.46 V at typical. A 1 Gohm

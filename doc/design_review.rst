@@ -45,8 +45,8 @@ test does not exist yet, the entry says so, and the item stands in ``signoff/pen
      - fatal
      - iref is a bandgap voltage over res_high_po, made so in every bench.
      - Every bench takes iref from ``iref_source`` in ``benches/fixture.spice``. The
-       crossings outside CI (slow and cold, fast and hot at 1.62 V, passives against
-       transistors) have not been run yet.
+       shortest bench of each block and the chain were run outside CI at four
+       crossings (``make crossings``, recorded in ``doc/crossings.txt``).
    * - The op-amp input common mode (0.52 V at slow) leaves a pfet pair with body effect
        no room.
      - serious
