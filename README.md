@@ -26,7 +26,38 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-RESULTS
+All figures below come from one run of `signoff run signoff/rxfe.toml` on this tree,
+on schematic netlists with estimated wire loads (no layout is drawn yet). The mismatch
+rows are the worst of ten fixed-seed samples at the typical corner. The noise figure is
+an estimate from `.noise` combined through the 25% mixer's harmonic folding, with the
+source noise at 290 K.
+
+| Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.23 | 26.69 | 24.60 |
+| Supply current, LO running (mA) | at most 20 | 12.13 | | |
+| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.087 | | |
+| I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.87 | | |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.89 | 6.58 | 9.46 |
+| Least gap between LO phases at the switch gates (ps) | at least 0 | 15.4 | 12.4 | 18.7 |
+| Baseband differential loop phase margin (degrees) | at least 45 | 119.3 | 124.0 | 114.4 |
+| Baseband CMFB loop phase margin (degrees) | at least 45 | 79.1 | 70.7 | 78.6 |
+| Test-mode gain at 100 kHz, each held phase (dB) | | 30.25 | 31.50 | 28.20 |
+| Test-mode tracking against tt, all four phases (dB) | within 1 | 0 | 0.79 | -0.42 |
+| Start-up settling after the supply ramp (ns) | at most 500 | 261 | 294 | 210 |
+
+Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
+resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
+capacitors. IIP3 and the model's agreement need the real-number model, and the
+sequencer rows need the test sequencer; neither is built yet, and `signoff/pending`
+lists them with the other open parts. The LNA, LO and baseband benches were also run
+outside CI at four crossing corners, recorded in `doc/crossings.txt`.
+
+![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
+
+The plot shows the chain bench's data at tt from the same run (drawn by
+`doc/figures/plot_chain.py`): a 2 mV source EMF at 2.450 GHz gives I and Q at 6 MHz,
+with Q leading I by 90 degrees because the LO sits below the RF.
 
 ## Ports
 
@@ -58,6 +89,10 @@ fixed-seed mismatch run where matching matters, and holds each figure to the
 specification. The last line of its output is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 which CI prints.
+
+`make crossings` runs the block benches and the chain at four crossing corners of the
+supply, temperature and passive ranges, outside CI, and rewrites `doc/crossings.txt`
+(about 15 CPU minutes).
 
 ## Layout of the repository
 
