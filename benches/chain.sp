@@ -7,7 +7,6 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vground vground 0 {next_stage_ground}
 
 * source EMF, differential
 vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
@@ -22,10 +21,7 @@ xlo270 lo270 lo_phase delay={3*lo_period/4}
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
 
-xloadip outip vground vss next_stage
-xloadin outin vground vss next_stage
-xloadqp outqp vground vss next_stage
-xloadqn outqn vground vss next_stage
+xloads outip outin outqp outqn vss next_stage_loads
 
 * 200 ns to settle, then 500 ns: 1225 RF, 1222 LO and 3 IF cycles. Saving starts
 * a little early so that the window lies inside the data.

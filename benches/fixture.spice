@@ -27,6 +27,15 @@ xr out vground vss sky130_fd_pr__res_high_po w=0.69 l=41
 xc out vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends next_stage
 
+* the four outputs into the next stage, whose virtual ground sits at the IP's vcm
+.subckt next_stage_loads outip outin outqp outqn vss
+vground vground 0 {0.35*vdd}
+xloadip outip vground vss next_stage
+xloadin outin vground vss next_stage
+xloadqp outqp vground vss next_stage
+xloadqn outqn vground vss next_stage
+.ends next_stage_loads
+
 * one LO phase, 25% at half swing, 30 ps edges through 50 ohm
 .subckt lo_phase out delay=0
 vlo raw 0 pulse(0 {vdd} {delay} 30p 30p {lo_period/4-30p} {lo_period})
@@ -34,6 +43,4 @@ rs raw out 50
 .ends lo_phase
 
 .param lo_period={1/2.444e9}
-* the next stage's virtual ground sits at the IP's vcm
-.param next_stage_ground={0.35*vdd}
 .param source_noisy=1

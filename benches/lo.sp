@@ -4,7 +4,6 @@ LO gap at the mixer switch gates, whole rxfe
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vground vground 0 {next_stage_ground}
 
 * RF input quiet
 vemf emfp emfn 0
@@ -22,10 +21,7 @@ x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
 
 * next filter stage
-xloadip outip vground vss next_stage
-xloadin outin vground vss next_stage
-xloadqp outqp vground vss next_stage
-xloadqn outqn vground vss next_stage
+xloads outip outin outqp outqn vss next_stage_loads
 
 .control
 save v(vdd) v(x1.xcore.g0) v(x1.xcore.g90) v(x1.xcore.g180) v(x1.xcore.g270)

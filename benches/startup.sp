@@ -5,7 +5,6 @@
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vss vss 0 0
-vground vground 0 {next_stage_ground}
 
 vemf emfp emfn 0
 xsource emfp emfn rfp rfn rf_source
@@ -19,10 +18,7 @@ xlo270 lo270 lo_phase delay={3*lo_period/4}
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
 
-xloadip outip vground vss next_stage
-xloadin outin vground vss next_stage
-xloadqp outqp vground vss next_stage
-xloadqn outqn vground vss next_stage
+xloads outip outin outqp outqn vss next_stage_loads
 
 .ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}
 .save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(x1.vcm)

@@ -4,7 +4,6 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vground vground 0 {next_stage_ground}
 
 vemf emfp emfn dc 0 ac 1
 xsource emfp emfn rfp rfn rf_source
@@ -21,10 +20,7 @@ vsel1 sel1 0 0
 x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 hold90 hold180 hold270 sel0 sel1 atest
 + outip outin outqp outqn rxfe
 
-xloadip outip vground vss next_stage
-xloadin outin vground vss next_stage
-xloadqp outqp vground vss next_stage
-xloadqn outqn vground vss next_stage
+xloads outip outin outqp outqn vss next_stage_loads
 
 * The LO is static in test mode, so the tester's tone is a small-signal AC
 * run about each held operating point.

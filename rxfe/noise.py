@@ -121,7 +121,6 @@ CIRCUIT = """\
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vground vground 0 {{next_stage_ground}}
 vtm tm 0 {{vdd}}
 vhold0 hold0 0 {hold}
 vemf emfp emfn dc 0 ac 1
@@ -129,10 +128,7 @@ xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
-xloadip outip vground vss next_stage
-xloadin outin vground vss next_stage
-xloadqp outqp vground vss next_stage
-xloadqn outqn vground vss next_stage
+xloads outip outin outqp outqn vss next_stage_loads
 """
 
 
