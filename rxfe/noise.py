@@ -1,16 +1,18 @@
 """Noise figure estimate of the chain at the 200 ohm port.
 
-ngspice has no periodic noise analysis, so the figure is an estimate from two
-.noise runs on the transistor chain in test mode:
+ngspice has no periodic noise analysis, so the figure is an estimate from the
+.noise runs of benches/noise.sp on the transistor chain in test mode:
 
 * the LNA at k times the LO (k = 1, 3, 5, 7) with every switch off, giving its
   gain from the source EMF and its own noise referred to the EMF;
 * the baseband with one switch pair held on, giving the noise that the
-  switches and the baseband stage add at the IF and the baseband gain.
+  switches and the baseband stage add at the IF.
 
-They are combined through the 25% mixer's conversion, sin(k pi/4)/(k pi/4) for
-odd harmonics, with both sidebands of each harmonic folding onto the IF. The
-source is silent in both runs and its noise is taken at 290 K whatever the
+They are combined through the conversion gain that the transistor chain shows
+at the same corner (a short transient, benches/noise_gain.sp), with the LNA's
+noise at the odd harmonics folding in through sin(k pi/4)/(k pi/4) relative to
+the fundamental, and both sidebands of each harmonic landing on the IF. The
+source is silent in the runs and its noise is taken at 290 K whatever the
 circuit temperature. The figure is the per-path double-sideband one.
 """
 
@@ -21,14 +23,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rxfe.waveform import MeasurementError
+from rxfe.chain import IF_FREQUENCY, conversion
+from rxfe.waveform import MeasurementError, db, read_wrdata
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
 SOURCE_RESISTANCE = 200.0
-LO_FREQUENCY = 2.444e9
-IF_FREQUENCY = 6e6
 HARMONICS = (1, 3, 5, 7)
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 # devices whose noise reaches the IF through the RF path, counted in the LNA run
 RF_SIDE = ("xlna", "xbias", "xiref", "xsource")
@@ -43,23 +45,25 @@ def mixer_conversion(harmonic):
     return abs(math.sin(angle) / angle)
 
 
-def noise_factor(harmonics, baseband_psd, baseband_gain):
+def noise_factor(harmonics, baseband_psd, conversion_gain):
     """harmonics: (k, LNA gain from the EMF, LNA noise referred to the EMF in V^2/Hz).
 
     baseband_psd is the noise added after the LNA, at the output, in V^2/Hz;
-    baseband_gain is the gain from the LNA output to the baseband output.
+    conversion_gain is the chain's gain from the EMF at the RF to the output at
+    the IF. Harmonic k reaches the output through that gain, scaled by the
+    LNA's gain and the mixer's conversion at k against the fundamental.
     """
     by_harmonic = {k: (gain, psd) for k, gain, psd in harmonics}
     if 1 not in by_harmonic:
         raise MeasurementError("no data at the LO fundamental")
+    fundamental, _ = by_harmonic[1]
+    if fundamental <= 0.0 or conversion_gain <= 0.0:
+        raise MeasurementError("no gain at the LO fundamental")
     total = baseband_psd
     for k, (gain, psd) in by_harmonic.items():
-        total += 2.0 * (mixer_conversion(k) * gain * baseband_gain) ** 2 * (source_psd() + psd)
-    gain, _ = by_harmonic[1]
-    reference = 2.0 * (mixer_conversion(1) * gain * baseband_gain) ** 2 * source_psd()
-    if reference <= 0.0:
-        raise MeasurementError("no gain at the LO fundamental")
-    return total / reference
+        path = conversion_gain * (mixer_conversion(k) / mixer_conversion(1)) * (gain / fundamental)
+        total += 2.0 * path ** 2 * (source_psd() + psd)
+    return total / (2.0 * conversion_gain ** 2 * source_psd())
 
 
 def parse_values(text, prefix):
@@ -100,6 +104,35 @@ def device_totals(values):
     return totals
 
 
+def baseband_noise(values):
+    totals = device_totals(values)
+    if not totals:
+        raise MeasurementError("the baseband run gave no device noise")
+    return sum(value ** 2 for name, value in totals.items()
+               if not any(part in name.split(".") for part in RF_SIDE))
+
+
+def fill_deck(path, header, netlist):
+    """A bench deck with the corner's header and netlist after its title line.
+
+    Relative includes are made absolute against the deck's own folder, since the
+    deck runs in the run folder.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such deck")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise MeasurementError(f"{path}: empty deck")
+    body = []
+    for line in lines[1:]:
+        match = re.fullmatch(r"\.include\s+(\S+)\s*", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            line = f".include {(path.parent / match.group(1)).resolve()}"
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
 def run_ngspice(deck, folder, name):
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
@@ -111,61 +144,14 @@ def run_ngspice(deck, folder, name):
     return log
 
 
-CIRCUIT = """\
-* {title}
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.spice
-.include {root}/cells/rxfe.spice
-.param source_noisy=0
-
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vtm tm 0 {{vdd}}
-vhold0 hold0 0 {hold}
-vemf emfp emfn dc 0 ac 1
-xsource emfp emfn rfp rfn rf_source
-xiref iref vdd iref_source
-x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
-xloads outip outin outqp outqn vss next_stage_loads
-"""
-
-
-def lna_deck(header, netlist, root):
-    lines = [CIRCUIT.format(title="LNA noise at the LO harmonics, switches off", header=header,
-                            netlist=netlist, root=root, hold=0), ".control", "set num_threads=1"]
-    for k in HARMONICS:
-        frequency = k * LO_FREQUENCY
-        lines += [
-            f"noise v(x1.xcore.outp, x1.xcore.outn) vemf lin 1 {frequency:.6e} {frequency:.6e}",
-            f"let input_k{k} = inoise_spectrum",
-            f'echo "@@ input_k{k} = $&input_k{k}"',
-            f"ac lin 1 {frequency:.6e} {frequency:.6e}",
-            f"let gain_k{k} = mag(v(x1.xcore.outp) - v(x1.xcore.outn))",
-            f'echo "@@ gain_k{k} = $&gain_k{k}"',
-        ]
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def baseband_deck(header, netlist, root):
-    lines = [CIRCUIT.format(title="baseband noise at the IF, phase 0 held on", header=header,
-                            netlist=netlist, root=root, hold="{vdd}"), ".control", "set num_threads=1",
-             f"ac lin 1 {IF_FREQUENCY:.6e} {IF_FREQUENCY:.6e}",
-             "let baseband_gain = mag((v(outip) - v(outin)) / (v(x1.xcore.outp) - v(x1.xcore.outn)))",
-             'echo "@@ baseband_gain = $&baseband_gain"',
-             f"noise v(outip, outin) vemf lin 1 {IF_FREQUENCY:.6e} {IF_FREQUENCY:.6e} 1",
-             "print all > baseband_noise.txt",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def baseband_noise(values):
-    totals = device_totals(values)
-    if not totals:
-        raise MeasurementError("the baseband run gave no device noise")
-    return sum(value ** 2 for name, value in totals.items()
-               if not any(part in name.split(".") for part in RF_SIDE))
+def chain_gain(folder, header, netlist):
+    """Conversion gain of I and Q from the short transient, over one IF period."""
+    run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
+    data = read_wrdata(Path(folder) / "noise_gain.dat")
+    columns = list(data)
+    if len(columns) != 4:
+        raise MeasurementError(f"noise_gain.dat: expected time, EMF, I and Q, found {columns}")
+    return conversion(*(data[name] for name in columns), window=1.0 / IF_FREQUENCY)
 
 
 def main():
@@ -176,23 +162,25 @@ def main():
     except KeyError as error:
         print(f"noise: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    root = Path.cwd()
     try:
-        lna = parse_values(run_ngspice(lna_deck(header, netlist, root), folder, "noise_lna"), "@@ ")
-        harmonics = [(k, lna[f"gain_k{k}"], lna[f"input_k{k}"] ** 2) for k in HARMONICS]
-        baseband_log = run_ngspice(baseband_deck(header, netlist, root), folder, "noise_baseband")
-        gain = parse_values(baseband_log, "@@ ")["baseband_gain"]
-        listing = (folder / "baseband_noise.txt").read_text()
-        added = baseband_noise(parse_values(listing, ""))
-        factor = noise_factor(harmonics, added, gain)
+        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist), folder, "noise")
+        values = parse_values(log, "@@ ")
+        harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
+        added = baseband_noise(parse_values((folder / "baseband_noise.txt").read_text(), ""))
+        gains = chain_gain(folder, header, netlist)
+        conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
+        factor = noise_factor(harmonics, added, conversion_gain)
     except (MeasurementError, KeyError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    lna_gain = harmonics[0][1]
+    lna_gain = db(harmonics[0][1])
+    baseband_gain = db(values["baseband_gain"])
     print(f"nf_db = {10 * math.log10(factor):.3f}")
-    print(f"lna_gain_db = {20 * math.log10(lna_gain):.3f}")
-    print(f"baseband_gain_db = {20 * math.log10(gain):.3f}")
-    print(f"gain_estimate_db = {20 * math.log10(mixer_conversion(1) * lna_gain * gain):.3f}")
+    print(f"lna_gain_db = {lna_gain:.3f}")
+    print(f"baseband_gain_db = {baseband_gain:.3f}")
+    print(f"gain_i_db = {gains['gain_i_db']:.3f}")
+    print(f"gain_q_db = {gains['gain_q_db']:.3f}")
+    print(f"mixer_conversion_db = {gains['gain_i_db'] - lna_gain - baseband_gain:.3f}")
     return 0
 
 

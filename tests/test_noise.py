@@ -3,7 +3,7 @@ import math
 import pytest
 
 from rxfe import noise
-from rxfe.noise import (MeasurementError, device_totals, mixer_conversion, noise_factor,
+from rxfe.noise import (MeasurementError, device_totals, fill_deck, mixer_conversion, noise_factor,
                         parse_values, run_ngspice, source_psd)
 
 
@@ -24,11 +24,19 @@ def test_lna_noise_equal_to_the_source_doubles_the_factor():
     assert noise_factor([(1, 4.0, source_psd())], 0.0, 3.0) == pytest.approx(2.0)
 
 
-def test_baseband_noise_is_referred_through_both_gains():
-    gain, baseband_gain = 4.0, 3.0
-    reference = 2 * (mixer_conversion(1) * gain * baseband_gain) ** 2 * source_psd()
-    assert noise_factor([(1, gain, 0.0)], reference, baseband_gain) == pytest.approx(2.0)
-    assert noise_factor([(1, 2 * gain, 0.0)], reference, baseband_gain) == pytest.approx(1.25)
+def test_baseband_noise_is_referred_through_the_conversion_gain():
+    conversion_gain = 12.0
+    reference = 2 * conversion_gain ** 2 * source_psd()
+    assert noise_factor([(1, 4.0, 0.0)], reference, conversion_gain) == pytest.approx(2.0)
+    assert noise_factor([(1, 4.0, 0.0)], reference, 2 * conversion_gain) == pytest.approx(1.25)
+    # the LNA's gain alone does not scale the fundamental's path
+    assert noise_factor([(1, 8.0, 0.0)], reference, conversion_gain) == pytest.approx(2.0)
+
+
+def test_harmonic_follows_the_lna_gain_at_its_frequency():
+    lower = noise_factor([(1, 10.0, 0.0), (3, 5.0, 0.0)], 0.0, 3.0)
+    assert lower == pytest.approx(1 + 1 / 36)
+    assert noise_factor([(1, 5.0, 0.0), (3, 10.0, 0.0)], 0.0, 3.0) == pytest.approx(1 + 4 / 9)
 
 
 def test_no_fundamental_fails():
@@ -36,6 +44,8 @@ def test_no_fundamental_fails():
         noise_factor([(3, 1.0, 0.0)], 0.0, 1.0)
     with pytest.raises(MeasurementError):
         noise_factor([(1, 0.0, 0.0)], 0.0, 1.0)
+    with pytest.raises(MeasurementError):
+        noise_factor([(1, 1.0, 0.0)], 0.0, 0.0)
 
 
 def test_parse_values():
@@ -93,3 +103,22 @@ def test_ngspice_error_fails(tmp_path):
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert noise.main() == 1
+
+
+def test_fill_deck_puts_the_corner_after_the_title(tmp_path):
+    deck = tmp_path / "benches" / "bench.sp"
+    deck.parent.mkdir()
+    deck.write_text("* title\n.include fixture.spice\n.include /abs/cells.spice\nr1 a 0 1k\n.end\n")
+    lines = fill_deck(deck, "/run/header.spice", "/run/netlist.spice").splitlines()
+    assert lines[:3] == ["* title", ".include /run/header.spice", ".include /run/netlist.spice"]
+    assert lines[3] == f".include {deck.parent.resolve() / 'fixture.spice'}"
+    assert lines[4] == ".include /abs/cells.spice"
+    assert lines[5:] == ["r1 a 0 1k", ".end"]
+
+
+def test_fill_deck_fails_without_a_deck(tmp_path):
+    with pytest.raises(MeasurementError):
+        fill_deck(tmp_path / "absent.sp", "h", "n")
+    (tmp_path / "empty.sp").write_text("")
+    with pytest.raises(MeasurementError):
+        fill_deck(tmp_path / "empty.sp", "h", "n")
