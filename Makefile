@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings
+.PHONY: all chain test pytest signoff setup lock crossings figures
 
 all: chain
 
@@ -35,3 +35,8 @@ crossings: setup
 	      || echo "exit status $$?" >> doc/crossings.txt; \
 	  done; \
 	done
+
+# benches behind the plots in doc/figures, outside CI
+figures: setup
+	signoff sim benches/figures.toml waveforms --corner tt --samples 0
+	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures/spec/waveforms/tt/waveforms.dat
