@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and
-the fix.
+Each entry is a design failure met while building the design, with its cause and the
+fix. Figures name the bench and corner of the ``signoff sim`` run that gave them.
 
 LNA and mixer
 -------------
@@ -44,6 +44,40 @@ Load and current against the plan
   output resistance (about 1 kohm at L = 0.18 um) already loads the node, so the
   divider is 356 ohm up and 1.9 kohm down (300 ohm a side), which costs 0.62 mA and
   still sets the shared node near 0.33 vdd.
+
+Overneutralised at slow
+  With 32 fF neutralising capacitors the lna bench read an input resistance of
+  -22.6 kohm at tt and -2.55 kohm at slow. The lna_input bench sweeps the input
+  admittance at the RF pins from 10 MHz to 30 GHz, and at slow the least differential
+  conductance was -1.23 mS with every switch off. Any excess of the neutralising
+  capacitor over Cgd, with the output pole's phase, gives negative conductance, and
+  the MIM's high corner at ss and -40 C is where Cgd and the MIM part most. A 3.5 um
+  capacitor still read -0.37 mS there, and 3.2 um was positive. The capacitors are now
+  3 um (about 21 fF, 0.7 of Cgd), which leaves room for the crossed wiring of the
+  layout. The least conductance is then the 20 kohm gate feeds' own, 44 to 59 uS at
+  every corner and crossing (``lna_input``), and the LNA's gain at tt fell from 11.85
+  to 11.51 dB (``lna``).
+
+Mixer and hold capacitors
+-------------------------
+
+Hold-node ripple at the LO rate
+  At tt with a 20 mV EMF each hold node (``x1.bip``, ``x1.bin``) moves by about 39 mV
+  peak to peak at twice the LO rate, as large as the IF on it. The plot below is from
+  ``make figures`` (bench ``waveforms`` at tt): each hold node rises while its own
+  switches conduct (g0 and g180 for I) and drops within about 25 ps when they open.
+  The swing is common mode: bip and bin move together, and their difference moves by
+  1.3 mV peak to peak (3.1 mV for Q). At turn-off each switch's channel charge and
+  gate overlap put about 14 fC on each side, and the 1.2 pF capacitors sit across the
+  pair, so for common mode a hold node has only its 0.3 pF to vss. The difference,
+  which carries the signal, sees 5.1 pF a side. The summing nodes move by 1.8 mV peak
+  to peak, common mode, which the op-amp rejects, so the ripple costs no gain, noise
+  or linearity that the chain, noise and test-mode benches can see, and the capacitors
+  were not resized. The shared node's steps of about 35 mV between phases are the
+  held I and Q voltages seen back through each switch pair, as expected in a
+  voltage-mode passive mixer.
+
+  .. image:: figures/hold_ripple.png
 
 Baseband op-amp
 ---------------
@@ -187,3 +221,13 @@ Chain run time
   side with m = 4, each with the kit's mult set to the same number so that the mismatch
   draw is scaled to the whole group. The same run takes 3.1 CPU minutes, and the lna,
   bb_opamp and stability benches print the same figures as before.
+
+Noise estimate through the ideal conversion
+  The noise command combined the LNA's gain with every switch off, the ideal 25%
+  conversion of 0.90 and the baseband's gain with a switch held. That product read
+  26.96 dB at tt and 25.25 dB at fast, where the chain bench measured 26.23 and 24.60.
+  The baseband dominates the noise, so the figure was optimistic by about as much. The
+  command now runs its own short chain transient (``benches/noise_gain.sp``, 300 ns
+  with one IF period as the window) and combines through that gain, with the LNA's
+  harmonics scaled against the fundamental. At tt it reads 26.225 dB against the
+  chain's 26.23, and goals hold the two within 0.2 dB at tt, slow and fast.
