@@ -1,4 +1,5 @@
 bb_opamp block testbench: open-loop gain, GBW, input range, stage gain
+.include fixture.spice
 .include ../cells/bb_stage.spice
 
 * supplies
@@ -16,8 +17,8 @@ fbias2 vdd ib2 vsense 1
 xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.35 l=139.1
 xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.35 l=74.9
 
-* Load of the next stage: 20 kohm to a virtual ground at vdd/2 and 0.5 pF a side.
-vvg vg 0 {vdd/2}
+* next stage on both the stage and the open-loop op-amp, as in the chain
+xloads op on outp outn 0 next_stage_loads
 
 * stage with the mixer as source
 * Each side is an EMF at vdd/3 through 1 kohm (four times the LNA output
@@ -27,10 +28,6 @@ vsn en 0 dc {vdd/3} ac 0.5 180
 xrsp ep sp 0 sky130_fd_pr__res_high_po w=5.73 l=16.3
 xrsn en sn 0 sky130_fd_pr__res_high_po w=5.73 l=16.3
 xst sp sn op on vcm ib1 vdd 0 bb_stage
-xrlsp op vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xrlsn on vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xclsp op 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xclsn on 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * op-amp open loop
 * The same network and load as the stage, but the summing nodes float and the
@@ -43,10 +40,6 @@ xnet nsp nsn nump numn outp outn 0 bb_network
 xrnp nsp ep0 0 sky130_fd_pr__res_high_po w=5.73 l=16.3
 xrnn nsn ep0 0 sky130_fd_pr__res_high_po w=5.73 l=16.3
 vep0 ep0 0 {vdd/3}
-xrlp outp vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xrln outn vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xclp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcln outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 gservo srv 0 outp outn 1u
 cservo srv 0 10u

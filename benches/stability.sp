@@ -1,4 +1,5 @@
 bb_stage stability: differential and common-mode loop gain by Tian's method
+.include fixture.spice
 .include ../cells/bb_stage.spice
 
 vdd vdd 0 {vdd}
@@ -31,12 +32,10 @@ xnet sp sn sump sumn yp yn 0 bb_network
 xcore sump sumn xp xn cmy vbp ib vdd 0 bb_opamp_core
 xcmfb yp yn vcm cmx vbp vdd 0 bb_cmfb
 
-* next stage: 20 kohm to a virtual ground at vdd/2 and 0.5 pF a side
-vvg vg 0 {vdd/2}
-xrlp yp vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xrln yn vg 0 sky130_fd_pr__res_high_po w=1.41 l=85.6
-xclp yp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcln yn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+* next stage, virtual ground at vcm as in the chain
+vvg vg 0 {0.35*vdd}
+xloadp yp vg 0 next_stage
+xloadn yn vg 0 next_stage
 
 * probes
 * The n side probes are turned round, so equal AC magnitudes inject a pure
