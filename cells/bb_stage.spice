@@ -14,16 +14,20 @@ xchd2 inn inp sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 xchp inp vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
-* R1, 5 kohm
-xr1p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xr1n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+* R1, 4.5 kohm
+* Lower than the 5 kohm first chosen, because R1 is the largest baseband noise
+* term. It makes the RF gain a little more sensitive to the mixer source (LO
+* pulse width, switch resistance), which the test-mode tracking sees. R2 and C2
+* follow R1, so gain and pole stay put.
+xr1p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=18.45
+xr1n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=18.45
 
-* R2, 32 kohm (a little over 5 times R1 and source, for the finite loop gain),
-* and C2 for a pole near 47 MHz
-xr2p sump outn vss sky130_fd_pr__res_high_po w=1.41 l=137.6
-xr2n sumn outp vss sky130_fd_pr__res_high_po w=1.41 l=137.6
-xc2p sump outn sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
-xc2n sumn outp sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+* R2, 29.4 kohm (a little over 5 times R1 and source, for the finite loop
+* gain), and C2 for a pole near 47 MHz
+xr2p sump outn vss sky130_fd_pr__res_high_po w=1.41 l=126.6
+xr2n sumn outp vss sky130_fd_pr__res_high_po w=1.41 l=126.6
+xc2p sump outn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+xc2n sumn outp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
 
 * wire estimate
 cwsp sump 0 10f
