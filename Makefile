@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings
+.PHONY: all chain test pytest signoff setup lock crossings layout
 
 all: chain
 
@@ -35,3 +35,7 @@ crossings: setup
 	      || echo "exit status $$?" >> doc/crossings.txt; \
 	  done; \
 	done
+
+# rxcore layout, drawn with klayout.db
+layout:
+	$(PYTHON) layout/rxcore.py build/gds/rxcore.gds

@@ -75,10 +75,4 @@ xrdn outn vss vss sky130_fd_pr__res_high_po w=1.41 l=7.18
 * output common-mode tap, 40 kohm a side
 xrcp outp vcm_lna vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrcn outn vcm_lna vss sky130_fd_pr__res_high_po w=0.35 l=40
-
-* wire estimate
-cwinp inp vss 5f
-cwinn inn vss 5f
-cwoutp outp vss 15f
-cwoutn outn vss 15f
 .ends lna

@@ -5,7 +5,4 @@
 * 84% of the supply and the switch barely on above its 0.55 V source.
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 ad=2.465 as=2.465 pd=17.58 ps=17.58
-
-* route to the two switch gates, wire estimate
-cwgate out vss 10f
 .ends lo_final
