@@ -43,10 +43,13 @@ ROW_PITCH = PAIR_W + 2 * (ENDCAP + BAR_GAP + BAR + 0.30 + TAP / 2)
 BANK_GAP = 2.4                  # pair array edge to the first resistor
 SIDE_LINE = 1.3                 # vbias lines beside the pair array
 TRUNK_OUT, TRUNK_IN = 1.0, 5.0  # met3 trunks, from the array's centre line
-TRUNK_OUT_W, TRUNK_IN_W = 1.0, 0.6
+TRUNK_OUT_W, TRUNK_IN_W = 0.6, 0.6
 SWITCH_GAP = 1.0
 CHAIN_GAP = 0.8
 TRACK_PITCH, TRACK_W = 0.8, 0.4
+BUS = 0.3                       # shared-node buses in met2
+BUS_LOW, BUS_HIGH = 0.23, 1.48  # outp and outn buses in a pair row, from the diffusion's lower edge
+M4_W = 0.5
 DRIVER_PITCH = 2.8
 MIM_OFFSET = 4.6                # capacitor centres from the array's centre line
 
@@ -263,7 +266,7 @@ def pair_array(d):
                 for bar in (top_bar, bottom_bar):
                     d.li_to_met1(middle, bar)
                     d.via1(middle, bar)
-                bus = y0 + (0.45 if kind == "p" else 1.26)
+                bus = y0 + (BUS_LOW if kind == "p" else BUS_HIGH)
                 d.via1(middle, bus)
             elif kind == "replica":
                 d.via1(middle, y0 + PAIR_W / 2)
@@ -284,8 +287,8 @@ def pair_array(d):
         rail_right = strip_x[2 * last_pair + 1] + 0.3
         rails["inp"].append(d.box("met2", rail_left, top_bar - 0.2, rail_right, top_bar + 0.2))
         rails["inn"].append(d.box("met2", rail_left, bottom_bar - 0.2, rail_right, bottom_bar + 0.2))
-        rails["outp"].append(d.box("met2", rail_left, y0 + 0.15, rail_right, y0 + 0.75))
-        rails["outn"].append(d.box("met2", rail_left, y0 + 0.96, rail_right, y0 + 1.56))
+        rails["outp"].append(d.box("met2", rail_left, y0 + BUS_LOW - BUS / 2, rail_right, y0 + BUS_LOW + BUS / 2))
+        rails["outn"].append(d.box("met2", rail_left, y0 + BUS_HIGH - BUS / 2, rail_right, y0 + BUS_HIGH + BUS / 2))
 
     # tap grid: a stripe between rows and a column at each end
     last_top = (PAIR_ROWS - 1) * ROW_PITCH + PAIR_W
@@ -320,7 +323,7 @@ def switch_array(d, centre, y0):
     top = y0 + SWITCH_W
     pad_y = top + ENDCAP + BAR_GAP + BAR / 2
     tracks = {f"g{phase}": pad_y + 1.0 + k * TRACK_PITCH for k, phase in enumerate((0, 90, 180, 270))}
-    outp_y, outn_y, bb_y = y0 + 3.4, y0 + 5.0, y0 + 0.7
+    outp_y, outn_y, bb_y = y0 + 2.6, y0 + 5.4, y0 + 0.5
     bb_boxes = {}
     for index, (bb, phases) in enumerate(chains):
         x0 = left + index * (chain_width + CHAIN_GAP)
@@ -338,14 +341,12 @@ def switch_array(d, centre, y0):
             d.box("met1", middle - 0.13, pad_y, middle + 0.13, tracks[phase] + 0.17)
             d.via1(middle, tracks[phase])
             d.via1(middle, outp_y if k == 0 else outn_y)
-            d.via1(middle, (outp_y if k == 0 else outn_y) + 0.32)
         for k in (0, 2, 4):
             d.via1(strip_x[k], bb_y)
-            d.via1(strip_x[k], bb_y + 0.32)
-        bb_boxes[bb] = d.box("met2", strip_x[0] - 0.13, bb_y - 0.3, strip_x[4] + 0.13, bb_y + 0.62)
+        bb_boxes[bb] = d.box("met2", strip_x[0] - 0.13, bb_y - BUS / 2, strip_x[4] + 0.13, bb_y + BUS / 2)
     right = left + total
-    buses = {"outp": d.box("met2", left, outp_y - 0.3, right, outp_y + 0.62),
-             "outn": d.box("met2", left, outn_y - 0.3, right, outn_y + 0.62)}
+    buses = {"outp": d.box("met2", left, outp_y - BUS / 2, right, outp_y + BUS / 2),
+             "outn": d.box("met2", left, outn_y - BUS / 2, right, outn_y + BUS / 2)}
     for phase, y in tracks.items():
         d.box("met2", left - 0.2, y - TRACK_W / 2, right + 0.2, y + TRACK_W / 2)
     return {"left": left, "right": right, "tracks": tracks, "buses": buses, "bb": bb_boxes, "top": max(tracks.values()) + TRACK_W / 2}
@@ -512,7 +513,7 @@ def main(path):
     for name in ("outp", "outn"):
         x1, x2 = pair["trunks"][name]
         bus = switches["buses"][name]
-        d.box("met3", x1, pair["bottom"] + 0.5, x2, bus[3])
+        d.box("met3", x1, pair["bottom"] + 0.5, x2, bus[3] + 0.2)
         d.via2_array(x1, bus[1], x2, bus[3])
     for name, box in switches["bb"].items():
         d.label("met2", name, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
@@ -565,22 +566,23 @@ def main(path):
         x1, x2 = pair["trunks"][name]
         top = caps[cap][1]
         xc = (top[0] + top[2]) / 2
-        d.via3_array(x1, level - 0.3, x2, level + 0.3)
-        d.box("met4", min(x1, xc - 0.5), level - 0.3, max(x2, xc + 0.5), level + 0.3)
-        d.box("met4", xc - 0.5, top[1] + 0.5, xc + 0.5, level + 0.3)
+        d.via3_array(x1, level - M4_W / 2, x2, level + M4_W / 2)
+        d.box("met4", min(x1, xc - M4_W / 2), level - M4_W / 2, max(x2, xc + M4_W / 2), level + M4_W / 2)
+        d.box("met4", xc - M4_W / 2, top[1] + 0.5, xc + M4_W / 2, level + M4_W / 2)
     for name, bank in (("outp", "p"), ("outn", "n")):
         x1, x2 = pair["trunks"][name]
         strap = banks[bank]["strap"]
         level = 6.0
-        d.via3_array(x1, level - 0.3, x2, level + 0.3)
+        d.via3_array(x1, level - M4_W / 2, x2, level + M4_W / 2)
         xs = (strap[0] + strap[2]) / 2
-        d.box("met4", min(x1, xs - 0.5), level - 0.3, max(x2, xs + 0.5), level + 0.3)
-        d.box("met4", xs - 0.5, strap[1], xs + 0.5, level + 0.3)
+        d.box("met4", min(x1, xs - M4_W / 2), level - M4_W / 2, max(x2, xs + M4_W / 2), level + M4_W / 2)
+        d.box("met4", xs - M4_W / 2, strap[1], xs + M4_W / 2, level + M4_W / 2)
         d.via1_array(xs - 0.5, strap[1], xs + 0.5, strap[3])
         d.box("met2", xs - 0.5, strap[1], xs + 0.5, strap[3])
         d.via2_array(xs - 0.5, strap[1], xs + 0.5, strap[3])
         d.box("met3", xs - 0.5, strap[1], xs + 0.5, strap[3])
         d.via3_array(xs - 0.5, strap[1], xs + 0.5, strap[3])
+        d.box("met4", xs - 0.5, strap[1], xs + 0.5, strap[3])
 
     # nfet mirror ground down to the inner dummy of the outp bank
     dummy_top = banks["p"]["inner_dummy"][1]
