@@ -20,8 +20,9 @@ chain: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/rxcore.toml
 
 test: setup pytest signoff
 
