@@ -14,7 +14,7 @@ SWITCH_W, SWITCH_L = 8.0, 0.15
 DRIVER_NW, DRIVER_PW, DRIVER_L = 8.5, 20.0, 0.15
 NMIRROR_W, NMIRROR_L = 10.0, 2.0
 PMIRROR_W, PMIRROR_L = 40.0, 1.0
-PMIRROR_FINGER_W = 20.0         # each 40 um device drawn as two fingers
+PMIRROR_FINGER_W = PMIRROR_W / 2   # each device is one two-finger unit
 PMIRROR_DIODES, PMIRROR_OUTPUTS = 2, 8
 GATE_RES = (0.35, 19.6)
 CM_RES = (0.35, 40.0)
@@ -102,11 +102,13 @@ class Drawing:
 
     # contact stacks
 
-    def sd_column(self, xc, y1, y2):
-        """Contacts on a diffusion strip from li to met1. Returns the met1 box."""
+    def sd_column(self, xc, y1, y2, strap=True):
+        """Contacts on a diffusion strip, up to a met1 strap unless strap is false. Returns the top box."""
         centres = self.cuts("licon", xc - 0.085, y1 + 0.06, xc + 0.085, y2 - 0.06)
         ys = [y for _, y in centres]
         li = self.box("li", xc - 0.085, min(ys) - 0.165, xc + 0.085, max(ys) + 0.165)
+        if not strap:
+            return li
         centres = self.cuts("mcon", xc - 0.085, li[1], xc + 0.085, li[3])
         ys = [y for _, y in centres]
         return self.box("met1", xc - 0.13, min(ys) - 0.145, xc + 0.13, max(ys) + 0.145)
@@ -160,7 +162,9 @@ class Drawing:
         else:
             self.cuts("licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
             li = self.box("li", (x1 + x2) / 2 - 0.085, y1 + 0.04, (x1 + x2) / 2 + 0.085, y2 - 0.04)
-        self.cuts("mcon", li[0] + 0.03, li[1], li[2] - 0.03, li[3]) if horizontal else \
+        if horizontal:
+            self.cuts("mcon", li[0] + 0.03, li[1], li[2] - 0.03, li[3])
+        else:
             self.cuts("mcon", li[0], li[1] + 0.03, li[2], li[3] - 0.03)
         xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
         if horizontal:
@@ -179,14 +183,14 @@ class Drawing:
 
     # devices
 
-    def mos_row(self, x0, y0, width, length, gates, sd=SD):
+    def mos_row(self, x0, y0, width, length, gates, sd=SD, bare=()):
         """Diffusion with shared source/drain strips. Returns gate left edges, strip centres and strip met1 boxes."""
         pitch = length + sd
         x_end = x0 + gates * pitch + sd
         self.box("diff", x0, y0, x_end, y0 + width)
         gate_x = [snap(x0 + sd + i * pitch) for i in range(gates)]
         strip_x = [snap(x0 + sd / 2 + i * pitch) for i in range(gates + 1)]
-        straps = [self.sd_column(x, y0, y0 + width) for x in strip_x]
+        straps = [self.sd_column(x, y0, y0 + width, index not in bare) for index, x in enumerate(strip_x)]
         return gate_x, strip_x, straps, x_end
 
     def resistor(self, x, y, width, length):
@@ -238,7 +242,10 @@ def pair_array(d):
         pattern = ["p", "n"] if row % 2 == 0 else ["n", "p"]
         kinds += [pattern[k % 2] for k in range(PAIR_UNITS)]
         kinds += [kinds[1], "tie"]
-        gate_x, strip_x, straps, _ = d.mos_row(0, y0, PAIR_W, PAIR_L, gates)
+        # Pair drains keep only li along the finger, with one met1 pad at their bus, because full
+        # met1 straps beside the source straps added about 10 fF to each side of the shared node.
+        drains = [2 * unit + 1 for unit, kind in enumerate(kinds) if kind in ("p", "n")]
+        gate_x, strip_x, straps, _ = d.mos_row(0, y0, PAIR_W, PAIR_L, gates, bare=drains)
         d.box("nsdm", -0.125, y0 - 0.125, width + 0.125, top + 0.125)
 
         first_pair, last_pair = 2, units - 3
@@ -267,6 +274,7 @@ def pair_array(d):
                     d.li_to_met1(middle, bar)
                     d.via1(middle, bar)
                 bus = y0 + (BUS_LOW if kind == "p" else BUS_HIGH)
+                d.li_to_met1(middle, bus)
                 d.via1(middle, bus)
             elif kind == "replica":
                 d.via1(middle, y0 + PAIR_W / 2)
@@ -291,7 +299,6 @@ def pair_array(d):
         rails["outn"].append(d.box("met2", rail_left, y0 + BUS_HIGH - BUS / 2, rail_right, y0 + BUS_HIGH + BUS / 2))
 
     # tap grid: a stripe between rows and a column at each end
-    last_top = (PAIR_ROWS - 1) * ROW_PITCH + PAIR_W
     stripes = [-tap_offset] + [row * ROW_PITCH + PAIR_W + tap_offset for row in range(PAIR_ROWS)]
     vss_rails = []
     for y in stripes:
@@ -448,7 +455,6 @@ def load_banks(d, pair):
 def mirrors(d, centre, y0, side_line):
     """pfet mirror (diodes in the middle) above the drivers, nfet mirror to its left."""
     units = PMIRROR_DIODES + PMIRROR_OUTPUTS
-    fingers_per_device = round(2 * PMIRROR_W / PMIRROR_FINGER_W) // 2 * 1
     kinds = ["out"] * (PMIRROR_OUTPUTS // 2) + ["diode"] * PMIRROR_DIODES + ["out"] * (PMIRROR_OUTPUTS // 2)
     gates = 2 * units
     width = gates * PMIRROR_L + (gates + 1) * SD
