@@ -50,6 +50,8 @@ TRACK_PITCH, TRACK_W = 0.8, 0.4
 BUS = 0.3                       # shared-node buses in met2
 BUS_LOW, BUS_HIGH = 0.23, 1.48  # outp and outn buses in a pair row, from the diffusion's lower edge
 M4_W = 0.5
+SUPPLY_W = 2.0                  # vdd in met3 down both outer edges
+VSS_COLUMN_W = 0.8              # met1 over the pair array's end tap columns
 DRIVER_PITCH = 2.8
 MIM_OFFSET = 4.6                # capacitor centres from the array's centre line
 
@@ -57,7 +59,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "npc": (95, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "boundary": (235, 4),
+    "nsdm": (93, 44), "psdm": (94, 20),
 }
 LABEL_PURPOSE = 5
 
@@ -117,22 +119,15 @@ class Drawing:
         self.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         return self.box("met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
 
-    def via1(self, x, y, horizontal=False):
+    def via1(self, x, y):
         self.box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-        wide, narrow = 0.16, 0.13
-        dx, dy = (wide, narrow) if horizontal else (narrow, wide)
-        self.box("met1", x - dx, y - dy, x + dx, y + dy)
-        self.box("met2", x - dx, y - dy, x + dx, y + dy)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
     def via2(self, x, y):
         self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-    def via3(self, x, y):
-        self.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-        self.box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-        self.box("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
 
     def via1_array(self, x1, y1, x2, y2):
         self.cuts("via1", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
@@ -155,20 +150,15 @@ class Drawing:
         """Substrate or well tap with its li and met1 rail."""
         self.box("tap", x1, y1, x2, y2)
         self.box(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        horizontal = (x2 - x1) > (y2 - y1)
-        if horizontal:
-            self.cuts("licon", x1 + 0.12, y1 + 0.06, x2 - 0.12, y2 - 0.06)
-            li = self.box("li", x1 + 0.04, (y1 + y2) / 2 - 0.085, x2 - 0.04, (y1 + y2) / 2 + 0.085)
-        else:
-            self.cuts("licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
-            li = self.box("li", (x1 + x2) / 2 - 0.085, y1 + 0.04, (x1 + x2) / 2 + 0.085, y2 - 0.04)
-        if horizontal:
-            self.cuts("mcon", li[0] + 0.03, li[1], li[2] - 0.03, li[3])
-        else:
-            self.cuts("mcon", li[0], li[1] + 0.03, li[2], li[3] - 0.03)
         xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
-        if horizontal:
+        if (x2 - x1) > (y2 - y1):
+            self.cuts("licon", x1 + 0.12, y1 + 0.06, x2 - 0.12, y2 - 0.06)
+            li = self.box("li", x1 + 0.04, yc - 0.085, x2 - 0.04, yc + 0.085)
+            self.cuts("mcon", li[0] + 0.03, li[1], li[2] - 0.03, li[3])
             return self.box("met1", x1, yc - metal / 2, x2, yc + metal / 2)
+        self.cuts("licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12)
+        li = self.box("li", xc - 0.085, y1 + 0.04, xc + 0.085, y2 - 0.04)
+        self.cuts("mcon", li[0], li[1] + 0.03, li[2], li[3] - 0.03)
         return self.box("met1", xc - metal / 2, y1, xc + metal / 2, y2)
 
     def tap_column(self, x1, y1, x2, y2, metal=TAP):
@@ -184,14 +174,15 @@ class Drawing:
     # devices
 
     def mos_row(self, x0, y0, width, length, gates, sd=SD, bare=()):
-        """Diffusion with shared source/drain strips. Returns gate left edges, strip centres and strip met1 boxes."""
+        """Diffusion with shared source/drain strips. Returns gate left edges, strip centres and the diffusion's end."""
         pitch = length + sd
         x_end = x0 + gates * pitch + sd
         self.box("diff", x0, y0, x_end, y0 + width)
         gate_x = [snap(x0 + sd + i * pitch) for i in range(gates)]
         strip_x = [snap(x0 + sd / 2 + i * pitch) for i in range(gates + 1)]
-        straps = [self.sd_column(x, y0, y0 + width, index not in bare) for index, x in enumerate(strip_x)]
-        return gate_x, strip_x, straps, x_end
+        for index, x in enumerate(strip_x):
+            self.sd_column(x, y0, y0 + width, index not in bare)
+        return gate_x, strip_x, x_end
 
     def resistor(self, x, y, width, length):
         """res_high_po strip from (x, y) up, body of the given length. Returns the bottom and top met1 heads."""
@@ -228,7 +219,6 @@ def pair_array(d):
     gates = 2 * units
     width = gates * PAIR_L + (gates + 1) * SD
     centre = width / 2
-    pitch = PAIR_L + SD
     bar_offset = ENDCAP + BAR_GAP + BAR / 2
     tap_offset = bar_offset + BAR / 2 + 0.30 + TAP / 2
     tap_left, tap_right = -0.40 - TAP, width + 0.40 + TAP
@@ -245,7 +235,7 @@ def pair_array(d):
         # Pair drains keep only li along the finger, with one met1 pad at their bus, because full
         # met1 straps beside the source straps added about 10 fF to each side of the shared node.
         drains = [2 * unit + 1 for unit, kind in enumerate(kinds) if kind in ("p", "n")]
-        gate_x, strip_x, straps, _ = d.mos_row(0, y0, PAIR_W, PAIR_L, gates, bare=drains)
+        gate_x, strip_x, _ = d.mos_row(0, y0, PAIR_W, PAIR_L, gates, bare=drains)
         d.box("nsdm", -0.125, y0 - 0.125, width + 0.125, top + 0.125)
 
         first_pair, last_pair = 2, units - 3
@@ -306,6 +296,8 @@ def pair_array(d):
     for x in (tap_left, tap_right - TAP):
         for low, high in zip(stripes, stripes[1:]):
             d.tap_column(x, low + TAP / 2, x + TAP, high - TAP / 2)
+    d.box("met1", tap_left + TAP - VSS_COLUMN_W, stripes[0] - TAP / 2, tap_left + TAP, stripes[-1] + TAP / 2)
+    d.box("met1", tap_right - TAP, stripes[0] - TAP / 2, tap_right - TAP + VSS_COLUMN_W, stripes[-1] + TAP / 2)
 
     # met3 trunks
     bottom, top = stripes[0], stripes[-1]
@@ -334,7 +326,7 @@ def switch_array(d, centre, y0):
     bb_boxes = {}
     for index, (bb, phases) in enumerate(chains):
         x0 = left + index * (chain_width + CHAIN_GAP)
-        gate_x, strip_x, straps, x_end = d.mos_row(x0, y0, SWITCH_W, SWITCH_L, 4, sd=SD_SWITCH)
+        gate_x, strip_x, x_end = d.mos_row(x0, y0, SWITCH_W, SWITCH_L, 4, sd=SD_SWITCH)
         d.box("nsdm", x0 - 0.125, y0 - 0.125, x_end + 0.125, top + 0.125)
         for g in gate_x:
             d.box("poly", g, y0 - ENDCAP, g + SWITCH_L, pad_y + BAR / 2)
@@ -373,9 +365,9 @@ def drivers(d, centre, y0, tracks):
     vss = d.tap_stripe(left, tap_y - TAP / 2, right, tap_y + TAP / 2)
     vdd = d.tap_stripe(left, ntap_y - TAP / 2, right, ntap_y + TAP / 2, implant="nsdm", metal=0.8)
     d.box("nwell", left - 0.4, pfet_y - 0.6, right + 0.4, ntap_y + TAP / 2 + 0.4)
-    for k, (x0, phase) in enumerate(zip(xs, (0, 90, 180, 270))):
-        ngate, nstrip, _, n_end = d.mos_row(x0, nfet_y, DRIVER_NW / 2, DRIVER_L, 2, sd=SD_SWITCH)
-        pgate, pstrip, _, _ = d.mos_row(x0, pfet_y, DRIVER_PW / 2, DRIVER_L, 2, sd=SD_SWITCH)
+    for x0, phase in zip(xs, (0, 90, 180, 270)):
+        ngate, nstrip, n_end = d.mos_row(x0, nfet_y, DRIVER_NW / 2, DRIVER_L, 2, sd=SD_SWITCH)
+        pgate, pstrip, _ = d.mos_row(x0, pfet_y, DRIVER_PW / 2, DRIVER_L, 2, sd=SD_SWITCH)
         d.box("nsdm", x0 - 0.125, nfet_y - 0.125, n_end + 0.125, nfet_y + DRIVER_NW / 2 + 0.125)
         d.box("psdm", x0 - 0.125, pfet_y - 0.125, n_end + 0.125, pfet_top + 0.125)
         for g in ngate:
@@ -425,7 +417,7 @@ def load_banks(d, pair):
 
         # vss bus under the bank, joined to the pair array's bottom rail
         bus_y = -RES_HEAD - RPM_MARGIN_Y - 0.6
-        bus = d.box("met1", at(outer - RPM_MARGIN_X), bus_y - 0.3, at(pair["tap_left"] + TAP), bus_y + 0.3)
+        d.box("met1", at(outer - RPM_MARGIN_X), bus_y - 0.3, at(pair["tap_left"] + TAP), bus_y + 0.3)
         column = pair["tap_left"] if sign > 0 else pair["tap_right"] - TAP
         d.box("met1", column, bus_y - 0.3, column + TAP, pair["bottom"] + 0.2)
 
@@ -447,8 +439,8 @@ def load_banks(d, pair):
         # cm segments joined at the top
         far_top, near_top = kinds["cm_far"][0][1], kinds["cm_near"][0][1]
         d.box("met1", min(far_top[0], near_top[0]), far_top[3] - 0.6, max(far_top[2], near_top[2]), far_top[3] - 0.1)
-        found[side] = {"strap": strap, "gate": kinds["gate"][0], "inner_dummy": kinds["dummy"][0], "cm_far": kinds["cm_far"][0], "up": kinds["up"],
-                       "outer": at(outer - RPM_MARGIN_X), "bus_y": bus_y}
+        found[side] = {"strap": strap, "gate": kinds["gate"][0], "inner_dummy": kinds["dummy"][0],
+                       "cm_far": kinds["cm_far"][0], "up": kinds["up"], "outer": at(outer - RPM_MARGIN_X)}
     return found
 
 
@@ -462,7 +454,7 @@ def mirrors(d, centre, y0, side_line):
     bar_y = y0 + BAR / 2
     row_y = bar_y + BAR / 2 + BAR_GAP + ENDCAP
     top = row_y + PMIRROR_FINGER_W
-    gate_x, strip_x, straps, x_end = d.mos_row(x0, row_y, PMIRROR_FINGER_W, PMIRROR_L, gates)
+    gate_x, strip_x, x_end = d.mos_row(x0, row_y, PMIRROR_FINGER_W, PMIRROR_L, gates)
     d.box("psdm", x0 - 0.125, row_y - 0.125, x_end + 0.125, top + 0.125)
     for g in gate_x:
         d.box("poly", g, bar_y - BAR / 2, g + PMIRROR_L, top + ENDCAP)
@@ -488,7 +480,7 @@ def mirrors(d, centre, y0, side_line):
     # nfet mirror: ibias diode, then the two outputs into pdiode
     nx0 = x0 - 3.0 - (3 * NMIRROR_L + 4 * SD)
     ny0 = row_y
-    ngate, nstrip, _, nx_end = d.mos_row(nx0, ny0, NMIRROR_W, NMIRROR_L, 3)
+    ngate, nstrip, nx_end = d.mos_row(nx0, ny0, NMIRROR_W, NMIRROR_L, 3)
     d.box("nsdm", nx0 - 0.125, ny0 - 0.125, nx_end + 0.125, ny0 + NMIRROR_W + 0.125)
     nbar = ny0 + NMIRROR_W + ENDCAP + BAR_GAP + BAR / 2
     for g in ngate:
@@ -555,7 +547,7 @@ def main(path):
         caps[name] = d.mim(centre + sign * MIM_OFFSET, mim_y, MIM_W, MIM_L)
 
     # inputs: trunks down into the capacitor plates and across to the gate resistors
-    for name, cap, bank, sign in (("inp", "cnn", "p", -1), ("inn", "cnp", "n", 1)):
+    for name, cap, bank in (("inp", "cnn", "p"), ("inn", "cnp", "n")):
         x1, x2 = pair["trunks"][name]
         plate = caps[cap][0]
         d.box("met3", x1, plate[3] - 0.5, x2, pair["bottom"])
@@ -616,17 +608,17 @@ def main(path):
     # vdd: met3 at both outer edges, from the pfet mirror's rail to the up resistors
     for name, bank in banks.items():
         sign = 1 if name == "p" else -1
-        x = bank["outer"] - sign * 1.5
+        x = bank["outer"] - sign * (1.0 + SUPPLY_W / 2)
         rail = mirror["vdd"]
         end = rail[0] + 0.5 if sign > 0 else rail[2] - 0.5
-        d.box("met3", x - 0.5, min(t[1] for _, t in bank["up"]), x + 0.5, rail[3])
-        d.box("met3", min(x, end) - 0.5, rail[1], max(x, end) + 0.5, rail[3])
+        d.box("met3", x - SUPPLY_W / 2, min(t[1] for _, t in bank["up"]), x + SUPPLY_W / 2, rail[3])
+        d.box("met3", min(x, end) - SUPPLY_W / 2, rail[1], max(x, end) + SUPPLY_W / 2, rail[3])
         d.via1_array(end - 0.4, rail[1], end + 0.4, rail[3])
         d.box("met2", end - 0.4, rail[1], end + 0.4, rail[3])
         d.via2_array(end - 0.4, rail[1], end + 0.4, rail[3])
         for _, top in bank["up"]:
             y1, y2 = top[1] + 0.3, top[3] - 0.3
-            d.box("met3", min(x, top[0]) - 0.5, y1, max(x, top[2]) + 0.5, y2)
+            d.box("met3", min(x, top[0]) - SUPPLY_W / 2, y1, max(x, top[2]) + SUPPLY_W / 2, y2)
             d.via1_array(top[0] + 0.3, y1, top[2] - 0.3, y2)
             d.box("met2", top[0] + 0.3, y1, top[2] - 0.3, y2)
             d.via2_array(top[0] + 0.3, y1, top[2] - 0.3, y2)
