@@ -99,6 +99,7 @@ supply, temperature and passive ranges, outside CI, and rewrites `doc/crossings.
 | Folder | Contents |
 |---|---|
 | cells | One SPICE subcircuit a block. rxfe.spice is the top level |
+| layout | The rxcore layout script (klayout.db), run by `make layout` into build/gds; `signoff/rxcore.toml` signs the drawn core off on its own |
 | benches | ngspice testbenches and their shared fixture (source, reference current, LO phases, next-stage load) |
 | rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate |
 | signoff | Sign-off configuration, the locked limits and the pending list |
