@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings figures FORCE
+.PHONY: all chain test pytest signoff setup lock crossings figures layout FORCE
 
 all: chain
 
@@ -20,8 +20,10 @@ chain: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/rxcore.toml
 	signoff run $(CONFIG)
+	signoff run signoff/rxfe_range.toml
 
 test: setup pytest signoff
 
@@ -49,3 +51,7 @@ crossings: setup
 figures: setup
 	signoff sim benches/figures.toml waveforms --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures/spec/waveforms/tt/waveforms.dat
+
+# rxcore layout, drawn with klayout.db
+layout:
+	$(PYTHON) layout/rxcore.py build/gds/rxcore.gds
