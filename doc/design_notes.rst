@@ -225,6 +225,89 @@ A gate that never turns off voided the lo bench
   bench now checks each gate's minimum first and reports minus one LO period as the gap
   when a gate never turns off.
 
+Overlap at the skewed corners
+  The gap is made by skewing rise against fall, so it moves wherever nfet and pfet
+  speeds part. At sf, 1.62 V, -40 C with high passives the lo bench read 2.2 ps, and
+  the worst of 10 mismatch samples there was -1.2 ps, an overlap. At ss, 1.62 V, 85 C
+  the chain collapses the other way: the weak second predriver inverter never pulls
+  its output below 0.19 V, the gates peak at 78% of the supply and the pulse is 55 ps.
+  Both are open (``signoff/pending``), after these attempts:
+
+  * A final stage that is a NOR of the predriver output and the preceding phase's
+    gate. Pulse plus gap is one quarter period (102.3 ps), and the gap becomes a full
+    rise of a gate of about 190 fF through two series pfets: 39 ps at tt and 59 ps
+    at slow with a 43 ps pulse, and still 30 ps at tt with pfets ten times larger.
+  * The same with the pull-up pfet's gate passed from the preceding gate through an
+    nfet. The preceding gate must then discharge the large pfet's gate as well, and
+    the gap was 58 ps at tt.
+  * Ending each pulse on the next phase's request (a NAND of the own request and the
+    next phase's predriver output). Both edges then come from leading LO edges, but
+    the gap ran from -1.4 ps at fs, 1.98 V, 85 C to 41 ps at slow, at up to twice the
+    current.
+  * A NAND interlock in the predriver's last stage, where each phase's drive falls
+    only once the preceding phase's drive has risen. The lo_final inverter is kept,
+    and the gap is the NAND's fall plus the final stage's rise-fall difference. The
+    slow request path and the extra load on each drive node gave a gap of 49 ps at tt,
+    and the pulses collapsed at slow.
+  * Resizing the skewed chain, scanned over the twelve corners of both
+    configurations. A stronger second-inverter nfet (7 um) cures the collapse at
+    ss, 1.62 V, 85 C (gate peak 95%) but takes the gap to -9 ps at sf, 1.62 V, -40 C.
+    Every width that raises the sf gap (AOI pfets, second-inverter pfet, first-inverter
+    nfet, final nfet) raises the ss hot gap two to three times as much and collapses
+    the pulse there again. The spread between these two corners stayed at 24 ps or
+    more, which a quarter period of 102 ps with an 80 ps pulse at slow cannot hold.
+
+  A gap by construction costs one loaded stage of pulse, which the 80 ps pulse at slow
+  does not leave. The next step is a faster chain with the skew in one lightly loaded
+  stage, at more LO current.
+
+Layout
+------
+
+Tap grid joints
+  Vertical tap columns drawn straight across the horizontal tap stripes made contact
+  cuts overlap into non-rectangles and broke the licon, contact and li spacing rules.
+  Each column is now drawn in segments between stripes, overlapping them only in tap,
+  li and met1, with its cuts kept 0.2 um from the ends.
+
+Met1 notch at the column ends
+  A 0.4 um column strap stuck 0.055 um past the end of a stripe's rail and formed a
+  notch (m1.2). The column's met1 is now the width of the tap and ends with the stripe.
+
+Poly contact at the end of a gate bar
+  A poly contact centred on the outermost gate leaves under 0.05 um of poly beyond it.
+  The KLayout deck does not check this and Magic does (licon.8). The bars now run
+  0.08 um past the outer gates.
+
+Contacts off the li bar
+  The li over a gate bar first ran only from the first contact to the last, which left
+  the met1 pickups of the end units off the li (ct.4). The li now covers the whole bar.
+
+Outputs left off a bus
+  The vbias bus first spanned only between the side lines, so the outermost pfet mirror
+  outputs were not on it, and LVS saw two extra pfets. The bus now spans every strip.
+
+Ground through the substrate only
+  The nfet mirror's ptap reached vss only through the substrate, which the LVS treats
+  as open. It is now joined by a met2 drop to the vss dummy of its bank.
+
+Enclosures after narrowing
+  Narrowing the shared-node buses to 0.3 um left a via2 with too little met3 at the
+  trunk end and a via3 array outside the narrowed met4. The trunk now runs 0.2 um past
+  the bus, and the via stack has its own met4 pad.
+
+Resistor dummies and lengths
+  A dummy resistor is dropped by LVS only when both ends and its body are on one net,
+  so both ends are strapped to vss. Magic reports the drawn length of the poly-resistor
+  marker, so the marker is drawn at exactly the schematic length.
+
+Shared-node wiring
+  The first draw had 77 fF of wiring on each side of the shared node. Narrower buses
+  and leaving the pair drains in li with one met1 pad at their bus brought it to 56.5
+  fF and gained 0.5 dB of core gain at tt. Each output couples about 5 fF more to the
+  opposite input than to its own (9.4 against 4.3 fF), which adds to the neutralising
+  capacitors, so the input-conductance row runs on the extracted core.
+
 Measurement and benches
 -----------------------
 
