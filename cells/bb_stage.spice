@@ -22,12 +22,13 @@ xchn inn vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xr1p inp sump vss sky130_fd_pr__res_high_po w=1.41 l=18.45
 xr1n inn sumn vss sky130_fd_pr__res_high_po w=1.41 l=18.45
 
-* R2, 29.4 kohm (a little over 5 times R1 and source, for the finite loop
-* gain), and C2 for a pole near 47 MHz
-xr2p sump outn vss sky130_fd_pr__res_high_po w=1.41 l=126.6
-xr2n sumn outp vss sky130_fd_pr__res_high_po w=1.41 l=126.6
-xc2p sump outn sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
-xc2n sumn outp sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+* R2, 33 kohm (about 5.7 times R1 and source), and C2 for a pole near 47 MHz
+* One dB more than the first choice, because the extracted core left the chain
+* 0.4 dB over its limit at ff, 85 C, 1.62 V.
+xr2p sump outn vss sky130_fd_pr__res_high_po w=1.41 l=142.1
+xr2n sumn outp vss sky130_fd_pr__res_high_po w=1.41 l=142.1
+xc2p sump outn sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
+xc2n sumn outp sky130_fd_pr__cap_mim_m3_1 w=7.17 l=7.17
 
 * wire estimate
 cwsp sump 0 10f

@@ -56,12 +56,13 @@ xmn6 outn inn vss vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.18 ad=0.25 as=0.25 pd=2
 xmn7 outn inn vss vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.18 ad=0.25 as=0.25 pd=2 ps=2 m=10 mult=10
 
 
-* neutralisation, about 21 fF each
+* neutralisation, about 14 fF each
 * Cgd is 0.25 fF/um (gate charge against drain voltage), not Cdg, which is twice that. Any
-* excess over Cgd makes the input conductance negative above the output pole, worst at ss
-* and cold with the MIM at its high corner, so the capacitors are kept at about 0.7 of Cgd.
-xcnp outp inn sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
-xcnn outn inp sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+* excess over Cgd makes the input conductance negative above the output pole. The drawn
+* core adds about 5 fF more from each output to the opposite input than to its own, and
+* the MIM's high corner adds 20%, so the capacitors are about half of Cgd.
+xcnp outp inn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
+xcnn outn inp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 * load dividers, 356 ohm up and 1.9 kohm down, 300 ohm a side
 * ro of the pair already loads the node by about 1 kohm, so 300 ohm gives 230 ohm in all.

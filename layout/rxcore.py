@@ -22,7 +22,7 @@ CM_SEGMENTS = 2
 UP_RES = (5.73, 11.55)
 UP_RES_COUNT = 2
 DOWN_RES = (1.41, 7.18)
-MIM_W, MIM_L = 3.0, 3.0
+MIM_W, MIM_L = 2.5, 2.5
 
 # process rules used below (um)
 GRID = 0.005

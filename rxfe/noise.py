@@ -32,8 +32,10 @@ SOURCE_RESISTANCE = 200.0
 HARMONICS = (1, 3, 5, 7)
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
-# devices whose noise reaches the IF through the RF path, counted in the LNA run
-RF_SIDE = ("xlna", "xbias", "xiref", "xsource")
+# blocks whose noise reaches the IF through the RF path, counted in the LNA run
+RF_SIDE = ("xbias", "xiref", "xsource")
+CORE = ["x1", "xcore"]
+SWITCH_GATES = ("g0", "g90", "g180", "g270")
 
 
 def source_psd(resistance=SOURCE_RESISTANCE, temperature=REFERENCE_TEMPERATURE):
@@ -104,12 +106,48 @@ def device_totals(values):
     return totals
 
 
-def baseband_noise(values):
+def switch_instances(netlist):
+    """Instance names of the mixer switches in an extracted rxcore.
+
+    An extraction is flat and numbers its devices, so the switches are found as the
+    nfets whose gate is a switch-gate net. A schematic rxcore keeps them in xmix.
+    """
+    switches = set()
+    inside = False
+    for line in netlist.splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "rxcore"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5 and "nfet" in fields[5] \
+                and fields[2] in SWITCH_GATES:
+            switches.add(fields[0])
+    return switches
+
+
+def baseband_noise(values, switches=()):
+    """Noise added after the LNA: every device but the RF side's.
+
+    In the core, only the mixer switches count; the LNA's own noise at the IF is
+    moved away from the IF by the switching, and is left out.
+    """
     totals = device_totals(values)
     if not totals:
         raise MeasurementError("the baseband run gave no device noise")
-    return sum(value ** 2 for name, value in totals.items()
-               if not any(part in name.split(".") for part in RF_SIDE))
+    added = 0.0
+    for name, value in totals.items():
+        parts = name.split(".")
+        if any(part in RF_SIDE for part in parts):
+            continue
+        if parts[1:3] == CORE:
+            instance = parts[3] if len(parts) > 3 else ""
+            if instance != "xmix" and instance not in switches:
+                continue
+        added += value ** 2
+    return added
 
 
 def fill_deck(path, header, netlist):
@@ -166,7 +204,8 @@ def main():
         log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist), folder, "noise")
         values = parse_values(log, "@@ ")
         harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
-        added = baseband_noise(parse_values((folder / "baseband_noise.txt").read_text(), ""))
+        switches = switch_instances(Path(netlist).read_text())
+        added = baseband_noise(parse_values((folder / "baseband_noise.txt").read_text(), ""), switches)
         gains = chain_gain(folder, header, netlist)
         conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
         factor = noise_factor(harmonics, added, conversion_gain)

@@ -66,6 +66,32 @@ def test_device_totals_drop_the_parts():
     assert device_totals(values) == {"r.x1.rx": 2.0, "m.x1.xm1.msky": 3.0, "m.x1.xm10.msky": 4.0}
 
 
+def test_switches_of_an_extracted_core():
+    netlist = "\n".join([
+        ".subckt lna inp inn outp outn",
+        "X9 outp g0 bip vss sky130_fd_pr__nfet_01v8 w=8 l=0.15",
+        ".ends",
+        ".subckt rxcore rfp rfn g0 bip",
+        "X1 vss rfn outn vss sky130_fd_pr__nfet_01v8 w=1.71 l=0.18",
+        "X7 outp g0 bip vss sky130_fd_pr__nfet_01v8 w=8 l=0.15",
+        "X8 g90 d90 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15",
+        "X12 bqn g270 outp vss sky130_fd_pr__nfet_01v8 w=8 l=0.15",
+        "X3 outp vdd vss sky130_fd_pr__res_high_po_5p73 l=11.55",
+        "xmix outp outn g0 g90 g180 g270 bip bin bqp bqn vss mixer",
+        ".ends rxcore",
+    ])
+    assert noise.switch_instances(netlist) == {"x7", "x12"}
+
+
+def test_extracted_core_keeps_only_its_switches():
+    values = {"onoise.m.x1.xcore.x1.msky130_fd_pr__nfet_01v8": 3.0,
+              "onoise.m.x1.xcore.x7.msky130_fd_pr__nfet_01v8": 1.0,
+              "onoise_r.x1.xcore.x3.r1": 4.0,
+              "onoise.m.x1.xbbi.xamp.xcore.xm3a.msky130_fd_pr__nfet_01v8": 2.0}
+    assert noise.baseband_noise(values, {"x7"}) == pytest.approx(5.0)
+    assert noise.baseband_noise(values, set()) == pytest.approx(4.0)
+
+
 def test_baseband_noise_leaves_out_the_rf_side():
     values = {"onoise_m.x1.xcore.xlna.xm1.msky": 3.0, "onoise_m.x1.xbbi.xm2.msky": 2.0,
               "onoise_r.xiref.xr.rbody": 5.0, "onoise_m.x1.xcore.xmix.xs0p.msky": 1.0}
