@@ -38,8 +38,8 @@ test does not exist yet, the entry says so, and the item stands in ``signoff/pen
        slow corner's rise-fall skew makes it negative.
      - serious
      - Gap built into the predriver.
-     - ``lo_nonoverlap`` at every corner. The mismatch run of the ``lo`` bench is not in
-       CI yet.
+     - ``lo_nonoverlap`` at every corner, ``lo_gap_mismatch`` (10 samples at tt), and in
+       the range configuration ``lo_gap_range`` and ``lo_gap_skewed_mismatch``.
    * - With a fixed iref, slow cold transistors and low resistors leave the switches with
        50 mV of overdrive and the op-amp input above its range.
      - fatal
@@ -87,10 +87,141 @@ test does not exist yet, the entry says so, and the item stands in ``signoff/pen
        unchecked.
      - partly true
      - rxcore gets its own configuration of kind analog once drawn.
-     - Not covered yet: rxcore is not drawn.
+     - ``signoff/rxcore.toml``: DRC in the kit's KLayout deck and Magic, LVS, capacitance
+       extraction and the ``core_gain`` row. Both other configurations simulate the
+       extracted core.
    * - A 175 ohm load to vdd alone leaves the shared node near 1.3 V, where the switches
        do not turn on.
      - fatal
      - res_high_po divider to vdd and vss on each output.
      - ``conv_gain`` at every corner, and the ``testmode`` bench reads the LNA output
        common mode through the analog mux (``atest_vcm_lna``).
+
+Review of the first cut
+-----------------------
+
+The first cut was run at the crossings and skewed corners once it worked. Each case
+below was a failure or a missing proof, and each now has a row or stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise estimate read 10.32 dB at ff, 1.62 V, 85 C with low passives, and 9.79
+       dB at ss, 1.62 V, 85 C. The op-amp's first-stage loads (mostly 1/f) and R1 gave
+       most of the baseband's share.
+     - serious
+     - Degenerated first-stage loads, 250 uA a side in the first stage, R1 at 4.5 kohm.
+     - ``nf`` at tt, slow and fast, and ``nf_range`` at the nine range corners.
+   * - The estimate combined through the ideal 25% conversion and read 0.7 dB above the
+       chain's gain, so the noise figure was optimistic.
+     - serious
+     - The noise command runs its own chain transient and combines through that gain.
+     - Goals ``noise_gain_agreement_tt``, ``_slow`` and ``_fast`` (within 0.2 dB of the
+       chain), and ``tests/test_noise.py``.
+   * - LO phases overlap at sf, 1.62 V, -40 C (2.2 ps nominal, -1.2 ps worst of 10
+       samples), and the chain collapses at ss, 1.62 V, 85 C (gate peak 78%).
+     - serious
+     - Not mended. Four gap-by-construction circuits and a resizing of the skewed
+       chain were simulated and recorded in the design notes. None holds the gap and
+       the 80 ps pulse at slow together.
+     - ``lo_gap_range``, ``lo_gap_skewed_mismatch`` and ``lo_gate_peak_range`` in the
+       range configuration, which stand in ``signoff/pending``.
+   * - The LNA's input resistance was negative (-22.6 kohm at tt, -2.55 kohm at slow),
+       so the LNA could oscillate with an open RF pin.
+     - serious
+     - Neutralising capacitors at about half of Cgd, which leaves room for the drawn
+       core's crossed coupling and the MIM's high corner.
+     - ``lna_input_passive`` at tt, slow and fast and ``lna_input_passive_range``, the
+       least input conductance from 10 MHz to 30 GHz, on the extracted core.
+   * - Test-mode tracking had 0.21 dB of margin at slow on the schematic.
+     - minor
+     - Analysed: the LNA output pole moves with the resistor corner (about 0.45 dB at
+       slow), the baseband pole 0.1 dB, the mixer's pulse width and switch resistance
+       the rest. No circuit change; see the design notes.
+     - The ``tm_track`` goals at slow and fast, on the extracted core.
+   * - The stability bench returned the next-stage load to vdd/2, while the outputs sit
+       at 0.35 vdd.
+     - minor
+     - Both baseband benches take the load from the fixture.
+     - ``bb_stability`` and ``bb_cm_stability``.
+   * - Each hold node carried about 40 mV of LO-rate ripple, as large as the IF.
+     - minor
+     - Explained: it is common mode (charge injection onto 0.3 pF a side), 1.3 mV
+       differential. No resize.
+     - ``make figures`` (bench ``waveforms``) and the design notes.
+   * - The noise decks were strings inside the Python.
+     - minor
+     - Plain decks ``benches/noise.sp`` and ``benches/noise_gain.sp``, which the command
+       fills with the corner's header and netlist.
+     - ``tests/test_noise.py`` (``fill_deck``).
+   * - A gap made by skewing rise against fall is never run where nfet and pfet speeds
+       part, so the corners alone cannot show that phases never overlap.
+     - serious
+     - The range configuration runs the lo bench at sf and fs at both ends of supply and
+       temperature.
+     - ``lo_gap_range`` and ``lo_gap_skewed_mismatch`` (open, as above).
+
+Review of the changed plan
+--------------------------
+
+The changes after the first cut (neutralisation, the baseband's noise remedy, the noise
+estimate through the chain's own gain, the unchanged LO chain, the drawn core and the
+range configuration) were reviewed the same way, from the specification and the changed
+plan alone, with hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Neutralising capacitors at 0.7 of Cgd leave no margin once drawn. The extracted
+       core couples each output 5 fF more to the opposite input than to its own, and
+       the MIM's high corner adds 20% (area and edge), so the ratio reaches about 1.0 at
+       ff with high passives and the input conductance can go negative.
+     - serious
+     - Capacitors of 2.5 um (about 14 fF, half of Cgd), counting the drawn coupling.
+     - ``lna_input_passive`` and ``lna_input_passive_range`` on the extracted core at
+       twelve corners. Mismatch is not run on this row.
+   * - The LO gap at sf, 1.62 V, -40 C is 2.2 ps against the 5 ps target, before
+       mismatch, and the capacitance-only extraction leaves the switch gates' poly
+       resistance out, so the no-overlap claim is unproven there.
+     - serious
+     - Not mended (see the first-cut table). Gate resistance is not extracted.
+     - ``lo_gap_range`` and ``lo_gap_skewed_mismatch``, in ``signoff/pending``.
+   * - The op-amp's input common mode is about 0.87 of the mixer's plus 0.13 of vcm, and
+       the degeneration lifts the first-stage output, so the input pair could leave
+       saturation at sf, -40 C. Given as a risk, not shown.
+     - none shown
+     - None. The ``bb_opamp`` bench at sf and fs, 1.62 V, -40 C with high passives gave
+       an input range of 0 to 0.69 V and 0.17 to 0.84 V around a 0.54 V input.
+     - Run outside CI with the ``bb_opamp`` bench at those two corners.
+   * - The drawn core's 60 fF on each RF pin and 56 fF on each side of the shared node
+       could take the noise estimate at ff, 1.62 V, 85 C to about 10 dB. Given as a
+       risk.
+     - risk
+     - None needed: the extracted core reads 9.49 dB there.
+     - ``nf_range`` on the extracted core.
+   * - Test-mode tracking at ss with high resistors and ff with low resistors is not run
+       by the range configuration. Given as a risk.
+     - risk
+     - None needed: those are the slow and fast corners of the locked configuration.
+     - The ``tm_track`` goals, on the extracted core.
+   * - The conversion gain at the crossings is only recorded, though the noise command
+       already measures it.
+     - minor
+     - Rows on the noise command's I and Q gain over the range.
+     - ``conv_gain_range_i`` and ``conv_gain_range_q``.
+   * - The harmonic weight sin(k pi/4)/(k pi/4) must be taken against its value at the
+       fundamental, or k = 3 is 0.9 dB low.
+     - wrong
+     - Already so: harmonic k is scaled by its conversion over the fundamental's.
+     - ``tests/test_noise.py`` (k = 3 gives a third of the fundamental).
