@@ -50,7 +50,7 @@ crossings: setup
 # benches behind the plots in doc/figures, outside CI
 figures: setup
 	signoff sim benches/figures.toml waveforms --corner tt --samples 0
-	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures/spec/waveforms/tt/waveforms.dat
+	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures.sim.waveforms/spec/waveforms/tt/waveforms.dat
 
 # rxcore layout, drawn with klayout.db
 layout:

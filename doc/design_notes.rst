@@ -62,15 +62,15 @@ Mixer and hold capacitors
 -------------------------
 
 Hold-node ripple at the LO rate
-  At tt with a 20 mV EMF each hold node (``x1.bip``, ``x1.bin``) moves by about 39 mV
+  At tt with a 20 mV EMF each hold node (``x1.bip``, ``x1.bin``) moves by about 41 mV
   peak to peak at twice the LO rate, as large as the IF on it. The plot below is from
-  ``make figures`` (bench ``waveforms`` at tt): each hold node rises while its own
+  ``make figures`` (bench ``waveforms`` at tt, extracted core): each hold node rises while its own
   switches conduct (g0 and g180 for I) and drops within about 25 ps when they open.
   The swing is common mode: bip and bin move together, and their difference moves by
-  1.3 mV peak to peak (3.1 mV for Q). At turn-off each switch's channel charge and
+  1.6 mV peak to peak (2.7 mV for Q). At turn-off each switch's channel charge and
   gate overlap put about 14 fC on each side, and the 1.2 pF capacitors sit across the
   pair, so for common mode a hold node has only its 0.3 pF to vss. The difference,
-  which carries the signal, sees 5.1 pF a side. The summing nodes move by 1.8 mV peak
+  which carries the signal, sees 5.1 pF a side. The summing nodes move by 1.5 mV peak
   to peak, common mode, which the op-amp rejects, so the ripple costs no gain, noise
   or linearity that the chain, noise and test-mode benches can see, and the capacitors
   were not resized. The shared node's steps of about 35 mV between phases are the

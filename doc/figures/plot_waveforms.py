@@ -1,7 +1,7 @@
 """Writes hold_ripple.png from the waveforms bench: gates, shared node and hold nodes over two LO cycles.
 
 Run after `make figures`, from the project root:
-PYTHONPATH=. python3 doc/figures/plot_waveforms.py build/signoff/figures/spec/waveforms/tt/waveforms.dat
+PYTHONPATH=. python3 doc/figures/plot_waveforms.py build/signoff/figures.sim.waveforms/spec/waveforms/tt/waveforms.dat
 """
 
 import sys
