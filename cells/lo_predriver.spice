@@ -23,8 +23,11 @@ xbp gate gatebar vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 xbn gate gatebar vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * second inverter, drives lo_final (28.5 um) and the route into the core
+* A 5 um nfet keeps the ss, 1.62 V, 85 C corner switching (gate peak 88% against
+* 78% at 4.5 um, and 22 dB of chain gain against 10), at the price of the gap at
+* sf, 1.62 V, -40 C (-4.6 ps against +0.7 ps).
 xop out gate vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xon out gate vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xon out gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * route into the core, wire estimate
 cwroute out vss 10f
