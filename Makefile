@@ -14,7 +14,7 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 # main job: the whole chain at the typical corner
-chain: setup
+chain: setup layout
 	signoff sim $(CONFIG) chain --corner tt
 
 pytest:

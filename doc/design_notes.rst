@@ -58,6 +58,22 @@ Overneutralised at slow
   every corner and crossing (``lna_input``), and the LNA's gain at tt fell from 11.85
   to 11.51 dB (``lna``).
 
+Test-mode tracking at slow
+  The 100 kHz gain and the RF gain part at slow by the LNA's output pole more than by
+  anything else. iref follows the resistor corner, so the LNA's gain at 100 kHz hardly
+  moves, but the pole at the shared node moves with R and the drawn wiring. On the
+  schematic (bench ``lna``, 3 um neutralisation) the LNA loses 3.27 dB from 100 kHz to
+  2.45 GHz at tt, 3.67 dB at slow and 2.69 dB at fast, about 0.4 dB of the slow
+  tracking. The baseband's 6 MHz gain sits 0.27, 0.37 and 0.19 dB under its 100 kHz
+  gain (bench ``bb_opamp``), another 0.1 dB. The rest comes from the mixer's division,
+  which R1 at 4.5 kohm against four times the LNA and switch resistance makes a little
+  more sensitive. The LO pulse is not the cause: it is wider at slow than at tt. Wider
+  switches or a lower load resistance would cut the output pole's share, but each cost
+  more RF gain than they save (the LNA and switch sizes sit at the gain optimum), so no
+  change was made. On the extracted core the tracking reads 0.73 to 0.75 dB at slow
+  and -0.66 dB at fast (``.ci/run``), 0.25 dB from the 1 dB limit where 0.4 dB was the
+  aim.
+
 Mixer and hold capacitors
 -------------------------
 
@@ -260,6 +276,16 @@ Overlap at the skewed corners
   A gap by construction costs one loaded stage of pulse, which the 80 ps pulse at slow
   does not leave. The next step is a faster chain with the skew in one lightly loaded
   stage, at more LO current.
+
+Receiver off at ss, 1.62 V, 85 C
+  The conversion-gain rows over the range (from the noise command's own transient)
+  showed what the lo bench's gap row could not: with the 4.5 um second-inverter nfet
+  the chain gave 9.9 dB at ss, 1.62 V, 85 C, because the gates peaked at 78% with a
+  55 ps pulse. A 5 um nfet brings the gates to 88% and the gain to 22.2 dB there, and
+  keeps every row of the locked corners (gap 11.0, 5.8 and 17.2 ps at tt, slow and
+  fast on the lo bench). The gap at sf, 1.62 V, -40 C moves from +0.7 to -4.6 ps,
+  where the chain's gain (27.1 dB) and noise estimate (6.1 dB) show no cost of the
+  overlap. Of the two misses this is the smaller, and both stay open.
 
 Layout
 ------

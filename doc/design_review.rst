@@ -125,11 +125,14 @@ below was a failure or a missing proof, and each now has a row or stands in
      - Goals ``noise_gain_agreement_tt``, ``_slow`` and ``_fast`` (within 0.2 dB of the
        chain), and ``tests/test_noise.py``.
    * - LO phases overlap at sf, 1.62 V, -40 C (2.2 ps nominal, -1.2 ps worst of 10
-       samples), and the chain collapses at ss, 1.62 V, 85 C (gate peak 78%).
+       samples), and the chain collapses at ss, 1.62 V, 85 C (gate peak 78%, chain
+       gain 9.9 dB once drawn).
      - serious
      - Not mended. Four gap-by-construction circuits and a resizing of the skewed
        chain were simulated and recorded in the design notes. None holds the gap and
-       the 80 ps pulse at slow together.
+       the 80 ps pulse at slow together. A stronger predriver nfet keeps the receiver
+       working at ss, 1.62 V, 85 C (22.2 dB) at the cost of a 4.6 ps overlap at sf,
+       1.62 V, -40 C.
      - ``lo_gap_range``, ``lo_gap_skewed_mismatch`` and ``lo_gate_peak_range`` in the
        range configuration, which stand in ``signoff/pending``.
    * - The LNA's input resistance was negative (-22.6 kohm at tt, -2.55 kohm at slow),
@@ -218,7 +221,10 @@ plan alone, with hand calculations.
    * - The conversion gain at the crossings is only recorded, though the noise command
        already measures it.
      - minor
-     - Rows on the noise command's I and Q gain over the range.
+     - Rows on the noise command's I and Q gain over the range. They showed 9.9 dB at ss,
+       1.62 V, 85 C, where the LO gates peaked at 78%. A 5 um second-inverter nfet in
+       the predriver brings it to 22.2 dB, and moves the gap at sf, 1.62 V, -40 C from
+       +0.7 to -4.6 ps.
      - ``conv_gain_range_i`` and ``conv_gain_range_q``.
    * - The harmonic weight sin(k pi/4)/(k pi/4) must be taken against its value at the
        fundamental, or k = 3 is 0.9 dB low.

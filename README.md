@@ -21,43 +21,82 @@ output common mode.
 rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin
             |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn
             +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest
-            \_________ rxcore: lna + mixer + four lo_final _________/
+            \___ rxcore, drawn: lna + mixer + four lo_final (70 x 82 um) ___/
 ```
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/rxfe.toml` on this tree,
-on schematic netlists with estimated wire loads (no layout is drawn yet). The mismatch
-rows are the worst of ten fixed-seed samples at the typical corner. The noise figure is
-an estimate from `.noise` combined through the 25% mixer's harmonic folding, with the
-source noise at 290 K.
+All figures below come from one run of `.ci/run` on a clean clone of commit 0224eff
+(`signoff run` on `signoff/rxcore.toml`, `signoff/rxfe.toml` and
+`signoff/rxfe_range.toml`). rxcore (LNA, mixer switches, final LO drivers) is drawn and
+every row simulates its capacitance extraction; the other blocks are schematics with
+estimated wire loads. The mismatch rows are the worst of ten fixed-seed samples at the
+typical corner. The noise figure is an estimate from `.noise` combined through the
+chain's own conversion gain and the 25% mixer's harmonic folding, with the source noise
+at 290 K.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.23 | 26.69 | 24.60 |
-| Supply current, LO running (mA) | at most 20 | 12.13 | | |
-| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.087 | | |
-| I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.87 | | |
-| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.89 | 6.58 | 9.46 |
-| Least gap between LO phases at the switch gates (ps) | at least 0 | 15.4 | 12.4 | 18.7 |
-| Baseband differential loop phase margin (degrees) | at least 45 | 119.3 | 124.0 | 114.4 |
-| Baseband CMFB loop phase margin (degrees) | at least 45 | 79.1 | 70.7 | 78.6 |
-| Test-mode gain at 100 kHz, each held phase (dB) | | 30.25 | 31.50 | 28.20 |
-| Test-mode tracking against tt, all four phases (dB) | within 1 | 0 | 0.79 | -0.42 |
-| Start-up settling after the supply ramp (ns) | at most 500 | 261 | 294 | 210 |
+| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.15 | 26.66 | 24.75 |
+| Supply current, LO running (mA) | at most 20 | 12.67 | | |
+| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.066 | | |
+| I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.68 | | |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.29 | 6.32 | 8.46 |
+| Least gap between LO phases at the switch gates (ps) | at least 0 | 11.0 | 5.8 | 17.2 |
+| Least LO gap, worst of 10 samples (ps) | | 9.3 | | |
+| Least switch-gate pulse at half supply (ps) | | 90.6 | 95.8 | 84.6 |
+| Baseband differential loop phase margin (degrees) | at least 45 | 107.4 | 105.6 | 107.4 |
+| Baseband CMFB loop phase margin (degrees) | at least 45 | 79.4 | 75.7 | 78.1 |
+| Test-mode gain at 100 kHz, each held phase (dB) | | 31.32 | 32.58 | 29.27 |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.75 | -0.66 |
+| Start-up settling after the supply ramp (ns) | at most 500 | 261 | 295 | 210 |
+| Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.5 | 44.5 | 52.1 |
+| rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.34 | 10.97 | 9.33 |
 
 Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
 resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
 capacitors. IIP3 and the model's agreement need the real-number model, and the
 sequencer rows need the test sequencer; neither is built yet, and `signoff/pending`
-lists them with the other open parts. The LNA, LO and baseband benches were also run
-outside CI at four crossing corners, recorded in `doc/crossings.txt`.
+lists them with the other open parts.
+
+The range configuration runs the short benches at the crossings of supply and
+temperature, the passives against the transistors, ss at 85 C and 1.62 V, and sf and fs
+at both ends, on the extracted core. Its worst cases from the same run:
+
+| Row | Limit | Worst case | Where |
+|---|---|---|---|
+| Noise figure, estimate (dB) | at most 10 | 10.84 (open); 9.43 next | ss, 1.62 V, 85 C; ff, 1.62 V, 85 C, low passives |
+| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 22.23 | ss, 1.62 V, 85 C |
+| Least LO gap (ps) | at least 5 | -4.6 (open) | sf, 1.62 V, -40 C, high passives |
+| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | -8.3 (open) | sf, 1.62 V, -40 C, high passives |
+| Least switch-gate peak (% of supply) | at least 95 | 88.4 (open) | ss, 1.62 V, 85 C |
+| Baseband differential loop phase margin (degrees) | at least 45 | 100.3 | ss, 1.62 V, -40 C, low passives |
+| Baseband CMFB loop phase margin (degrees) | at least 45 | 59.8 | ss, 1.62 V, -40 C, low passives |
+| Start-up settling (ns) | at most 500 | 366 | ff, 1.98 V, 85 C, high passives |
+| Output common mode after start-up (mV) | at most 50 | 38.7 | sf, 1.62 V, -40 C, high passives |
+| Least input conductance at the RF pins (uS) | at least 0 | 39.2 | ff, 1.98 V, 85 C, high passives |
+
+The LO chain is the open part. Its gap is made by skewing rise against fall, and it
+cannot hold both ends of the range: at sf, 1.62 V, -40 C neighbouring phases overlap
+by 4.6 ps, and at ss, 1.62 V, 85 C the gates reach only 88% of the supply, which costs
+the mixer about 2.5 dB of conversion there. The design notes record the attempts. The
+chain, with the other benches, was also run outside CI at the four crossings
+(`make crossings`, `doc/crossings.txt`).
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
 The plot shows the chain bench's data at tt from the same run (drawn by
 `doc/figures/plot_chain.py`): a 2 mV source EMF at 2.450 GHz gives I and Q at 6 MHz,
 with Q leading I by 90 degrees because the LO sits below the RF.
+
+![rxcore as drawn](doc/figures/rxcore_layout.png)
+
+The drawn core (`make layout`, plotted by `doc/figures/plot_layout.py`), from the
+bottom up: the crossed neutralising capacitors, the interdigitated LNA pair with its
+replica fingers and dummies, the eight switches in a common-centroid array, the four
+final LO drivers, and the LNA's bias mirrors at the top, with the load resistor banks
+and their dummies at the sides. Each side of the shared node carries about 56 fF of
+wiring.
 
 ## Ports
 
@@ -76,13 +115,17 @@ with Q leading I by 90 degrees because the LO sits below the RF.
 
 Two commands do all the set-up and the work. They need the `signoff` command, the
 project's sign-off tool, which is installed on the chip machines with ngspice and the
-SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest) are
-installed by the commands themselves.
+SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, scipy, matplotlib, pytest,
+klayout) are installed by the commands themselves.
 
 ```
-make chain    # the whole chain at the typical corner, printing its figures
-make test     # unit tests, then signoff run signoff/rxfe.toml, whole
+make chain    # draws rxcore, then the whole chain at the typical corner with its ten mismatch samples
+make test     # unit tests, then the layout and signoff run on each configuration in signoff/
 ```
+
+`make chain` takes about 6 minutes on 8 cores. `make test` took 37 minutes of wall
+time on 8 cores in the run above (222 CPU minutes), while `make crossings` ran beside
+it at low priority.
 
 `signoff run` simulates every bench at the typical, slow and fast corners, with a
 fixed-seed mismatch run where matching matters, and holds each figure to the
@@ -90,9 +133,10 @@ specification. The last line of its output is the verdict. Only SIGNOFF PASS is 
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 which CI prints.
 
-`make crossings` runs the block benches and the chain at four crossing corners of the
-supply, temperature and passive ranges, outside CI, and rewrites `doc/crossings.txt`
-(about 15 CPU minutes).
+`make crossings` runs the block benches, the noise estimate and the chain at four
+crossing corners of the supply, temperature and passive ranges, outside CI, four
+corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 cores).
+`make figures` reruns the bench behind the hold-node plot in `doc/figures`.
 
 ## Layout of the repository
 
