@@ -67,7 +67,9 @@ Test-mode tracking at slow
   tracking. The baseband's 6 MHz gain sits 0.27, 0.37 and 0.19 dB under its 100 kHz
   gain (bench ``bb_opamp``), another 0.1 dB. The rest comes from the mixer's division,
   which R1 at 4.5 kohm against four times the LNA and switch resistance makes a little
-  more sensitive. The LO pulse is not the cause: it is wider at slow than at tt. Wider
+  more sensitive. With the first chains the LO pulse was not the cause, since it was
+  wider at slow than at tt; with the faster chain it is 88 ps at slow against 92 ps at
+  tt, and it costs about 0.065 dB of tracking a picosecond (see LO chain). Wider
   switches or a lower load resistance would cut the output pole's share, but each cost
   more RF gain than they save (the LNA and switch sizes sit at the gain optimum), so no
   change was made. On the extracted core the tracking reads 0.73 to 0.75 dB at slow
@@ -83,10 +85,10 @@ Hold-node ripple at the LO rate
   ``make figures`` (bench ``waveforms`` at tt, extracted core): each hold node rises while its own
   switches conduct (g0 and g180 for I) and drops within about 25 ps when they open.
   The swing is common mode: bip and bin move together, and their difference moves by
-  1.6 mV peak to peak (2.7 mV for Q). At turn-off each switch's channel charge and
+  2.1 mV peak to peak (2.6 mV for Q). At turn-off each switch's channel charge and
   gate overlap put about 14 fC on each side, and the 1.2 pF capacitors sit across the
   pair, so for common mode a hold node has only its 0.3 pF to vss. The difference,
-  which carries the signal, sees 5.1 pF a side. The summing nodes move by 1.5 mV peak
+  which carries the signal, sees 5.1 pF a side. The summing nodes move by 1.6 mV peak
   to peak, common mode, which the op-amp rejects, so the ripple costs no gain, noise
   or linearity that the chain, noise and test-mode benches can see, and the capacitors
   were not resized. The shared node's steps of about 35 mV between phases are the
@@ -274,8 +276,47 @@ Overlap at the skewed corners
     more, which a quarter period of 102 ps with an 80 ps pulse at slow cannot hold.
 
   A gap by construction costs one loaded stage of pulse, which the 80 ps pulse at slow
-  does not leave. The next step is a faster chain with the skew in one lightly loaded
-  stage, at more LO current.
+  does not leave.
+
+Slow stacks and single-finger junctions made every edge slow
+  Waveforms of one chain over two LO cycles (lo bench, ``signoff sim`` at tt,
+  ss, 1.62 V, 85 C and sf, 1.62 V, -40 C, extracted core) showed why the skewed chain
+  was so sensitive: the AOI output took about 80 ps to rise through its two 12 um
+  series pfets at tt, each later stage switched before its input had settled, and at
+  ss, 1.62 V, 85 C the second inverter's output never fell below 0.15 V. A gap made
+  from edges that long moves with every corner. The sixth attempt made the chain
+  faster without loading the LO input: the AOI devices on hold and tmb, which do not
+  switch in reception, are now about five times the LO devices (48 and 18 um), and the
+  junction estimate of each device over 3 um is that of two fingers with a shared
+  drain, as it would be drawn, instead of one long finger. With the widths as they
+  were, this alone cut the gap's spread between sf, 1.62 V, -40 C and ss, 1.62 V,
+  85 C from about 40 ps to 22 ps. A search over the eight widths of the predriver
+  (lo bench at tt, slow, fast and three range corners per step) then found a chain
+  that met every lo row at all twelve corners and under mismatch: gaps 8.4 to 23 ps,
+  worst mismatch sample 7.9 ps, gate peak at least 97.7%.
+
+The LO pulse at slow sets the test-mode tracking
+  That chain's pulse at slow was 81.7 ps against 91.3 ps at tt, and the chain bench read
+  26.11 dB of conversion gain on the I path at slow against 26.68 dB with the earlier
+  chain: ``tm_track0_slow`` came to 1.27 dB, over the specification's 1 dB. The
+  test-mode gain does not see the LO, so every picosecond by which the slow pulse narrows
+  against the tt pulse costs about 0.065 dB of tracking (two chain runs at tt and slow
+  per candidate). In the scanned chains the gap at slow and at sf, 1.62 V, -40 C differ
+  only by the nfet's speed, and the sf gap came out near the slow gap less three
+  quarters of the tt gap. A gap of 5 ps under mismatch at sf therefore needs a slow
+  pulse that leaves almost no tracking margin. Two candidates, with the chain bench at
+  tt and slow and ten mismatch samples at sf, 1.62 V, -40 C:
+
+  * nfets 4 and 5 um, first inverter 8.8/5.6 um: tracking 0.86 dB at slow, worst
+    mismatch gap at sf 4.0 ps (nominal 6.9 ps);
+  * nfets 3.8 and 5 um, first inverter 8.9/6.5 um: tracking 0.99 dB, worst mismatch
+    gap 5.0 ps.
+
+  The first is the design. No two phases overlap at any corner or mismatch sample
+  (least gap 4.0 ps), the gates reach 98% at ss, 1.62 V, 85 C, and the tracking keeps
+  0.14 dB of margin for the tester's limits. The row ``lo_gap_skewed_mismatch`` (at
+  least 5 ps) stays open at 4.0 ps after six recorded attempts; meeting it would
+  spend the tracking row's margin down to 0.01 dB.
 
 Receiver off at ss, 1.62 V, 85 C
   The conversion-gain rows over the range (from the noise command's own transient)
@@ -285,7 +326,8 @@ Receiver off at ss, 1.62 V, 85 C
   keeps every row of the locked corners (gap 11.0, 5.8 and 17.2 ps at tt, slow and
   fast on the lo bench). The gap at sf, 1.62 V, -40 C moves from +0.7 to -4.6 ps,
   where the chain's gain (27.1 dB) and noise estimate (6.1 dB) show no cost of the
-  overlap. Of the two misses this is the smaller, and both stay open.
+  overlap. Of the two misses this was the smaller. The faster chain of the sixth
+  attempt mends both: gates at 98% of the supply at ss, 1.62 V, 85 C.
 
 Layout
 ------

@@ -128,13 +128,15 @@ below was a failure or a missing proof, and each now has a row or stands in
        samples), and the chain collapses at ss, 1.62 V, 85 C (gate peak 78%, chain
        gain 9.9 dB once drawn).
      - serious
-     - Not mended. Four gap-by-construction circuits and a resizing of the skewed
-       chain were simulated and recorded in the design notes. None holds the gap and
-       the 80 ps pulse at slow together. A stronger predriver nfet keeps the receiver
-       working at ss, 1.62 V, 85 C (22.2 dB) at the cost of a 4.6 ps overlap at sf,
-       1.62 V, -40 C.
-     - ``lo_gap_range``, ``lo_gap_skewed_mismatch`` and ``lo_gate_peak_range`` in the
-       range configuration, which stand in ``signoff/pending``.
+     - Mended in part. Four gap-by-construction circuits and a resizing of the skewed
+       chain did not hold the gap and the 80 ps pulse at slow together. A faster chain
+       (static AOI devices five times the LO devices, fingered junctions, widths from
+       a twelve-corner scan) does: no overlap at any corner or mismatch sample, least
+       nominal gap 6.9 ps, gates at 98% at ss, 1.62 V, 85 C. Under mismatch at sf,
+       1.62 V, -40 C the worst sample is 4.0 ps against the 5 ps row, which trades
+       against the test-mode tracking at slow (design notes, LO chain).
+     - ``lo_gap_range`` and ``lo_gate_peak_range`` (met); ``lo_gap_skewed_mismatch``
+       (open, in ``signoff/pending``).
    * - The LNA's input resistance was negative (-22.6 kohm at tt, -2.55 kohm at slow),
        so the LNA could oscillate with an open RF pin.
      - serious
@@ -155,7 +157,7 @@ below was a failure or a missing proof, and each now has a row or stands in
      - ``bb_stability`` and ``bb_cm_stability``.
    * - Each hold node carried about 40 mV of LO-rate ripple, as large as the IF.
      - minor
-     - Explained: it is common mode (charge injection onto 0.3 pF a side), 1.3 mV
+     - Explained: it is common mode (charge injection onto 0.3 pF a side), about 2 mV
        differential. No resize.
      - ``make figures`` (bench ``waveforms``) and the design notes.
    * - The noise decks were strings inside the Python.
@@ -198,8 +200,10 @@ plan alone, with hand calculations.
        mismatch, and the capacitance-only extraction leaves the switch gates' poly
        resistance out, so the no-overlap claim is unproven there.
      - serious
-     - Not mended (see the first-cut table). Gate resistance is not extracted.
-     - ``lo_gap_range`` and ``lo_gap_skewed_mismatch``, in ``signoff/pending``.
+     - The gap there is 6.9 ps nominal and 4.0 ps in the worst mismatch sample (see the
+       first-cut table). Gate resistance is not extracted.
+     - ``lo_gap_range`` (met) and ``lo_gap_skewed_mismatch`` (open, in
+       ``signoff/pending``).
    * - The op-amp's input common mode is about 0.87 of the mixer's plus 0.13 of vcm, and
        the degeneration lifts the first-stage output, so the input pair could leave
        saturation at sf, -40 C. Given as a risk, not shown.
