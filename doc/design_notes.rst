@@ -308,15 +308,18 @@ The LO pulse at slow sets the test-mode tracking
   tt and slow and ten mismatch samples at sf, 1.62 V, -40 C:
 
   * nfets 4 and 5 um, first inverter 8.8/5.6 um: tracking 0.86 dB at slow, worst
-    mismatch gap at sf 4.0 ps (nominal 6.9 ps);
+    mismatch gap at sf 4.0 ps (nominal 7.0 ps);
   * nfets 3.8 and 5 um, first inverter 8.9/6.5 um: tracking 0.99 dB, worst mismatch
     gap 5.0 ps.
 
-  The first is the design. No two phases overlap at any corner or mismatch sample
-  (least gap 4.0 ps), the gates reach 98% at ss, 1.62 V, 85 C, and the tracking keeps
-  0.14 dB of margin for the tester's limits. The row ``lo_gap_skewed_mismatch`` (at
-  least 5 ps) stays open at 4.0 ps after six recorded attempts; meeting it would
-  spend the tracking row's margin down to 0.01 dB.
+  The first is the design. With the junctions of its static devices estimated as
+  fingers too, the clean-clone CI run of the commit that brought it in reads: no two
+  phases overlap at any corner or mismatch sample (least nominal gap 6.9 ps, worst
+  sample 4.65 ps at sf, 1.62 V, -40 C, one of 40 under 5 ps), the gates reach 98% at
+  ss, 1.62 V, 85 C, and the tracking reads 0.88 dB at slow, 0.12 dB inside its limit
+  for the tester's guard band. The row ``lo_gap_skewed_mismatch`` (at least 5 ps)
+  stays open at 4.65 ps after six recorded attempts; by the slope between the two
+  candidates, meeting it would take the tracking to about 0.92 dB.
 
 Receiver off at ss, 1.62 V, 85 C
   The conversion-gain rows over the range (from the noise command's own transient)

@@ -133,7 +133,7 @@ below was a failure or a missing proof, and each now has a row or stands in
        (static AOI devices five times the LO devices, fingered junctions, widths from
        a twelve-corner scan) does: no overlap at any corner or mismatch sample, least
        nominal gap 6.9 ps, gates at 98% at ss, 1.62 V, 85 C. Under mismatch at sf,
-       1.62 V, -40 C the worst sample is 4.0 ps against the 5 ps row, which trades
+       1.62 V, -40 C the worst sample is 4.65 ps against the 5 ps row, which trades
        against the test-mode tracking at slow (design notes, LO chain).
      - ``lo_gap_range`` and ``lo_gate_peak_range`` (met); ``lo_gap_skewed_mismatch``
        (open, in ``signoff/pending``).
@@ -200,7 +200,7 @@ plan alone, with hand calculations.
        mismatch, and the capacitance-only extraction leaves the switch gates' poly
        resistance out, so the no-overlap claim is unproven there.
      - serious
-     - The gap there is 6.9 ps nominal and 4.0 ps in the worst mismatch sample (see the
+     - The gap there is 6.9 ps nominal and 4.65 ps in the worst mismatch sample (see the
        first-cut table). Gate resistance is not extracted.
      - ``lo_gap_range`` (met) and ``lo_gap_skewed_mismatch`` (open, in
        ``signoff/pending``).

@@ -26,7 +26,7 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 0224eff
+All figures below come from one run of `.ci/run` on a clean clone of commit 9dd7fee
 (`signoff run` on `signoff/rxcore.toml`, `signoff/rxfe.toml` and
 `signoff/rxfe_range.toml`). rxcore (LNA, mixer switches, final LO drivers) is drawn and
 every row simulates its capacitance extraction; the other blocks are schematics with
@@ -37,18 +37,18 @@ at 290 K.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.15 | 26.66 | 24.75 |
-| Supply current, LO running (mA) | at most 20 | 12.67 | | |
-| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.066 | | |
+| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.12 | 26.49 | 24.70 |
+| Supply current, LO running (mA) | at most 20 | 12.54 | | |
+| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.067 | | |
 | I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.68 | | |
-| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.29 | 6.32 | 8.46 |
-| Least gap between LO phases at the switch gates (ps) | at least 0 | 11.0 | 5.8 | 17.2 |
-| Least LO gap, worst of 10 samples (ps) | | 9.3 | | |
-| Least switch-gate pulse at half supply (ps) | | 90.6 | 95.8 | 84.6 |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.31 | 6.41 | 8.50 |
+| Least gap between LO phases at the switch gates (ps) | at least 0 | 9.7 | 13.3 | 10.2 |
+| Least LO gap, worst of 10 samples (ps) | | 8.5 | | |
+| Least switch-gate pulse at half supply (ps) | | 92.0 | 88.1 | 91.6 |
 | Baseband differential loop phase margin (degrees) | at least 45 | 107.4 | 105.6 | 107.4 |
 | Baseband CMFB loop phase margin (degrees) | at least 45 | 79.4 | 75.7 | 78.1 |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.32 | 32.58 | 29.27 |
-| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.75 | -0.66 |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.88 | -0.63 |
 | Start-up settling after the supply ramp (ns) | at most 500 | 261 | 295 | 210 |
 | Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.5 | 44.5 | 52.1 |
 | rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.34 | 10.97 | 9.33 |
@@ -65,23 +65,28 @@ at both ends, on the extracted core. Its worst cases from the same run:
 
 | Row | Limit | Worst case | Where |
 |---|---|---|---|
-| Noise figure, estimate (dB) | at most 10 | 10.84 (open); 9.43 next | ss, 1.62 V, 85 C; ff, 1.62 V, 85 C, low passives |
-| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 22.23 | ss, 1.62 V, 85 C |
-| Least LO gap (ps) | at least 5 | -4.6 (open) | sf, 1.62 V, -40 C, high passives |
-| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | -8.3 (open) | sf, 1.62 V, -40 C, high passives |
-| Least switch-gate peak (% of supply) | at least 95 | 88.4 (open) | ss, 1.62 V, 85 C |
+| Noise figure, estimate (dB) | at most 10 | 9.31 | ff, 1.62 V, 85 C, low passives |
+| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 23.57 | ff, 1.62 V, 85 C, low passives |
+| Least LO gap (ps) | at least 5 | 6.9 | sf, 1.62 V, -40 C, high passives |
+| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | 4.65 (open) | sf, 1.62 V, -40 C, high passives |
+| Least switch-gate peak (% of supply) | at least 95 | 98.4 | ss, 1.62 V, 85 C |
 | Baseband differential loop phase margin (degrees) | at least 45 | 100.3 | ss, 1.62 V, -40 C, low passives |
 | Baseband CMFB loop phase margin (degrees) | at least 45 | 59.8 | ss, 1.62 V, -40 C, low passives |
 | Start-up settling (ns) | at most 500 | 366 | ff, 1.98 V, 85 C, high passives |
-| Output common mode after start-up (mV) | at most 50 | 38.7 | sf, 1.62 V, -40 C, high passives |
+| Output common mode after start-up (mV) | at most 50 | 38.6 | sf, 1.62 V, -40 C, high passives |
 | Least input conductance at the RF pins (uS) | at least 0 | 39.2 | ff, 1.98 V, 85 C, high passives |
 
-The LO chain is the open part. Its gap is made by skewing rise against fall, and it
-cannot hold both ends of the range: at sf, 1.62 V, -40 C neighbouring phases overlap
-by 4.6 ps, and at ss, 1.62 V, 85 C the gates reach only 88% of the supply, which costs
-the mixer about 2.5 dB of conversion there. The design notes record the attempts. The
-chain, with the other benches, was also run outside CI at the four crossings
-(`make crossings`, `doc/crossings.txt`).
+One row is open. The LO gap is made by skewing the edge that turns each switch gate on
+against the one that turns it off, and the skew is set between two ends: the gap at
+sf, 1.62 V, -40 C and the test-mode tracking at slow, which loses about 0.065 dB for
+each picosecond by which the slow pulse narrows against the typical one. No two phases
+overlap at any corner or in any mismatch sample, but one of the 40 samples at sf,
+1.62 V, -40 C leaves 4.65 ps where the row asks for 5 ps, and the tracking at slow is
+0.88 dB of its 1 dB. The design notes record the six attempts. The chain, with the
+other benches, was also run outside CI at the four crossings (`make crossings`,
+`doc/crossings.txt`): conversion gain 23.57 to 27.89 dB, supply current 12.3 to
+12.7 mA, and every locked row that one corner can judge met; the stretch noise row of
+7 dB is missed at the two fast crossings (9.31 and 8.98 dB).
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
