@@ -128,9 +128,10 @@ make chain    # draws rxcore, then the whole chain at the typical corner with it
 make test     # unit tests, then the layout and signoff run on each configuration in signoff/
 ```
 
-`make chain` takes about 6 minutes on 8 cores. `make test` took 37 minutes of wall
-time on 8 cores in the run above (222 CPU minutes), while `make crossings` ran beside
-it at low priority.
+`make chain` takes about 6 minutes on 8 cores. `.ci/run` took 42.4 minutes of wall
+time on 8 cores in the run above, of which `make crossings` shared the first 8 minutes;
+the rxfe configuration's spec check took 22 minutes and the range configuration's 19,
+above the 30 minutes that CI aims at.
 
 `signoff run` simulates every bench at the typical, slow and fast corners, with a
 fixed-seed mismatch run where matching matters, and holds each figure to the
