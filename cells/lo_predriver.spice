@@ -16,8 +16,8 @@ xtmn tmb tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * as fast as its LO device alone, and the LO input carries only 12.6 um of gate.
 xahp mid hold vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=6.96 as=13.92 pd=48.58 ps=97.16
 xatn stack tmb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=2.61 as=5.22 pd=18.58 ps=37.16
-* LO devices. The fast pull-up turns the gate off early; the nfet, half as strong,
-* turns it on late.
+* LO devices, 12.6 um of gate on the 50 ohm source. A wider nfet narrows the gap
+* at every corner (in the scan, 30% more width took about 9 ps from the tt gap).
 xalp gatebar lo mid vdd sky130_fd_pr__pfet_01v8 w=8.6 l=0.15 ad=1.247 as=2.494 pd=9.18 ps=18.36
 xaln gatebar lo stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * off in reception, minimum size

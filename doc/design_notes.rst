@@ -302,8 +302,8 @@ The LO pulse at slow sets the test-mode tracking
   test-mode gain does not see the LO, so every picosecond by which the slow pulse narrows
   against the tt pulse costs about 0.065 dB of tracking (two chain runs at tt and slow
   per candidate). In the scanned chains the gap at slow and at sf, 1.62 V, -40 C differ
-  only by the nfet's speed, and the sf gap came out near the slow gap less three
-  quarters of the tt gap. A gap of 5 ps under mismatch at sf therefore needs a slow
+  mainly by the nfet's speed (pfet edges within about 5% of each other), and the sf
+  gap came out near the slow gap less three quarters of the tt gap. A gap of 5 ps under mismatch at sf therefore needs a slow
   pulse that leaves almost no tracking margin. Two candidates, with the chain bench at
   tt and slow and ten mismatch samples at sf, 1.62 V, -40 C:
 
