@@ -1,0 +1,290 @@
+`timescale 1ns/1ps
+// Self-checking bench: test_seq stepped by a tester strobe, driving the rxfe model in test mode
+
+`ifndef PARAMS_FILE
+`define PARAMS_FILE "tests/cases/model_params_tt.txt"
+`endif
+
+module test_seq_tb;
+
+  localparam real PI = 3.14159265358979;
+  localparam real CLOCK_NS = 50.0;
+
+  // test tone, 2 mV EMF at 100 kHz
+  localparam real TONE_HZ = 100.0e3;
+  localparam real TONE_V = 2.0e-3;
+  localparam real TONE_NS = 1.0e9 / TONE_HZ;
+
+  // gain measurement over whole tone periods, after the path has settled
+  localparam int  SETTLE_PERIODS = 2;
+  localparam int  MEASURE_PERIODS = 4;
+  localparam real SAMPLE_NS = 10.0;
+
+  // tolerances
+  localparam real GAIN_TOLERANCE = 0.01;  // relative, on the signed gain
+  localparam real OTHER_PATH_LIMIT = 0.01;  // other path, share of the held path's expected gain
+  localparam real MUX_TOLERANCE_V = 1.0e-3;
+
+  // outputs follow a strobe's rising edge by three clocks, and a step never lasts fewer than five
+  localparam int  LATENCY_CLOCKS = 4;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'bx;
+  logic strobe = 1'b0;
+  logic tm, hold0, hold90, hold180, hold270, sel0, sel1;
+  logic [2:0] step;
+
+  real rf_i = 0.0;
+  real rf_q = 0.0;
+  real test_emf = 0.0;
+  real out_i, out_q, atest;
+  logic atest_on;
+  int illegal_states;
+
+  test_seq dut (
+    .clk(clk), .rst_n(rst_n), .strobe(strobe),
+    .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
+    .sel0(sel0), .sel1(sel1), .step(step)
+  );
+
+  rxfe_model #(.PARAMS(`PARAMS_FILE), .STEP(1.0), .SEED(1), .NOISE(0)) model (
+    .rf_i(rf_i), .rf_q(rf_q), .test_emf(test_emf),
+    .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
+    .sel0(sel0), .sel1(sel1),
+    .out_i(out_i), .out_q(out_q), .atest(atest), .atest_on(atest_on),
+    .illegal_states(illegal_states)
+  );
+
+  always #(CLOCK_NS / 2.0) clk = ~clk;
+
+  always #1 test_emf = TONE_V * $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+
+  int failures = 0;
+  int unknown_outputs = 0;
+  int seed = 20250;
+  bit counting_unknowns = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL at %0.3f ns: %s", $realtime, what);
+  endtask
+
+  // parameter file
+  function automatic real read_param(input string name);
+    int fd, count;
+    reg [8*256-1:0] line;
+    string key;
+    real value;
+    bit found;
+
+    fd = $fopen(`PARAMS_FILE, "r");
+    if (fd == 0)
+      $fatal(1, "cannot open the parameter file %s", `PARAMS_FILE);
+    found = 0;
+    while (!found && $fgets(line, fd)) begin
+      key = "";
+      count = $sscanf(line, "%s = %f", key, value);
+      if (count == 2 && key == name)
+        found = 1;
+    end
+    $fclose(fd);
+    if (!found)
+      $fatal(1, "no %s in the parameter file %s", name, `PARAMS_FILE);
+    return value;
+  endfunction
+
+  real expected_gain[4];
+  real bias_v, cm_v;
+
+  initial begin
+    expected_gain[0] = read_param("tm_gain0") * $cos(read_param("tm_phase0_deg") * PI / 180.0);
+    expected_gain[1] = read_param("tm_gain90") * $cos(read_param("tm_phase90_deg") * PI / 180.0);
+    expected_gain[2] = read_param("tm_gain180") * $cos(read_param("tm_phase180_deg") * PI / 180.0);
+    expected_gain[3] = read_param("tm_gain270") * $cos(read_param("tm_phase270_deg") * PI / 180.0);
+    bias_v = read_param("atest_bias_v");
+    cm_v = read_param("atest_cm_v");
+  end
+
+  // expected outputs of each step, {tm, hold0, hold90, hold180, hold270, sel1, sel0}
+  function automatic logic [6:0] expected_outputs(input int index);
+    case (index)
+      1: return 7'b1_1000_00;
+      2: return 7'b1_0100_00;
+      3: return 7'b1_0010_00;
+      4: return 7'b1_0001_00;
+      5: return 7'b0_0000_01;
+      6: return 7'b0_0000_10;
+      default: return 7'b0_0000_00;
+    endcase
+  endfunction
+
+  function automatic string step_name(input int index);
+    case (index)
+      1: return "hold 0";
+      2: return "hold 90";
+      3: return "hold 180";
+      4: return "hold 270";
+      5: return "mux bias";
+      6: return "mux cm";
+      default: return "off";
+    endcase
+  endfunction
+
+  task automatic check_step(input int index, input string when);
+    logic [6:0] seen;
+    seen = {tm, hold0, hold90, hold180, hold270, sel1, sel0};
+    if (seen !== expected_outputs(index))
+      fail($sformatf("%s, %s: outputs %b, expected %b", step_name(index), when, seen,
+                     expected_outputs(index)));
+    if (step !== index[2:0])
+      fail($sformatf("%s, %s: step reads %b, expected %0d", step_name(index), when, step, index));
+  endtask
+
+  // every clock: one hold at most, holds only in test mode, no unknowns
+  int illegal_seen = 0;
+
+  always @(negedge clk) begin
+    int holds;
+    holds = hold0 + hold90 + hold180 + hold270;
+    if (holds > 1)
+      fail($sformatf("%0d holds high together", holds));
+    if (holds > 0 && tm !== 1'b1)
+      fail("a hold is high with tm low");
+    if (tm === 1'b1 && holds != 1)
+      fail($sformatf("tm high with %0d holds", holds));
+    if ((sel0 === 1'b1 || sel1 === 1'b1) && (tm === 1'b1 || sel0 === sel1))
+      fail($sformatf("mux select %b%b with tm %b", sel1, sel0, tm));
+    if (illegal_states != illegal_seen) begin
+      fail($sformatf("the model counted %0d illegal samples", illegal_states - illegal_seen));
+      illegal_seen = illegal_states;
+    end
+    if (counting_unknowns)
+      unknown_outputs += $countbits({tm, hold0, hold90, hold180, hold270, sel0, sel1, step},
+                                    1'bx, 1'bz);
+  end
+
+  // tester strobe, rising at a seeded random phase of the clock and held for 5 to 20 clocks
+  task automatic pulse_strobe;
+    real gap_ns, width_ns;
+    gap_ns = 300.0 + ({$random(seed)} % 50000) / 1000.0;
+    width_ns = 250.0 + ({$random(seed)} % 750000) / 1000.0;
+    #(gap_ns) strobe = 1'b1;
+    #(width_ns) strobe = 1'b0;
+  endtask
+
+  // strobe, then the new step within the latency, and the same step once the strobe is low
+  task automatic advance(input int index);
+    fork
+      pulse_strobe();
+      begin
+        @(posedge strobe);
+        #(LATENCY_CLOCKS * CLOCK_NS);
+        check_step(index, "after the strobe");
+      end
+    join
+    #(2.0 * CLOCK_NS);
+    check_step(index, "after the strobe fell");
+  endtask
+
+  // held path's gain, in-phase Fourier sum over whole tone periods
+  task automatic measure_gain(input int phase);
+    real sum_i, sum_q, gain_i, gain_q, held, other, expected;
+    int samples;
+
+    #(SETTLE_PERIODS * TONE_NS);
+    sum_i = 0.0;
+    sum_q = 0.0;
+    samples = $rtoi(MEASURE_PERIODS * TONE_NS / SAMPLE_NS);
+    for (int n = 0; n < samples; n++) begin
+      real reference;
+      reference = $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+      sum_i += out_i * reference;
+      sum_q += out_q * reference;
+      #(SAMPLE_NS);
+    end
+    gain_i = 2.0 * sum_i / samples / TONE_V;
+    gain_q = 2.0 * sum_q / samples / TONE_V;
+
+    // phases 0 and 180 hold the I path, 90 and 270 the Q path
+    held = (phase % 2 == 0) ? gain_i : gain_q;
+    other = (phase % 2 == 0) ? gain_q : gain_i;
+    expected = expected_gain[phase];
+    $display("%s: held path gain %0.4f, expected %0.4f, other path %0.5f",
+             step_name(phase + 1), held, expected, other);
+    if ($abs(held - expected) > GAIN_TOLERANCE * $abs(expected))
+      fail($sformatf("%s: held path gain %0.4f, expected %0.4f", step_name(phase + 1), held,
+                     expected));
+    if ($abs(other) > OTHER_PATH_LIMIT * $abs(expected))
+      fail($sformatf("%s: other path gain %0.5f", step_name(phase + 1), other));
+    if (atest_on !== 1'b0)
+      fail($sformatf("%s: atest_on is %b", step_name(phase + 1), atest_on));
+  endtask
+
+  // mux output over a microsecond
+  task automatic check_mux(input int index);
+    real expected, worst;
+    logic driven;
+    expected = (index == 5) ? bias_v : (index == 6) ? cm_v : 0.0;
+    driven = index == 5 || index == 6;
+    worst = 0.0;
+    for (int n = 0; n < 100; n++) begin
+      if ($abs(atest - expected) > worst)
+        worst = $abs(atest - expected);
+      if (atest_on !== driven)
+        driven = 1'bx;
+      #(SAMPLE_NS);
+    end
+    $display("%s: atest %0.4f V, expected %0.4f V", step_name(index), atest, expected);
+    if (worst > MUX_TOLERANCE_V)
+      fail($sformatf("%s: atest off by %0.4f V", step_name(index), worst));
+    if (driven === 1'bx)
+      fail($sformatf("%s: atest_on went wrong", step_name(index)));
+  endtask
+
+  task automatic run_step(input int index);
+    advance(index);
+    if (index >= 1 && index <= 4)
+      measure_gain(index - 1);
+    else
+      check_mux(index);
+    check_step(index, "at the end of the step");
+  endtask
+
+  initial begin
+    // power-up, reset asserted, every flop unknown
+    #10 rst_n = 1'b0;
+    #10 counting_unknowns = 1;
+    #(8.0 * CLOCK_NS + 13.7) rst_n = 1'b1;
+    #(4.0 * CLOCK_NS);
+    check_step(0, "after power-up reset");
+
+    // whole sequence
+    for (int index = 1; index <= 7; index++)
+      run_step(index % 7);
+
+    // reset in the middle, with a strobe held high across its release
+    for (int index = 1; index <= 3; index++)
+      run_step(index);
+    #(CLOCK_NS * 0.37) rst_n = 1'b0;
+    #2;
+    check_step(0, "2 ns into a reset");
+    #(3.0 * CLOCK_NS) strobe = 1'b1;
+    #(3.0 * CLOCK_NS + 21.1) rst_n = 1'b1;
+    #(8.0 * CLOCK_NS);
+    check_step(0, "after a reset released with the strobe high");
+    strobe = 1'b0;
+    #(4.0 * CLOCK_NS);
+
+    // whole sequence again, from off
+    for (int index = 1; index <= 7; index++)
+      run_step(index % 7);
+
+    #(4.0 * CLOCK_NS);
+    if (illegal_states !== 0)
+      fail($sformatf("the model's illegal_states is %0d", illegal_states));
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
