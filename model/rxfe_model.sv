@@ -1,0 +1,183 @@
+`timescale 1ns/1ps
+
+// Complex-baseband real-number model of the rxfe receive path about the LO. The source EMF's
+// envelope passes the LNA (gain and a third-order term on the envelope), the 25% mixer (each
+// path's own complex conversion, so I/Q imbalance is a parameter) and the baseband stage (gain,
+// one pole and a third-order term on each real output), with an input-referred noise source set
+// by the noise figure. In test mode the held phase passes the tester's low-frequency tone to its
+// own path, and the mux gives the LNA's bias and output common mode. One parameter file a corner.
+module rxfe_model #(
+  parameter string PARAMS = "model_params.txt",
+  parameter real   STEP   = 1.0,
+  parameter int    SEED   = 1,
+  parameter bit    NOISE  = 1
+) (
+  input  real  rf_i, rf_q,
+  input  real  test_emf,
+  input  logic tm, hold0, hold90, hold180, hold270, sel0, sel1,
+  output real  out_i, out_q,
+  output real  atest,
+  output logic atest_on,
+  output int   illegal_states
+);
+
+  localparam real PI = 3.14159265358979;
+  localparam real BOLTZMANN = 1.380649e-23;
+  localparam real REFERENCE_TEMPERATURE = 290.0;
+  localparam real SOURCE_RESISTANCE = 200.0;
+
+  // parameters of the corner
+  real lna_gain, lna_phase, lna_iip3;
+  real mix_gain_i, mix_phase_i, mix_gain_q, mix_phase_q;
+  real bb_gain_i, bb_pole_i, bb_gain_q, bb_pole_q, bb_oip3;
+  real nf_db;
+  real tm_gain[4];
+  real atest_bias, atest_cm;
+
+  // state
+  real pole_i, pole_q;
+  real alpha_i, alpha_q;
+  real noise_sigma;
+  int  seed;
+
+  string path;
+
+  function automatic real lookup(input string name);
+    int fd, count;
+    string line, key;
+    real value;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "rxfe_model: cannot open %s", path);
+    while ($fgets(line, fd) > 0) begin
+      count = $sscanf(line, "%s = %f", key, value);
+      if (count == 2 && key == name) begin
+        $fclose(fd);
+        return value;
+      end
+    end
+    $fclose(fd);
+    $fatal(1, "rxfe_model: %s has no %s", path, name);
+    return 0.0;
+  endfunction
+
+  // signed test-path gain from its magnitude and phase
+  function automatic real held_gain(input string phase);
+    real magnitude, angle;
+    magnitude = lookup({"tm_gain", phase});
+    angle = lookup({"tm_phase", phase, "_deg"});
+    return $cos(angle * PI / 180.0) < 0.0 ? -magnitude : magnitude;
+  endfunction
+
+  // Third-order terms saturate at their turning point, so an overdriven stage
+  // clips instead of folding back.
+  function automatic real envelope_scale(input real magnitude_squared, input real intercept);
+    real limit;
+    limit = intercept * intercept / 3.0;
+    if (magnitude_squared <= limit) return 1.0 - magnitude_squared / (intercept * intercept);
+    return (2.0 / 3.0) * $sqrt(limit / magnitude_squared);
+  endfunction
+
+  function automatic real cubic(input real value, input real intercept);
+    real limit;
+    limit = intercept / 2.0;
+    if (value > limit) return intercept / 3.0;
+    if (value < -limit) return -intercept / 3.0;
+    return value - (4.0 / 3.0) * value * value * value / (intercept * intercept);
+  endfunction
+
+  function automatic real gaussian();
+    return $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  initial begin
+    // +rxfe_params=FILE overrides PARAMS, so one compiled bench serves every corner
+    path = PARAMS;
+    void'($value$plusargs("rxfe_params=%s", path));
+
+    lna_gain    = lookup("lna_gain");
+    lna_phase   = lookup("lna_phase_deg") * PI / 180.0;
+    lna_iip3    = lookup("lna_iip3_v");
+    mix_gain_i  = lookup("mix_gain_i");
+    mix_phase_i = lookup("mix_phase_i_deg") * PI / 180.0;
+    mix_gain_q  = lookup("mix_gain_q");
+    mix_phase_q = lookup("mix_phase_q_deg") * PI / 180.0;
+    bb_gain_i   = lookup("bb_gain_i");
+    bb_pole_i   = lookup("bb_pole_i_hz");
+    bb_gain_q   = lookup("bb_gain_q");
+    bb_pole_q   = lookup("bb_pole_q_hz");
+    bb_oip3     = lookup("bb_oip3_v");
+    nf_db       = lookup("nf_db");
+    tm_gain[0]  = held_gain("0");
+    tm_gain[1]  = held_gain("90");
+    tm_gain[2]  = held_gain("180");
+    tm_gain[3]  = held_gain("270");
+    atest_bias  = lookup("atest_bias_v");
+    atest_cm    = lookup("atest_cm_v");
+
+    // one-pole baseband by impulse invariance
+    alpha_i = 1.0 - $exp(-2.0 * PI * bb_pole_i * STEP * 1.0e-9);
+    alpha_q = 1.0 - $exp(-2.0 * PI * bb_pole_q * STEP * 1.0e-9);
+
+    // Added noise referred to the EMF, (F - 1) times the 200 ohm source at 290 K.
+    // Each envelope component carries the EMF's one-sided density over the sample rate.
+    noise_sigma = $sqrt((10.0 ** (nf_db / 10.0) - 1.0) * 4.0 * BOLTZMANN * REFERENCE_TEMPERATURE
+                        * SOURCE_RESISTANCE / (STEP * 1.0e-9));
+    seed = SEED;
+
+    pole_i = 0.0;
+    pole_q = 0.0;
+    out_i = 0.0;
+    out_q = 0.0;
+    atest = 0.0;
+    atest_on = 1'b0;
+    illegal_states = 0;
+  end
+
+  always #(STEP) begin : sample
+    real x_re, x_im, scale, y_re, y_im, mix_i, mix_q, tone;
+    int holds;
+
+    holds = hold0 + hold90 + hold180 + hold270;
+    // Icarus's $isunknown flags known values too, so an unknown control is found
+    // by its reduction instead.
+    if (holds > 1 || (holds == 1 && tm !== 1'b1) || ^{tm, hold0, hold90, hold180, hold270} === 1'bx)
+      illegal_states = illegal_states + 1;
+
+    // analog mux
+    atest_on = sel0 ^ sel1;
+    atest = (sel0 && !sel1) ? atest_bias : (sel1 && !sel0) ? atest_cm : 0.0;
+
+    if (tm === 1'b1) begin
+      // test mode, the held phase's own path
+      tone = test_emf;
+      if (NOISE) tone = tone + noise_sigma * gaussian() / $sqrt(2.0);
+      pole_i = 0.0;
+      pole_q = 0.0;
+      out_i = hold0 ? tm_gain[0] * tone : hold180 ? tm_gain[2] * tone : 0.0;
+      out_q = hold90 ? tm_gain[1] * tone : hold270 ? tm_gain[3] * tone : 0.0;
+    end else begin
+      x_re = rf_i;
+      x_im = rf_q;
+      if (NOISE) begin
+        x_re = x_re + noise_sigma * gaussian();
+        x_im = x_im + noise_sigma * gaussian();
+      end
+
+      // LNA
+      scale = lna_gain * envelope_scale(x_re * x_re + x_im * x_im, lna_iip3);
+      y_re = scale * (x_re * $cos(lna_phase) - x_im * $sin(lna_phase));
+      y_im = scale * (x_re * $sin(lna_phase) + x_im * $cos(lna_phase));
+
+      // mixer, each path the real part of its conversion times the envelope
+      mix_i = mix_gain_i * (y_re * $cos(mix_phase_i) - y_im * $sin(mix_phase_i));
+      mix_q = mix_gain_q * (y_re * $cos(mix_phase_q) - y_im * $sin(mix_phase_q));
+
+      // baseband stage
+      pole_i = pole_i + alpha_i * (bb_gain_i * mix_i - pole_i);
+      pole_q = pole_q + alpha_q * (bb_gain_q * mix_q - pole_q);
+      out_i = cubic(pole_i, bb_oip3);
+      out_q = cubic(pole_q, bb_oip3);
+    end
+  end
+
+endmodule

@@ -1,0 +1,163 @@
+"""Benches of the real-number model: in-band IIP3, agreement with the transistors, image rejection."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rxfe.chain import IF_FREQUENCY
+from rxfe.noise import chain_gain
+from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / "rxfe_model.sv", ROOT / "benches" / "model_tb.sv"]
+SOURCE_RESISTANCE = 200.0
+
+# 500 ns holds whole cycles of 6, 8, 10 and 12 MHz
+WINDOW = 500e-9
+SMALL_SIGNAL = 2e-3
+TWO_TONE = 5e-3
+TONES = (8e6, 10e6)
+
+
+def available_power_dbm(emf_amplitude):
+    """A tone of differential peak EMF a from the 200 ohm source offers a^2 / 8R."""
+    return 10.0 * math.log10(emf_amplitude ** 2 / (8.0 * SOURCE_RESISTANCE) / 1e-3)
+
+
+def intercept_dbm(tone_emf, im3_emf):
+    """Input intercept from one tone's EMF and its third-order product referred to the EMF.
+
+    IM3 grows as the cube of the tones, so the tones meet it at a * sqrt(a / IM3).
+    """
+    if tone_emf <= 0.0 or im3_emf <= 0.0:
+        raise MeasurementError("no tone or no third-order product")
+    return available_power_dbm(tone_emf * math.sqrt(tone_emf / im3_emf))
+
+
+def compile_model(folder):
+    binary = Path(folder) / "rxfe_model.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(binary, params, folder, name, amplitude, first, second=None):
+    """Outputs of one model run with one or two envelope tones of equal EMF."""
+    output = Path(folder) / f"{name}.dat"
+    command = ["vvp", "-n", str(binary), f"+rxfe_params={params}", f"+out={output}",
+               f"+amplitude={amplitude:.9g}", f"+first={first:.9g}", f"+window={WINDOW * 1e9:.6g}"]
+    if second is not None:
+        command.append(f"+second={second:.9g}")
+    result = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasurementError(f"model run {name} failed; see {name}.log")
+    return read_wrdata(output)
+
+
+def phasors(data, frequency):
+    time = data["time"]
+    start = time[0]
+    return tuple(fourier(time, data[name], frequency, start, start + WINDOW) for name in ("out_i", "out_q"))
+
+
+def model_gains(binary, params, folder):
+    """Gain of I and Q at the IF from the EMF, in dB."""
+    data = run_model(binary, params, folder, "single_tone", SMALL_SIGNAL, IF_FREQUENCY)
+    return [abs(phasor) / SMALL_SIGNAL for phasor in phasors(data, IF_FREQUENCY)]
+
+
+def model_iip3(binary, params, folder, gains):
+    """Two tones at 8 and 10 MHz, IM3 on the 6 MHz channel; the worse of I and Q."""
+    data = run_model(binary, params, folder, "two_tone", TWO_TONE, *TONES)
+    third_order = 2 * TONES[0] - TONES[1]
+    products = phasors(data, third_order)
+    return min(intercept_dbm(TWO_TONE, abs(product) / gain) for product, gain in zip(products, gains))
+
+
+def image_rejection(out_i, out_q):
+    """Image rejection of an ideal I/Q combination, from the phasors of one wanted tone.
+
+    I + jQ (or I - jQ, whichever holds the wanted tone) puts the wanted signal at the
+    positive IF and the image's leak at the negative one.
+    """
+    plus = abs(out_i + 1j * out_q)
+    minus = abs(out_i - 1j * out_q)
+    wanted, image = max(plus, minus), min(plus, minus)
+    if wanted == 0.0:
+        raise MeasurementError("no IF output")
+    if image == 0.0:
+        return math.inf
+    return db(wanted / image)
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} is not set") from None
+
+
+def bench_model():
+    from model.extract import extract, write_params
+
+    folder, header, netlist = environment()
+    params = folder / "model_params.txt"
+    write_params(params, extract(folder, header, netlist))
+    binary = compile_model(folder)
+    gains = model_gains(binary, params, folder)
+    iip3 = model_iip3(binary, params, folder, gains)
+    chain = chain_gain(folder, header, netlist)
+    model_db = [db(gain) for gain in gains]
+    chain_db = [chain["gain_i_db"], chain["gain_q_db"]]
+    error = max(abs(m - c) for m, c in zip(model_db, chain_db))
+    return {
+        "iip3_dbm": iip3,
+        "gain_error_db": error,
+        "model_gain_i_db": model_db[0],
+        "model_gain_q_db": model_db[1],
+        "chain_gain_i_db": chain_db[0],
+        "chain_gain_q_db": chain_db[1],
+    }
+
+
+def bench_model_irr():
+    from model.extract import extract, write_params
+
+    folder, header, netlist = environment()
+    params = folder / "model_params.txt"
+    write_params(params, extract(folder, header, netlist))
+    binary = compile_model(folder)
+    data = run_model(binary, params, folder, "single_tone", SMALL_SIGNAL, IF_FREQUENCY)
+    out_i, out_q = phasors(data, IF_FREQUENCY)
+    return {
+        "irr_db": image_rejection(out_i, out_q),
+        "iq_gain_error_db": abs(db(abs(out_q) / abs(out_i))),
+        "iq_phase_error_deg": abs(abs(math.degrees(np.angle(out_q / out_i))) - 90.0),
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    benches = {"model": bench_model, "model_irr": bench_model_irr}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m rxfe.model {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        figures = benches[argv[0]]()
+    except (MeasurementError, KeyError, OSError) as error:
+        print(f"{argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from rxfe import model
+from rxfe.chain import IF_FREQUENCY
+from rxfe.waveform import MeasurementError, db
+
+KNOWN = Path(__file__).parent / "cases" / "model_params_known.txt"
+
+
+def params_with(folder, **changes):
+    lines = []
+    for line in KNOWN.read_text().splitlines():
+        name = line.split("=")[0].strip()
+        if name in changes:
+            line = f"{name} = {changes.pop(name)}"
+        lines.append(line)
+    assert not changes
+    path = Path(folder) / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return model.compile_model(tmp_path_factory.mktemp("model"))
+
+
+def test_available_power():
+    # 0.2 V peak EMF from 200 ohm offers 25 uW
+    assert model.available_power_dbm(0.2) == pytest.approx(-16.02, abs=0.01)
+
+
+def test_intercept_from_tones():
+    # IM3 a hundred times below the tones puts the intercept ten times above them
+    assert model.intercept_dbm(0.01, 1e-4) == pytest.approx(model.available_power_dbm(0.1), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model.intercept_dbm(0.01, 0.0)
+
+
+def test_gain_is_product_of_blocks(binary, tmp_path):
+    gains = model.model_gains(binary, KNOWN, tmp_path)
+    assert db(gains[0]) == pytest.approx(db(4 * 0.5 * 10), abs=0.01)
+    assert db(gains[1]) == pytest.approx(db(4 * 0.5 * 10), abs=0.01)
+
+
+def test_gain_follows_each_path(binary, tmp_path):
+    params = params_with(tmp_path, mix_gain_q=0.25, bb_gain_i=5)
+    gains = model.model_gains(binary, params, tmp_path)
+    assert db(gains[0]) == pytest.approx(db(4 * 0.5 * 5), abs=0.01)
+    assert db(gains[1]) == pytest.approx(db(4 * 0.25 * 10), abs=0.01)
+
+
+def test_baseband_pole(binary, tmp_path):
+    params = params_with(tmp_path, bb_pole_i_hz=6e6)
+    gains = model.model_gains(binary, params, tmp_path)
+    assert db(gains[0]) == pytest.approx(db(20) - db(math.sqrt(2)), abs=0.05)
+
+
+def test_iip3_of_the_lna(binary, tmp_path):
+    gains = model.model_gains(binary, KNOWN, tmp_path)
+    assert model.model_iip3(binary, KNOWN, tmp_path, gains) == pytest.approx(-16.02, abs=0.1)
+
+
+def test_iip3_of_the_baseband(binary, tmp_path):
+    # 1 V at the output is 50 mV of EMF through the gain of 20
+    params = params_with(tmp_path, lna_iip3_v=1e6, bb_oip3_v=1.0)
+    gains = model.model_gains(binary, params, tmp_path)
+    assert model.model_iip3(binary, params, tmp_path, gains) == pytest.approx(
+        model.available_power_dbm(0.05), abs=0.1)
+
+
+def test_iip3_takes_the_worse_path(binary, tmp_path):
+    params = params_with(tmp_path, lna_iip3_v=1e6, bb_oip3_v=1.0, mix_gain_q=0.25)
+    gains = model.model_gains(binary, params, tmp_path)
+    # Q has half the gain ahead of the same output intercept, so I is the worse
+    assert model.model_iip3(binary, params, tmp_path, gains) == pytest.approx(
+        model.available_power_dbm(0.05), abs=0.1)
+
+
+@pytest.mark.parametrize("phase_q", [80.0, -100.0])
+def test_image_rejection_of_a_gain_error(binary, tmp_path, phase_q):
+    params = params_with(tmp_path, mix_gain_q=0.5 * 10 ** (1 / 20), mix_phase_q_deg=phase_q)
+    data = model.run_model(binary, params, tmp_path, "tone", 2e-3, IF_FREQUENCY)
+    ratio = 10 ** (1 / 20)
+    expected = db((1 + ratio) / (ratio - 1))
+    assert model.image_rejection(*model.phasors(data, IF_FREQUENCY)) == pytest.approx(expected, abs=0.05)
+
+
+def test_image_rejection_of_a_phase_error():
+    error = math.radians(2.0)
+    out_i = 1.0
+    out_q = 1j * complex(math.cos(error), math.sin(error))
+    expected = db(abs(1 + complex(math.cos(error), math.sin(error))) / abs(1 - complex(math.cos(error), math.sin(error))))
+    assert model.image_rejection(out_i, out_q) == pytest.approx(expected, abs=1e-6)
+    assert model.image_rejection(out_i, out_q.conjugate()) == pytest.approx(expected, abs=1e-6)
+
+
+def test_missing_parameter_fails(binary, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line + "\n" for line in KNOWN.read_text().splitlines()
+                              if not line.startswith("bb_oip3_v")))
+    with pytest.raises(MeasurementError):
+        model.model_gains(binary, params, tmp_path)
+
+
+def test_missing_file_fails(binary, tmp_path):
+    with pytest.raises(MeasurementError):
+        model.model_gains(binary, tmp_path / "none.txt", tmp_path)
