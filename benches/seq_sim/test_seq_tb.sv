@@ -93,14 +93,21 @@ module test_seq_tb;
     return value;
   endfunction
 
+  // signed test-mode gain, the magnitude with the sign of the phase's cosine
+  function automatic real signed_gain(input string phase);
+    real magnitude;
+    magnitude = read_param({"tm_gain", phase});
+    return $cos(read_param({"tm_phase", phase, "_deg"}) * PI / 180.0) < 0.0 ? -magnitude : magnitude;
+  endfunction
+
   real expected_gain[4];
   real bias_v, cm_v;
 
   initial begin
-    expected_gain[0] = read_param("tm_gain0") * $cos(read_param("tm_phase0_deg") * PI / 180.0);
-    expected_gain[1] = read_param("tm_gain90") * $cos(read_param("tm_phase90_deg") * PI / 180.0);
-    expected_gain[2] = read_param("tm_gain180") * $cos(read_param("tm_phase180_deg") * PI / 180.0);
-    expected_gain[3] = read_param("tm_gain270") * $cos(read_param("tm_phase270_deg") * PI / 180.0);
+    expected_gain[0] = signed_gain("0");
+    expected_gain[1] = signed_gain("90");
+    expected_gain[2] = signed_gain("180");
+    expected_gain[3] = signed_gain("270");
     bias_v = read_param("atest_bias_v");
     cm_v = read_param("atest_cm_v");
   end
@@ -251,10 +258,13 @@ module test_seq_tb;
   endtask
 
   initial begin
-    // power-up, reset asserted, every flop unknown
-    #10 rst_n = 1'b0;
-    #10 counting_unknowns = 1;
-    #(8.0 * CLOCK_NS + 13.7) rst_n = 1'b1;
+    // power-up, every flop unknown until the reset asserts ahead of the model's first sample
+    #0.05 $display("power-up: outputs %b, step %b", {tm, hold0, hold90, hold180, hold270, sel1, sel0}, step);
+    #0.05 rst_n = 1'b0;
+    #0.1 counting_unknowns = 1;
+    #(4.0 * CLOCK_NS);
+    check_step(0, "during the power-up reset");
+    #(4.0 * CLOCK_NS + 13.7) rst_n = 1'b1;
     #(4.0 * CLOCK_NS);
     check_step(0, "after power-up reset");
 
