@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 // rxfe_model with up to two envelope tones, outputs written over a window
-module model_tb;
+module model_tb #(parameter bit LINEAR = 0);
 
   localparam real PI = 3.14159265358979;
 
@@ -13,7 +13,7 @@ module model_tb;
   real amplitude, first_hz, second_hz, second_amplitude, settle_ns, window_ns;
   int fd;
 
-  rxfe_model #(.STEP(0.25), .NOISE(0)) dut (
+  rxfe_model #(.STEP(0.25), .NOISE(0), .LINEAR(LINEAR)) dut (
     .rf_i(rf_i), .rf_q(rf_q), .test_emf(test_emf),
     .tm(1'b0), .hold0(1'b0), .hold90(1'b0), .hold180(1'b0), .hold270(1'b0),
     .sel0(1'b0), .sel1(1'b0),

@@ -1,16 +1,18 @@
 `timescale 1ns/1ps
 
 // Complex-baseband real-number model of the rxfe receive path about the LO. The source EMF's
-// envelope passes the LNA (gain and a third-order term on the envelope), the 25% mixer (each
-// path's own complex conversion, so I/Q imbalance is a parameter) and the baseband stage (gain,
-// one pole and a third-order term on each real output), with an input-referred noise source set
-// by the noise figure. In test mode the held phase passes the tester's low-frequency tone to its
+// envelope passes the LNA (gain and a third-order term on the envelope), the 25% mixer (the
+// switches' third-order term on the envelope, then each path's own complex conversion, so I/Q
+// imbalance is a parameter) and the baseband stage (gain, one pole and a third-order term on each
+// real output), with an input-referred noise source set by the noise figure. LINEAR drops the
+// third-order terms, and with NOISE off only the small-signal parameters are read. In test mode the held phase passes the tester's low-frequency tone to its
 // own path, and the mux gives the LNA's bias and output common mode. One parameter file a corner.
 module rxfe_model #(
   parameter string PARAMS = "model_params.txt",
   parameter real   STEP   = 1.0,
   parameter int    SEED   = 1,
-  parameter bit    NOISE  = 1
+  parameter bit    NOISE  = 1,
+  parameter bit    LINEAR = 0
 ) (
   input  real  rf_i, rf_q,
   input  real  test_emf,
@@ -28,6 +30,7 @@ module rxfe_model #(
 
   // parameters of the corner
   real lna_gain, lna_phase, lna_iip3;
+  real mix_iip3;
   real mix_gain_i, mix_phase_i, mix_gain_q, mix_phase_q;
   real bb_gain_i, bb_pole_i, bb_gain_q, bb_pole_q, bb_oip3;
   real nf_db;
@@ -96,7 +99,6 @@ module rxfe_model #(
 
     lna_gain    = lookup("lna_gain");
     lna_phase   = lookup("lna_phase_deg") * PI / 180.0;
-    lna_iip3    = lookup("lna_iip3_v");
     mix_gain_i  = lookup("mix_gain_i");
     mix_phase_i = lookup("mix_phase_i_deg") * PI / 180.0;
     mix_gain_q  = lookup("mix_gain_q");
@@ -105,8 +107,12 @@ module rxfe_model #(
     bb_pole_i   = lookup("bb_pole_i_hz");
     bb_gain_q   = lookup("bb_gain_q");
     bb_pole_q   = lookup("bb_pole_q_hz");
-    bb_oip3     = lookup("bb_oip3_v");
-    nf_db       = lookup("nf_db");
+    if (!LINEAR) begin
+      lna_iip3 = lookup("lna_iip3_v");
+      mix_iip3 = lookup("mix_iip3_v");
+      bb_oip3  = lookup("bb_oip3_v");
+    end
+    nf_db = NOISE ? lookup("nf_db") : 0.0;
     tm_gain[0]  = held_gain("0");
     tm_gain[1]  = held_gain("90");
     tm_gain[2]  = held_gain("180");
@@ -164,9 +170,17 @@ module rxfe_model #(
       end
 
       // LNA
-      scale = lna_gain * envelope_scale(x_re * x_re + x_im * x_im, lna_iip3);
+      scale = lna_gain;
+      if (!LINEAR) scale = scale * envelope_scale(x_re * x_re + x_im * x_im, lna_iip3);
       y_re = scale * (x_re * $cos(lna_phase) - x_im * $sin(lna_phase));
       y_im = scale * (x_re * $sin(lna_phase) + x_im * $cos(lna_phase));
+
+      // switches, on the LNA's open-circuit envelope
+      if (!LINEAR) begin
+        scale = envelope_scale(y_re * y_re + y_im * y_im, mix_iip3);
+        y_re = scale * y_re;
+        y_im = scale * y_im;
+      end
 
       // mixer, each path the real part of its conversion times the envelope
       mix_i = mix_gain_i * (y_re * $cos(mix_phase_i) - y_im * $sin(mix_phase_i));
@@ -175,8 +189,8 @@ module rxfe_model #(
       // baseband stage
       pole_i = pole_i + alpha_i * (bb_gain_i * mix_i - pole_i);
       pole_q = pole_q + alpha_q * (bb_gain_q * mix_q - pole_q);
-      out_i = cubic(pole_i, bb_oip3);
-      out_q = cubic(pole_q, bb_oip3);
+      out_i = LINEAR ? pole_i : cubic(pole_i, bb_oip3);
+      out_q = LINEAR ? pole_q : cubic(pole_q, bb_oip3);
     end
   end
 

@@ -38,9 +38,11 @@ def intercept_dbm(tone_emf, im3_emf):
     return available_power_dbm(tone_emf * math.sqrt(tone_emf / im3_emf))
 
 
-def compile_model(folder):
-    binary = Path(folder) / "rxfe_model.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES]
+def compile_model(folder, linear=False):
+    """The model and its bench; linear leaves out the third-order terms."""
+    binary = Path(folder) / ("rxfe_model_linear.vvp" if linear else "rxfe_model.vvp")
+    command = ["iverilog", "-g2012", f"-Pmodel_tb.LINEAR={int(linear)}", "-o", str(binary)]
+    command += [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"iverilog failed: {result.stdout}{result.stderr}")

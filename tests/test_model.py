@@ -64,6 +64,22 @@ def test_iip3_of_the_lna(binary, tmp_path):
     assert model.model_iip3(binary, KNOWN, tmp_path, gains) == pytest.approx(-16.02, abs=0.1)
 
 
+def test_iip3_of_the_switches(binary, tmp_path):
+    # the switches' intercept is referred to the LNA's output, four times the EMF
+    params = params_with(tmp_path, lna_iip3_v=1e6, mix_iip3_v=0.8)
+    gains = model.model_gains(binary, params, tmp_path)
+    assert model.model_iip3(binary, params, tmp_path, gains) == pytest.approx(-16.02, abs=0.1)
+
+
+def test_linear_model_reads_no_intercepts(tmp_path):
+    binary = model.compile_model(tmp_path, linear=True)
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line + "\n" for line in KNOWN.read_text().splitlines()
+                              if "iip3" not in line and "oip3" not in line))
+    gains = model.model_gains(binary, params, tmp_path)
+    assert db(gains[0]) == pytest.approx(db(20), abs=0.01)
+
+
 def test_iip3_of_the_baseband(binary, tmp_path):
     # 1 V at the output is 50 mV of EMF through the gain of 20
     params = params_with(tmp_path, lna_iip3_v=1e6, bb_oip3_v=1.0)
