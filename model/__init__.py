@@ -1,0 +1,1 @@
+"""Real-number model of rxfe and the extraction of its parameters."""
