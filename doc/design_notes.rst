@@ -421,3 +421,17 @@ Baseband benches loaded at the wrong level
   and the CMFB hold the outputs at 0.35 vdd. At tt this moved the output common mode
   by 26 mV and the gain and phase margin by under 0.01 dB and 0.1 degrees. Both benches
   now take the next stage from the fixture.
+
+Fifth order in the baseband two-tone
+  The model's baseband intercept was first taken at 0.13 and 0.26 V per tone at the
+  output (model_bb_ip3, tt). IM3 rose 3.4 times as fast as the tones there, and 4.3
+  times between 0.26 and 0.33 V, because the stage's third-order term is so small
+  (intercept about 14 V) that the fifth order takes over early. The levels are now
+  0.066 and 0.13 V per tone, where the rise is 3.1:1 at tt and slow, and the intercept
+  is taken at the lower level.
+
+Time step of the LNA two-tone
+  With a 10 ps step the LNA's product at 2.46 GHz read 15% below its value at 4 ps,
+  which moved that side's intercept by 8% (model_lna_ip3, tt). At 5 ps the products
+  are within 0.4% (2.43 GHz) and 2.3% (2.46 GHz) of the 4 ps run, and the intercept,
+  set by the lower product, within 0.2%. The deck holds the step at 5 ps.
