@@ -9,7 +9,7 @@ from pathlib import Path
 from rxfe.chain import IF_FREQUENCY
 from rxfe.noise import (BENCHES, HARMONICS, baseband_noise, fill_deck, noise_factor, parse_values,
                         run_ngspice, switch_instances)
-from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
+from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
     "lna_gain", "lna_phase_deg", "lna_zout_re", "lna_zout_im", "lna_iip3_v",
@@ -245,12 +245,11 @@ def iq_imbalance(params):
     """Gain error in dB and phase error from 90 degrees, Q against I, both as magnitudes."""
     paths = {}
     for path in ("i", "q"):
+        mixer_gain = cmath.rect(params[f"mix_gain_{path}"], math.radians(params[f"mix_phase_{path}_deg"]))
         response = pole_response(params[f"bb_gain_{path}"], params[f"bb_pole_{path}_hz"], IF_FREQUENCY)
-        paths[path] = params[f"mix_gain_{path}"] * cmath.exp(1j * math.radians(params[f"mix_phase_{path}_deg"])) \
-            * response
+        paths[path] = mixer_gain * response
     ratio = paths["q"] / paths["i"]
-    phase = math.degrees(cmath.phase(ratio))
-    return abs(db(abs(ratio))), abs((phase - 90.0 + 180.0) % 360.0 - 180.0)
+    return abs(db(abs(ratio))), abs(wrap_degrees(math.degrees(cmath.phase(ratio)) - 90.0))
 
 
 def extract_iq(folder, header, netlist):
