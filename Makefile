@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings figures layout FORCE
+.PHONY: all chain test pytest signoff setup lock crossings figures linearity layout FORCE
 
 all: chain
 
@@ -51,6 +51,38 @@ crossings: setup
 figures: setup
 	signoff sim benches/figures.toml waveforms --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures.sim.waveforms/spec/waveforms/tt/waveforms.dat
+
+# two-tone test of the transistor chain, outside CI
+LINEARITY_CORNERS := tt slow
+LINEARITY_LEVELS := 10m 20m
+LINEARITY_RUNS := $(foreach corner,$(LINEARITY_CORNERS),$(LINEARITY_LEVELS:%=$(corner)-%))
+linearity_sim = signoff sim benches/linearity.toml linearity --corner $(word 1,$(subst -, ,$1)) --samples 0 -j 1 \
+  --at tone_amplitude=$(word 2,$(subst -, ,$1)) --out build/signoff/linearity-$1
+model_sim = signoff sim $(CONFIG) model --corner $1 --samples 0 -j 1 --out build/signoff/linearity-model-$1
+
+# one corner at one tone level, in its own run folder
+build/linearity/%.txt: FORCE
+	@mkdir -p build/linearity
+	@echo '$$ $(call linearity_sim,$*)' > $@
+	@/usr/bin/time -f 'run time %e s elapsed, %U s CPU' -a -o $@ $(call linearity_sim,$*) >> $@ 2>&1 \
+	  || echo "exit status $$?" >> $@
+
+# the model's figure at the same corner, once its bench is in the sign-off configuration
+build/linearity/model-%.txt: FORCE
+	@mkdir -p build/linearity
+	@present=$$($(PYTHON) -m rxfe.linearity has-bench $(CONFIG) model) || exit 1; \
+	if [ "$$present" = yes ]; then \
+	  echo '$$ $(call model_sim,$*)' > $@; \
+	  /usr/bin/time -f 'run time %e s elapsed, %U s CPU' -a -o $@ $(call model_sim,$*) >> $@ 2>&1 \
+	    || echo "exit status $$?" >> $@; \
+	else \
+	  echo "model bench not present in $(CONFIG)" > $@; \
+	fi
+
+linearity: setup layout
+	$(MAKE) -j 2 $(LINEARITY_RUNS:%=build/linearity/%.txt) $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
+	$(PYTHON) -m rxfe.linearity record --corners $(LINEARITY_CORNERS) --levels $(LINEARITY_LEVELS) \
+	  --output doc/linearity.txt
 
 # rxcore layout, drawn with klayout.db
 layout:

@@ -1,4 +1,4 @@
-* whole rxfe receiving: 200 ohm source, four LO phases, next-stage loads
+* whole rxfe receiving one tone: 200 ohm source, four LO phases, next-stage loads
 .param rf_freq=2.450e9
 .param emf_amplitude=2m
 
@@ -7,15 +7,4 @@ vss vss 0 0
 
 * source EMF, differential
 vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
-xsource emfp emfn rfp rfn rf_source
-xiref iref vdd iref_source
-
-xlo0 lo0 lo_phase delay=0
-xlo90 lo90 lo_phase delay={lo_period/4}
-xlo180 lo180 lo_phase delay={lo_period/2}
-xlo270 lo270 lo_phase delay={3*lo_period/4}
-
-x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
-
-xloads outip outin outqp outqn vss next_stage_loads
+.include receiving.spice
