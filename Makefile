@@ -54,7 +54,7 @@ figures: setup
 
 # two-tone test of the transistor chain, outside CI
 LINEARITY_CORNERS := tt slow
-LINEARITY_LEVELS := 10m 20m
+LINEARITY_LEVELS := 5m 10m 20m
 LINEARITY_RUNS := $(foreach corner,$(LINEARITY_CORNERS),$(LINEARITY_LEVELS:%=$(corner)-%))
 linearity_sim = signoff sim benches/linearity.toml linearity --corner $(word 1,$(subst -, ,$1)) --samples 0 -j 1 \
   --at tone_amplitude=$(word 2,$(subst -, ,$1)) --out build/signoff/linearity-$1

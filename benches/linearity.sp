@@ -20,11 +20,12 @@ vtone2 emfm emfn sin(0 {tone_amplitude} {tone2_freq})
 * that the window lies inside the data.
 .tran 2p 700n 190n 10p
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) v(x1.xcore.outp) v(x1.xcore.outn)
++ v(x1.bip) v(x1.bin) v(x1.bqp) v(x1.bqn)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata linearity.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn) v(x1.xcore.outp)-v(x1.xcore.outn)
+wrdata linearity.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn) v(x1.xcore.outp)-v(x1.xcore.outn) v(x1.bip)-v(x1.bin) v(x1.bqp)-v(x1.bqn)
 .endc
 .end

@@ -14,6 +14,7 @@ CASES = Path(__file__).parent / "cases"
 STEP = 10e-12
 PERIOD = 500e-9
 POLE = 10e6
+HOLD_INTERCEPTS = (0.0, 3.0)
 
 
 def cubic_output(time, amplitudes, frequencies, intercept_dbm, gain=20.0, pole=POLE):
@@ -40,7 +41,9 @@ def two_tone_run(amplitudes=(5e-3, 5e-3), intercept_i=-10.0, intercept_q=-13.0, 
     out_i = cubic_output(time, amplitudes, baseband, intercept_i)
     out_q = cubic_output(time, amplitudes, baseband, intercept_q, gain=18.0)
     shared = emf * 3.0 - 4.0 / (3.0 * 8 * 200 * 1e-3 * 10 ** (intercept_lna / 10)) * 3.0 * emf ** 3
-    return time, emf, out_i, out_q, shared
+    hold_i = cubic_output(time, amplitudes, baseband, HOLD_INTERCEPTS[0], gain=2.0, pole=1e12)
+    hold_q = cubic_output(time, amplitudes, baseband, HOLD_INTERCEPTS[1], gain=2.0, pole=1e12)
+    return time, emf, out_i, out_q, shared, hold_i, hold_q
 
 
 @pytest.fixture(scope="module")
@@ -62,6 +65,13 @@ def test_known_intercepts(run):
     assert figures["lna_iip3_dbm"] == pytest.approx(-7.0, abs=0.1)
     assert figures["tone1_emf_mv"] == pytest.approx(5.0, abs=1e-3)
     assert figures["tone_dbm"] == pytest.approx(available_dbm(5e-3), abs=1e-3)
+
+
+def test_hold_nodes_give_their_own_products(run):
+    figures = analyse(*run)
+    for name, intercept_dbm in zip("iq", HOLD_INTERCEPTS):
+        # the product sits 2 (IIP3 - tone) under the fundamental
+        assert figures[f"hold_im3_{name}_dbc"] == pytest.approx(-2 * (intercept_dbm - available_dbm(5e-3)), abs=0.1)
 
 
 def test_product_is_referred_through_the_gain_at_6_mhz(run):
@@ -93,9 +103,9 @@ def test_unequal_tones_in_both_roles(amplitudes):
 
 
 def test_worst_path_in_both_orders(run):
-    time, emf, out_i, out_q, shared = run
-    figures = analyse(time, emf, out_i, out_q, shared)
-    swapped = analyse(time, emf, out_q, out_i, shared)
+    time, emf, out_i, out_q, shared, hold_i, hold_q = run
+    figures = analyse(time, emf, out_i, out_q, shared, hold_i, hold_q)
+    swapped = analyse(time, emf, out_q, out_i, shared, hold_i, hold_q)
     assert figures["iip3_dbm"] == pytest.approx(-13.0, abs=0.1)
     assert swapped["iip3_dbm"] == pytest.approx(-13.0, abs=0.1)
     assert swapped["iip3_i_dbm"] == pytest.approx(figures["iip3_q_dbm"], abs=1e-9)
@@ -105,7 +115,7 @@ def test_worst_path_in_both_orders(run):
 def write_run(folder, run, every=1):
     columns = np.column_stack(run)[::every]
     rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in columns)
-    (folder / "linearity.dat").write_text(" time v(emf) v(i) v(q) v(shared)\n" + rows + "\n")
+    (folder / "linearity.dat").write_text(" time v(emf) v(i) v(q) v(shared) v(hold_i) v(hold_q)\n" + rows + "\n")
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys, run):
@@ -128,24 +138,28 @@ def test_main_fails_on_a_bad_file(tmp_path, monkeypatch, case):
     assert linearity.measure() == 1
 
 
-def run_figures(amplitude, intercept_dbm, im3_slope=3.0):
+def run_figures(amplitude, intercept_dbm, im3_slope=3.0, places=None):
     """Post-step figures of a chain with 26 dB of gain and its intercept at intercept_dbm."""
     tone = available_dbm(amplitude)
     fundamental = 20 * math.log10(amplitude) + 26.0
     product = fundamental - 2 * (intercept_dbm - tone) + (im3_slope - 3.0) * (tone - available_dbm(10e-3))
     figures = {"tone1_emf_mv": amplitude * 1e3, "tone2_emf_mv": amplitude * 1e3, "tone_dbm": tone,
-               "lna_im3_dbc": -80.0, "lna_iip3_dbm": 0.0}
+               "lna_im3_dbc": -80.0, "lna_iip3_dbm": 0.0, "hold_im3_i_dbc": -75.0, "hold_im3_q_dbc": -70.0}
     for path, shift in (("i", 0.0), ("q", 0.5)):
         figures |= {f"fund8_{path}_dbv": fundamental, f"im3_6_{path}_dbv": product + shift,
                     f"im3_{path}_dbc": product + shift - fundamental,
                     f"iip3_{path}_dbm": intercept_dbm - shift / 2, f"iip3_upper_{path}_dbm": intercept_dbm - shift / 2}
     figures["iip3_dbm"] = intercept_dbm - 0.25
-    return figures
+    return figures | (places or {})
 
 
-def build_tree(root, intercepts, im3_slope=3.0, model=None, skip=()):
+LEVELS = {"5m": 5e-3, "10m": 10e-3, "20m": 20e-3}
+
+
+def build_tree(root, intercepts, im3_slope=3.0, model=None, skip=(), levels=("10m", "20m"), places=None):
     for corner, intercept_dbm in intercepts.items():
-        for level, amplitude in (("10m", 10e-3), ("20m", 20e-3)):
+        for level in levels:
+            amplitude = LEVELS[level]
             if (corner, level) in skip:
                 continue
             log = root / "linearity" / f"{corner}-{level}.txt"
@@ -153,7 +167,7 @@ def build_tree(root, intercepts, im3_slope=3.0, model=None, skip=()):
             log.write_text(f"$ signoff sim benches/linearity.toml linearity --corner {corner}\nrun time 500 s elapsed, 499 s CPU\n")
             folder = root / "signoff" / f"linearity-{corner}-{level}" / "spec" / "linearity" / "run"
             folder.mkdir(parents=True)
-            figures = run_figures(amplitude, intercept_dbm, im3_slope)
+            figures = run_figures(amplitude, intercept_dbm, im3_slope, places)
             (folder / "post.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
         text = "model bench not present in signoff/rxfe.toml\n"
         if model is not None:
@@ -164,11 +178,14 @@ def build_tree(root, intercepts, im3_slope=3.0, model=None, skip=()):
 def test_record_slopes_and_margin(tmp_path):
     build_tree(tmp_path, {"tt": -8.0, "slow": -16.0})
     text, failures = linearity.record(["tt", "slow"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
     assert failures == []
     assert text.startswith("Generated by make linearity")
-    assert "tt: the 6 MHz product rises 3.00 dB (I) and 3.00 dB (Q)" in text
+    assert "10 to 20 mV: the 6 MHz product rises 3.00 dB (I) and 3.00 dB (Q)" in text
     assert "IIP3 -8.25 dBm" in text and "IIP3 -16.25 dBm" in text
     assert "At slow the transistors fall short of the 3 dB margin that the plan asks for (1.75 dB)." in text
+    assert "-80.0 dBc at the shared node, -70.0 dBc at the hold nodes" in text
+    assert "in the baseband stages" in text
     assert "slow: model bench not present" in text
     assert "cannot be said yet" in text
 
@@ -176,6 +193,7 @@ def test_record_slopes_and_margin(tmp_path):
 def test_record_flags_a_wrong_slope(tmp_path):
     build_tree(tmp_path, {"tt": -8.0}, im3_slope=2.0)
     text, failures = linearity.record(["tt"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
     assert "rises 2.00 dB (I)" in text
     assert failures == ["tt slope"]
 
@@ -185,6 +203,7 @@ def test_record_flags_a_wrong_slope(tmp_path):
 def test_record_compares_with_the_model(tmp_path, model, verdict):
     build_tree(tmp_path, {"tt": -8.0, "slow": -16.0}, model=model)
     text, failures = linearity.record(["tt", "slow"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
     assert f"Transistors and model {verdict}" in text
 
 
@@ -199,6 +218,7 @@ def test_record_fails_on_a_failed_run(tmp_path):
     log = tmp_path / "linearity" / "tt-20m.txt"
     log.write_text(log.read_text() + "exit status 1\n")
     text, failures = linearity.record(["tt"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
     assert "failed: exit status 1" in text
     assert failures == ["tt 20m"]
     assert "fewer than two levels ran" in text
@@ -219,4 +239,34 @@ def test_record_takes_the_worse_level(tmp_path, level):
     post = tmp_path / "signoff" / f"linearity-tt-{level}" / "spec" / "linearity" / "run" / "post.log"
     post.write_text(post.read_text().replace("iip3_dbm = -8.2500", "iip3_dbm = -9.0000"))
     text, failures = linearity.record(["tt"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
     assert "IIP3 -9.00 dBm" in text
+
+
+def test_record_leaves_out_a_pair_that_is_not_third_order(tmp_path):
+    build_tree(tmp_path, {"tt": -8.0}, levels=("5m", "10m", "20m"))
+    post = tmp_path / "signoff" / "linearity-tt-20m" / "spec" / "linearity" / "run" / "post.log"
+    text = post.read_text()
+    for name in ("im3_6_i_dbv", "im3_6_q_dbv"):
+        value = next(line for line in text.splitlines() if line.startswith(name + " "))
+        text = text.replace(value, f"{name} = {float(value.split(' = ')[1]) + 6.0:.4f}")
+    post.write_text(text.replace("iip3_dbm = -8.2500", "iip3_dbm = -11.2500"))
+    text, failures = linearity.record(["tt"], ["5m", "10m", "20m"], tmp_path)
+    text = " ".join(text.split())
+    assert failures == []
+    assert "5 to 10 mV: the 6 MHz product rises 3.00 dB (I)" in text
+    assert "10 to 20 mV: the 6 MHz product rises 4.00 dB (I) and 4.00 dB (Q) per dB of tone, the 8 MHz fundamental 1.00 dB per dB, which is not third order" in text
+    assert "IIP3 -8.25 dBm" in text
+
+
+@pytest.mark.parametrize("places, where", [
+    ({"lna_im3_dbc": -80.0, "hold_im3_i_dbc": -57.0, "hold_im3_q_dbc": -75.0}, "points at the switches"),
+    ({"lna_im3_dbc": -58.0, "hold_im3_i_dbc": -75.0, "hold_im3_q_dbc": -57.0}, "carries a product within 6 dB"),
+    ({"lna_im3_dbc": -80.0, "hold_im3_i_dbc": -75.0, "hold_im3_q_dbc": -62.0}, "in the baseband stages")])
+def test_record_says_where_the_product_arises(tmp_path, places, where):
+    # the outputs sit at -55.5 dBc at 20 mV
+    build_tree(tmp_path, {"tt": -8.0}, places=places)
+    text, failures = linearity.record(["tt"], ["10m", "20m"], tmp_path)
+    text = " ".join(text.split())
+    assert "-55.5 dBc at the outputs" in text
+    assert where in text
