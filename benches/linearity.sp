@@ -2,7 +2,7 @@
 .include fixture.spice
 .include ../cells/rxfe.spice
 
-* EMF amplitude of each tone, differential peak; make linearity sets it
+* EMF amplitude of each tone, differential peak, set by make linearity
 .param tone_amplitude=10m
 .param tone1_freq=2.452e9
 .param tone2_freq=2.454e9

@@ -335,8 +335,8 @@ def record(corners, levels, build="build"):
     if "slow" in transistor:
         margin = transistor["slow"] - SPECIFICATION_DBM
         verdict = "meet" if margin >= SLOW_MARGIN_DB else "fall short of"
-        out += textwrap.wrap(f"At slow the transistors {verdict} the {SLOW_MARGIN_DB:g} dB margin that the plan "
-                             f"asks for ({margin:.2f} dB).", WIDTH)
+        out += textwrap.wrap(f"At slow the transistors {verdict} the {SLOW_MARGIN_DB:g} dB margin that rxfe "
+                             f"architecture (Budgets) asks for ({margin:.2f} dB).", WIDTH)
     out.append("")
 
     out += ["Model at the same corners", ""]

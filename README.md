@@ -144,6 +144,18 @@ crossing corners of the supply, temperature and passive ranges, outside CI, four
 corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 cores).
 `make figures` reruns the bench behind the hold-node plot in `doc/figures`.
 
+`make linearity` drives the chain with two tones of equal EMF at 2.452 and 2.454 GHz,
+so that the product 2 f1 - f2 falls on the 6 MHz channel, at tt and slow with 5, 10
+and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six runs of 7 to 10
+CPU minutes, about 27 minutes on 2 cores). On the extracted core the in-band IIP3 at
+the 200 ohm port is -8.3 dBm at tt and -14.8 dBm at slow, so slow keeps 3.2 dB over the
+-18 dBm that the specification asks of the model. At tt the product rises 4 dB per dB
+between 10 and 20 mV, and that pair is not taken as an intercept. At tt most of the
+product arises in the baseband stages. At slow the hold nodes already carry most of it
+while the shared node carries far less, which points at the switches. The record leaves
+a place for the model's IIP3 at the same corners, which it fills once the model bench
+is in `signoff/rxfe.toml`.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -151,7 +163,7 @@ corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 co
 | cells | One SPICE subcircuit a block. rxfe.spice is the top level |
 | layout | The rxcore layout script (klayout.db), run by `make layout` into build/gds; `signoff/rxcore.toml` signs the drawn core off on its own |
 | benches | ngspice testbenches and their shared fixture (source, reference current, LO phases, next-stage load) |
-| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate |
+| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Unit tests of the measurement code, planted faults (tests/faults) |
 | doc | Design review, design notes |
