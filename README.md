@@ -146,8 +146,8 @@ corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 co
 
 `make linearity` drives the chain with two tones of equal EMF at 2.452 and 2.454 GHz,
 so that the product 2 f1 - f2 falls on the 6 MHz channel, at tt and slow with 5, 10
-and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six runs of 7 to 10
-CPU minutes, about 27 minutes on 2 cores). On the extracted core the in-band IIP3 at
+and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six runs of 6.5 to 10
+CPU minutes, 23 to 27 minutes on 2 cores). On the extracted core the in-band IIP3 at
 the 200 ohm port is -8.3 dBm at tt and -14.8 dBm at slow, so slow keeps 3.2 dB over the
 -18 dBm that the specification asks of the model. At tt the product rises 4 dB per dB
 between 10 and 20 mV, and that pair is not taken as an intercept. At tt most of the
