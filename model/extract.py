@@ -13,7 +13,7 @@ from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degre
 
 PARAMETERS = (
     "lna_gain", "lna_phase_deg", "lna_zout_re", "lna_zout_im", "lna_iip3_v",
-    "mix_gain_i", "mix_phase_i_deg", "mix_gain_q", "mix_phase_q_deg",
+    "mix_gain_i", "mix_phase_i_deg", "mix_gain_q", "mix_phase_q_deg", "mix_iip3_v",
     "bb_gain_i", "bb_pole_i_hz", "bb_gain_q", "bb_pole_q_hz", "bb_oip3_v",
     "nf_db",
     "tm_gain0", "tm_phase0_deg", "tm_gain90", "tm_phase90_deg",
@@ -21,11 +21,18 @@ PARAMETERS = (
     "atest_bias_v", "atest_cm_v", "idd_ma",
 )
 
+# the linear model reads neither intercepts nor the noise figure
+LINEAR_PARAMETERS = tuple(name for name in PARAMETERS
+                          if not name.endswith(("_iip3_v", "_oip3_v")) and name != "nf_db")
+
 # two-tone plans: tones, the product next to each tone, window
 LNA_TONES = (2.440e9, 2.450e9)
 LNA_PRODUCTS = (2.430e9, 2.460e9)
 LNA_WINDOW = 100e-9
 LNA_LEVELS = ("10m", "20m")
+MIXER_TONES = (6e6, 9e6)
+MIXER_PRODUCTS = (3e6, 12e6)
+MIXER_WINDOW = 1.0 / 3e6
 BB_TONES = (8e6, 10e6)
 BB_PRODUCT = 6e6
 BB_WINDOW = 500e-9
@@ -126,7 +133,8 @@ def polar(value):
 def lna_ac(folder, header, netlist):
     values = run_deck(folder, header, netlist, "model_lna")
     gain, phase = polar(complex_value(values, "lna", "model_lna"))
-    return {"lna_gain": gain, "lna_phase_deg": phase}
+    zout = complex_value(values, "zout", "model_lna")
+    return {"lna_gain": gain, "lna_phase_deg": phase, "lna_zout_re": zout.real, "lna_zout_im": zout.imag}
 
 
 def lna_two_tone(path):
@@ -154,29 +162,62 @@ def lna_linearity(folder, header, netlist):
     return intercept_where_cubic(intercepts, slope), figures
 
 
-def mixer(folder, header, netlist):
-    """Conversion from the LNA's open-circuit voltage to the hold-capacitor nodes.
+def norton_drive(folder, header, netlist, name, zout):
+    """Open-circuit voltage of each Norton tone of a mixer deck, and its supply current.
 
-    The Norton current is a sine of zero phase, so its phasor is -j times its
+    The Norton currents are sines of zero phase, so each phasor is -j times its
     amplitude, and the open-circuit voltage it stands for is that times Zout.
     """
-    values = run_deck(folder, header, netlist, "model_mixer")
-    zout = complex_value(values, "zout", "model_mixer")
-    current, idd = required(values, ["norton_current", "idd_ma"], "model_mixer")
+    values = run_deck(folder, header, netlist, name)
+    current, idd = required(values, ["norton_current", "idd_ma"], name)
     open_circuit = zout * -1j * current
     if open_circuit == 0:
-        raise MeasurementError("model_mixer: no Norton drive")
+        raise MeasurementError(f"{name}: no Norton drive")
+    return open_circuit, idd
 
-    time, path_i, path_q = columns(Path(folder) / "model_mixer.dat", 3)
-    start, stop = last_window(time, 1.0 / IF_FREQUENCY)
-    gain_i, phase_i = polar(fourier(time, path_i, IF_FREQUENCY, start, stop) / open_circuit)
-    gain_q, phase_q = polar(fourier(time, path_q, IF_FREQUENCY, start, stop) / open_circuit)
-    return {
-        "lna_zout_re": zout.real, "lna_zout_im": zout.imag,
-        "mix_gain_i": gain_i, "mix_phase_i_deg": phase_i,
-        "mix_gain_q": gain_q, "mix_phase_q_deg": phase_q,
-        "idd_ma": idd,
-    }
+
+def conversion(time, paths, open_circuit, start, stop):
+    params = {}
+    for name, path in zip(("i", "q"), paths):
+        gain, phase = polar(fourier(time, path, IF_FREQUENCY, start, stop) / open_circuit)
+        params[f"mix_gain_{name}"] = gain
+        params[f"mix_phase_{name}_deg"] = phase
+    return params
+
+
+def mixer(folder, header, netlist, zout):
+    """Conversion from the LNA's open-circuit voltage to the hold-capacitor nodes, one tone."""
+    open_circuit, idd = norton_drive(folder, header, netlist, "model_mixer", zout)
+    time, *paths = columns(Path(folder) / "model_mixer.dat", 3)
+    params = conversion(time, paths, open_circuit, *last_window(time, 1.0 / IF_FREQUENCY))
+    params["idd_ma"] = idd
+    return params
+
+
+def mixer_two_tone(time, paths, open_circuit, start, stop):
+    """Conversion at 6 MHz and the switches' least intercept, referred to the open-circuit voltage.
+
+    The tones at 6 and 9 MHz put their products at 3 and 12 MHz, clear of every
+    second-order product, and the 6 MHz tone gives the conversion itself.
+    """
+    params = conversion(time, paths, open_circuit, start, stop)
+    level = abs(open_circuit)
+    intercepts = []
+    for path in paths:
+        tones = [fourier(time, path, tone, start, stop) for tone in MIXER_TONES]
+        products = [fourier(time, path, product, start, stop) for product in MIXER_PRODUCTS]
+        intercepts.append(input_intercept(level, level, tones[0], products[0]))
+        intercepts.append(input_intercept(level, level, tones[1], products[1]))
+    params["mix_iip3_v"] = min(intercepts)
+    return params
+
+
+def mixer_linearity(folder, header, netlist, zout):
+    open_circuit, idd = norton_drive(folder, header, netlist, "model_mixer_ip3", zout)
+    time, *paths = columns(Path(folder) / "model_mixer_ip3.dat", 3)
+    params = mixer_two_tone(time, paths, open_circuit, *last_window(time, MIXER_WINDOW))
+    params["idd_ma"] = idd
+    return params
 
 
 def baseband(folder, header, netlist):
@@ -252,16 +293,32 @@ def iq_imbalance(params):
     return abs(db(abs(ratio))), abs(wrap_degrees(math.degrees(cmath.phase(ratio)) - 90.0))
 
 
+def zout_of(params):
+    return complex(params["lna_zout_re"], params["lna_zout_im"])
+
+
 def extract_iq(folder, header, netlist):
-    params = mixer(folder, header, netlist)
+    params = lna_ac(folder, header, netlist)
+    params.update(mixer(folder, header, netlist, zout_of(params)))
     params.update(baseband(folder, header, netlist))
     return params
+
+
+def extract_linear(folder, header, netlist):
+    """The small-signal parameters that the linear model reads, as for a mismatch sample."""
+    params = extract_iq(folder, header, netlist)
+    params.update(test_mode(folder, header, netlist))
+    missing = [name for name in LINEAR_PARAMETERS if name not in params]
+    if missing:
+        raise MeasurementError(f"no {', '.join(missing)}")
+    return {name: params[name] for name in LINEAR_PARAMETERS}
 
 
 def extract(folder, header, netlist, figures=None):
     """Every parameter at one corner. figures, if given, collects the two-tone checks."""
     params = lna_ac(folder, header, netlist)
-    params.update(extract_iq(folder, header, netlist))
+    params.update(mixer_linearity(folder, header, netlist, zout_of(params)))
+    params.update(baseband(folder, header, netlist))
     params.update(test_mode(folder, header, netlist))
 
     params["lna_iip3_v"], lna_figures = lna_linearity(folder, header, netlist)
@@ -285,7 +342,7 @@ def write_params(path, params):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_params(path):
+def read_params(path, names=PARAMETERS):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such parameter file")
@@ -306,7 +363,7 @@ def read_params(path):
         if name in params:
             raise MeasurementError(f"{path}:{number}: {name} given twice")
         params[name] = number_value
-    missing = [name for name in PARAMETERS if name not in params]
+    missing = [name for name in names if name not in params]
     if missing:
         raise MeasurementError(f"{path}: no {', '.join(missing)}")
     return params

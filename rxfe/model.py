@@ -130,12 +130,13 @@ def bench_model():
 
 
 def bench_model_irr():
-    from model.extract import extract, write_params
+    """The linear model of one mismatch sample; only the small-signal parameters matter here."""
+    from model.extract import extract_linear, write_params
 
     folder, header, netlist = environment()
     params = folder / "model_params.txt"
-    write_params(params, extract(folder, header, netlist))
-    binary = compile_model(folder)
+    write_params(params, extract_linear(folder, header, netlist))
+    binary = compile_model(folder, linear=True)
     data = run_model(binary, params, folder, "single_tone", SMALL_SIGNAL, IF_FREQUENCY)
     out_i, out_q = phasors(data, IF_FREQUENCY)
     return {

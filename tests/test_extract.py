@@ -166,3 +166,41 @@ def test_bad_parameter_file_fails(case):
 def test_main_without_a_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert extract.main() == 1
+
+
+# switches' two-tone
+
+def mixer_record(level, intercept, gain=0.8, length=1.0 / 3e6, step=0.5e-9):
+    """Hold-node outputs of an envelope cubic with a known intercept, I and Q in quadrature."""
+    time = np.arange(0.0, length + step / 2, step)
+    envelope = level * (np.exp(2j * math.pi * 6e6 * time) + np.exp(2j * math.pi * 9e6 * time))
+    distorted = envelope * (1.0 - np.abs(envelope) ** 2 / intercept ** 2)
+    return time, [np.real(gain * distorted), np.real(-1j * gain * distorted)]
+
+
+def test_mixer_two_tone_recovers_the_intercept():
+    time, paths = mixer_record(0.02, 0.6)
+    params = extract.mixer_two_tone(time, paths, 0.02, 0.0, 1.0 / 3e6)
+    assert params["mix_iip3_v"] == pytest.approx(0.6, rel=0.01)
+    assert params["mix_gain_i"] == pytest.approx(0.8, rel=0.01)
+    assert params["mix_phase_q_deg"] - params["mix_phase_i_deg"] == pytest.approx(-90.0, abs=0.5)
+
+
+def test_mixer_two_tone_takes_the_worse_path():
+    time, strong = mixer_record(0.02, 0.6)
+    _, weak = mixer_record(0.02, 0.3)
+    for paths in ([strong[0], weak[1]], [weak[0], strong[1]]):
+        params = extract.mixer_two_tone(time, paths, 0.02, 0.0, 1.0 / 3e6)
+        assert params["mix_iip3_v"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_mixer_two_tone_without_products_fails():
+    time = np.arange(0.0, 1.0 / 3e6, 0.5e-9)
+    paths = [np.zeros_like(time), np.zeros_like(time)]
+    with pytest.raises(MeasurementError):
+        extract.mixer_two_tone(time, paths, 0.02, 0.0, 1.0 / 3e6)
+
+
+def test_linear_parameters_leave_out_intercepts_and_noise():
+    assert "mix_gain_i" in extract.LINEAR_PARAMETERS
+    assert not {"lna_iip3_v", "mix_iip3_v", "bb_oip3_v", "nf_db"} & set(extract.LINEAR_PARAMETERS)
