@@ -80,7 +80,7 @@ build/linearity/model-%.txt: FORCE
 	fi
 
 linearity: setup layout
-	$(MAKE) -j 2 $(LINEARITY_RUNS:%=build/linearity/%.txt) $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
+	$(MAKE) -j 4 $(LINEARITY_RUNS:%=build/linearity/%.txt) $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
 	$(PYTHON) -m rxfe.linearity record --corners $(LINEARITY_CORNERS) --levels $(LINEARITY_LEVELS) \
 	  --output doc/linearity.txt
 
