@@ -1,6 +1,7 @@
 # rxfe: build, simulate and sign off
 
 CONFIG := signoff/rxfe.toml
+SHELL := /bin/bash
 PYTHON ?= python3
 
 .PHONY: all chain test pytest signoff setup lock crossings figures linearity layout FORCE
@@ -20,10 +21,19 @@ chain: setup layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core first, then the two chain configurations side by side. Their
+# lines are tagged as they come, and each log is printed whole at the end.
 signoff: layout
 	signoff run signoff/rxcore.toml
-	signoff run $(CONFIG)
-	signoff run signoff/rxfe_range.toml
+	@mkdir -p build/logs
+	@$(MAKE) -k -j 2 build/logs/signoff-rxfe.txt build/logs/signoff-rxfe_range.txt; status=$$?; \
+	  cat build/logs/signoff-rxfe.txt build/logs/signoff-rxfe_range.txt; exit $$status
+
+build/logs/signoff-%.txt: FORCE
+	@mkdir -p $(@D)
+	@echo '$$ signoff run signoff/$*.toml' > $@
+	@signoff run signoff/$*.toml 2>&1 | tee -a $@ | sed -u 's/^/[$*] /'; \
+	  status=$${PIPESTATUS[0]}; [ $$status -eq 0 ] || echo "exit status $$status" >> $@; exit $$status
 
 test: setup pytest signoff
 
