@@ -430,6 +430,19 @@ Fifth order in the baseband two-tone
   0.066 and 0.13 V per tone, where the rise is 3.1:1 at tt and slow, and the intercept
   is taken at the lower level.
 
+The model first left out the switches
+  The first parameter set had third-order terms for the LNA and the baseband stage
+  only. From those block figures alone the model's IIP3 would have been about -7 dBm
+  at slow, where ``make linearity`` gave -14.8 dBm on the transistor chain. The
+  chain's hold nodes already carried nearly all of the output's product there (-69.1
+  against -68.2 dBc at 5 mV a tone) while the shared node carried -92.3 dBc, so the
+  switches, with their least overdrive at slow, were the missing term. The extraction
+  now runs a two-tone on the mixer with its LO drivers, driven by the LNA's Norton
+  current at 6 and 9 MHz (``benches/model_mixer_ip3.sp``), and the model applies the
+  switches' third-order term to the LNA's open-circuit envelope. The switches'
+  intercept is 1.09, 4.66 and 6.43 V at slow, tt and fast, and the model gives
+  -14.31 and -7.69 dBm at slow and tt against the chain's -14.81 and -8.31 dBm.
+
 Time step of the LNA two-tone
   With a 10 ps step the LNA's product at 2.46 GHz read 15% below its value at 4 ps,
   which moved that side's intercept by 8% (model_lna_ip3, tt). At 5 ps the products

@@ -82,7 +82,11 @@ test does not exist yet, the entry says so, and the item stands in ``signoff/pen
        drain nears triode at slow.
      - serious
      - Model fitted to each block's two-tone IM3 at each corner.
-     - Not covered yet: the model and the LNA's two-tone record at slow are not built.
+     - ``model`` bench, ``iip3`` at tt, slow and fast, with two-tone runs of the LNA,
+       the switches and the baseband stage at each corner (the LNA's at slow included);
+       ``make linearity`` on the transistor chain at tt and slow, within 0.62 dB of the
+       model (``doc/linearity.txt``). The switches, not the LNA, set the slow corner's
+       3.7 dB of margin.
    * - A configuration of kind models runs no DRC or LVS, so a drawn core could go
        unchecked.
      - partly true

@@ -1,0 +1,403 @@
+rxfe datasheet
+==============
+
+rxfe is a 2.45 GHz IEEE 802.15.4 receive front end on SKY130. It takes the 200 ohm
+differential output of an off-chip balun and delivers quadrature outputs at a 6 MHz
+low IF, with at least 22 dB of voltage conversion gain from the source EMF. An
+inductorless, unmatched common-source LNA drives one shared node into a voltage-mode
+passive mixer with 25% duty-cycle LO phases, and each path has an active-RC baseband
+stage. A test mode lets a tester with no RF source measure the gain of every LO phase
+with a 100 kHz tone, and an analog mux brings out the LNA bias and output common mode.
+
+Block diagram
+-------------
+
+::
+
+               iref                lo0 lo90 lo180 lo270      tm hold0..hold270
+                |                      |                          |
+              bias ---------------- lo_predriver x4 <-------------+
+                |                      |
+    rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin
+                |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn
+                +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest
+
+    strobe, clk, rst_n --> test_seq --> tm, hold0..hold270, sel0, sel1, step[2:0]
+
+The LNA, the eight switches and the four final LO drivers are drawn as one core
+(rxcore, 70 by 82 um). The other blocks are schematics with estimated wire loads, and
+the test sequencer is a synthesised sky130hd block.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - rfp, rfn
+     - in
+     - RF input from a 200 ohm differential source, DC-blocked off chip by 10 nF per side, biased on chip
+   * - lo0, lo90, lo180, lo270
+     - in
+     - LO phases at 2.444 GHz (LO below RF), 25% duty, rail to rail
+   * - iref
+     - in
+     - 20 uA sunk by the IP, a bandgap voltage over a res_high_po resistor
+   * - tm, hold0 to hold270
+     - in
+     - Test mode. tm = 1 with one hold high keeps that phase's switches on and every other phase off
+   * - sel0, sel1
+     - in
+     - Analog mux select: 01 LNA bias, 10 LNA output common mode, 00 and 11 off
+   * - atest
+     - out
+     - Analog mux output, high impedance when off
+   * - outip, outin, outqp, outqn
+     - out
+     - I and Q outputs, common mode at 0.35 vdd, for a next stage of 20 kohm to a virtual ground at that level and 0.5 pF per output
+   * - clk, rst_n, strobe
+     - in
+     - Test sequencer clock (20 MHz), reset (active low) and tester strobe
+   * - step[2:0]
+     - out
+     - Test sequencer step, for the tester to read back
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - Supply (V)
+     - 1.62
+     - 1.80
+     - 1.98
+   * - Temperature (C)
+     - -40
+     - 27
+     - 85
+   * - RF, 802.15.4 channels (GHz)
+     - 2.405
+     -
+     - 2.480
+   * - LO, 6 MHz below the channel (GHz)
+     -
+     - 2.444 at 2.450
+     -
+   * - iref (uA)
+     -
+     - 20
+     -
+   * - Sequencer clock (MHz)
+     -
+     - 20
+     -
+
+Electrical characteristics
+--------------------------
+
+Min and max are over the three corners of the specification: tt (typical, 1.8 V,
+27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast (ff, 1.98 V,
+85 C, low resistors and capacitors). Each row says where its figure comes from: the
+extracted core with the other blocks as schematics (extracted), the real-number model
+(model), or the sequencer's routed layout (layout). The runs are named below the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - Conversion gain, 2.450 GHz to 6 MHz, from the EMF, lesser of I and Q
+     - 24.70
+     - 26.12
+     - 26.49
+     - dB
+     - extracted
+     - A
+   * - Conversion gain over the supply, temperature and passive crossings
+     - 23.57
+     -
+     - 27.89
+     - dB
+     - extracted
+     - C
+   * - Supply current, LO running
+     - 10.10
+     - 12.54
+     - 15.13
+     - mA
+     - extracted
+     - A (tt), B
+   * - Noise figure at the 200 ohm port, DSB per path, estimate from .noise
+     - 6.41
+     - 7.31
+     - 8.50
+     - dB
+     - extracted
+     - A
+   * - Noise figure estimate, worst over the range configuration
+     -
+     -
+     - 9.31
+     - dB
+     - extracted
+     - A
+   * - In-band IIP3, tones at 2.452 and 2.454 GHz, available power
+     - -14.31
+     - -7.69
+     - -6.32
+     - dBm
+     - model
+     - B
+   * - In-band IIP3 of the transistor chain, tt and slow
+     - -14.81
+     - -8.31
+     -
+     - dBm
+     - extracted
+     - D
+   * - I/Q gain error, worst of 10 mismatch samples at tt
+     -
+     - 0.067
+     -
+     - dB
+     - extracted
+     - A
+   * - I/Q phase error, worst of 10 mismatch samples at tt
+     -
+     - 0.68
+     -
+     - deg
+     - extracted
+     - A
+   * - Image rejection with ideal I/Q combination, worst of 10 samples at tt
+     - 43.5
+     -
+     -
+     - dB
+     - model
+     - E
+   * - Baseband bandwidth, one-pole fit at 6 MHz
+     - 23.4
+     - 27.9
+     - 33.5
+     - MHz
+     - extracted
+     - B
+   * - Least gap between LO phases at the switch gates
+     - 9.66
+     -
+     -
+     - ps
+     - extracted
+     - A
+   * - Baseband loop phase margin, differential and common mode
+     - 75.7
+     -
+     -
+     - deg
+     - schematic
+     - A
+   * - Settling after the supply ramp
+     - 210
+     - 261
+     - 295
+     - ns
+     - extracted
+     - A
+   * - Test-mode gain at 100 kHz, each held phase
+     - 29.27
+     - 31.32
+     - 32.58
+     - dB
+     - extracted
+     - A
+   * - Test-mode gain minus conversion gain, against its typical value
+     - -0.63
+     - 0
+     - 0.88
+     - dB
+     - extracted
+     - A
+   * - atest, LNA bias (sel 01)
+     - 0.835
+     - 0.883
+     - 0.925
+     - V
+     - extracted
+     - B
+   * - atest, LNA output common mode (sel 10)
+     - 0.544
+     - 0.599
+     - 0.686
+     - V
+     - extracted
+     - B
+   * - Sequencer setup slack, slow Liberty, 5% derate
+     - 37.78
+     -
+     -
+     - ns
+     - layout
+     - F
+   * - Sequencer hold slack, fast Liberty, 5% derate
+     - 0.077
+     -
+     -
+     - ns
+     - layout
+     - F
+
+Runs behind the table:
+
+A. ``.ci/run`` on a clean clone of fe0a90b, ``signoff run`` on ``signoff/rxfe.toml``
+   and ``signoff/rxfe_range.toml``. The circuits have not changed since.
+B. The model bench, ``signoff sim signoff/rxfe.toml model --corner C --samples 0`` at
+   tt, slow and fast on d5200ac. The supply current at slow and fast and the mux and
+   bandwidth figures are parameters that its block simulations extract.
+C. ``make crossings``, recorded in ``doc/crossings.txt``.
+D. ``make linearity``, recorded in ``doc/linearity.txt``. At tt the lower two tone
+   levels set the figure, because the product rises faster than 3:1 above 10 mV.
+E. ``signoff sim signoff/rxfe.toml model_irr --corner tt`` on d5200ac, ten samples.
+F. ``signoff sim signoff/rxfe.toml seq_flow`` on 314705a, 82 cells in the routed block.
+
+Main curves
+-----------
+
+.. image:: figures/chain_outputs.png
+
+I and Q at the outputs for a 2 mV EMF at 2.450 GHz at tt (chain bench, run A). Q leads
+I by 90 degrees because the LO sits below the RF.
+
+.. image:: figures/hold_ripple.png
+
+The four switch gates, the shared node and the hold nodes over two LO cycles at tt
+(``make figures``). Each gate is high for a quarter of the cycle, and no two are high
+together.
+
+.. image:: figures/two_tone.png
+
+The model's two-tone sweep at tt and slow, with the transistor chain's points from
+``make linearity``. The model is fitted to the two-tone products of the LNA, the
+switches and the baseband stage, each simulated on its own (run B). At slow the
+switches set the intercept, because their overdrive is least there.
+
+.. image:: figures/rxcore_layout.png
+
+The drawn core, with the LNA pair and its neutralising capacitors at the bottom, the
+eight switches in a common-centroid array, and the four final LO drivers around it.
+
+The real-number model
+---------------------
+
+``model/rxfe_model.sv`` is a complex-baseband model for system simulation in Icarus
+(``iverilog -g2012``). The RF input is the complex envelope of the source EMF about
+the LO, so a tone at 2.450 GHz is an envelope at +6 MHz. The model applies the LNA's
+gain and third-order term, the switches' third-order term, each path's own complex
+conversion (so the I/Q imbalance of a mismatch sample carries through), and the
+baseband stage's gain, pole and third-order term. Noise enters as an input-referred
+source set by the noise figure, with a fixed seed. In test mode the held phase passes
+``test_emf`` to its own path at the test path's gain, and ``atest`` gives the mux
+readings. ``model/extract.py`` writes one parameter file for each corner from block
+simulations at that corner, and ``tests/cases/model_params_tt.txt`` is such a file for
+tt. The model's conversion gain agrees with the transistor chain within 0.05 dB at
+tt, slow and fast (run B).
+
+Production test
+---------------
+
+The test needs only a supply, a 20 uA reference current, a 100 kHz sine source, a
+two-channel digitiser and a DC voltmeter. Every step is taken through the test
+sequencer, so the tester drives just clk, rst_n and strobe.
+
+Set-up
+~~~~~~
+
+1. Apply 1.80 V to vdd and sink 20 uA from iref with a current source.
+2. Tie lo0 to lo270 low. The LO is not used in test mode.
+3. Drive the RF pins from the 100 kHz source as a differential EMF of 5 mV peak behind
+   100 ohm per side, through 10 nF per side, as in the application. An RF balun
+   passes no 100 kHz, so the load board has a wideband transformer or a differential
+   source in its place. The blocks and the on-chip bias resistors put the input's
+   high-pass corner below 2 kHz, so start the tone at least 1 ms before step 1.
+4. Load each output as in the application (20 kohm to 0.63 V and 0.5 pF), and connect
+   the digitiser differentially to outip/outin and outqp/outqn.
+5. Run clk at 20 MHz, hold rst_n low for at least two clocks, then release it. The
+   sequencer starts at step 0 (off).
+
+Steps
+~~~~~
+
+Raise strobe once for each step, and keep it high, and then low, for at least three
+clocks each. The outputs change on the third clock edge after strobe rises. Read
+step[2:0] back before each measurement. Gains are the output's 100 kHz amplitude over
+the 5 mV EMF, taken over whole periods after 20 us of settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Sequencer state
+     - Read
+     - Expected (tt)
+     - Test limit
+   * - 1
+     - hold 0
+     - I output at 100 kHz
+     - 31.3 dB
+     - 28.2 to 34.5 dB
+   * - 2
+     - hold 90
+     - Q output at 100 kHz
+     - 31.3 dB
+     - 28.2 to 34.5 dB, within 0.5 dB of step 1
+   * - 3
+     - hold 180
+     - I output at 100 kHz
+     - 31.3 dB, inverted against step 1
+     - 28.2 to 34.5 dB, inverted
+   * - 4
+     - hold 270
+     - Q output at 100 kHz
+     - 31.3 dB, inverted against step 2
+     - 28.2 to 34.5 dB, inverted
+   * - 5
+     - mux on LNA bias
+     - atest, DC
+     - 0.883 V
+     - 0.80 to 0.96 V
+   * - 6
+     - mux on LNA output common mode
+     - atest, DC
+     - 0.599 V
+     - 0.53 to 0.70 V
+   * - 0
+     - off
+     - atest
+     - high impedance
+     -
+
+The gain limits come from the specification's test-mode row. At tt the 100 kHz gain is
+5.2 dB above the RF conversion gain, and that difference stays within 1 dB of its
+typical value at the slow and fast corners (0.88 and -0.63 dB, run A). A part whose 100 kHz gain is at least 28.2 dB therefore
+has at least 22 dB of RF conversion gain. The upper limit is the highest 100 kHz gain
+over the crossings (33.5 dB, run C) plus the same 1 dB. The mux limits are the range
+over the corners and the crossings (runs B and C). They do not yet include mismatch,
+because the test bench has no mismatch run. The sequencer's own bench checks each step
+against the model (``seq_sim``), and ``doc/test_sequencer.rst`` describes the
+sequencer's logic.

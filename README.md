@@ -52,12 +52,19 @@ at 290 K.
 | Start-up settling after the supply ramp (ns) | at most 500 | 261 | 295 | 210 |
 | Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.5 | 44.5 | 52.1 |
 | rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.34 | 10.97 | 9.33 |
+| In-band IIP3 at the 200 ohm port, model (dBm) | at least -18 | -7.69 | -14.31 | -6.32 |
+| Model against the transistors, conversion gain (dB) | at most 1 | 0.017 | 0.045 | 0.019 |
+| Image rejection, model, worst of 10 samples (dB) | stretch 35 | 43.5 | | |
+| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | |
+| Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 37.78, 0.077 | | |
 
 Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
 resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
-capacitors. IIP3 and the model's agreement need the real-number model, and the
-sequencer rows need the test sequencer; neither is built yet, and `signoff/pending`
-lists them with the other open parts.
+capacitors. The analog rows come from the CI run named above. The model rows come from
+`signoff sim signoff/rxfe.toml model` and `model_irr` at d5200ac, and the sequencer's
+from `seq_sim` and `seq_flow` at 314705a; CI had not yet run them when this table was
+written. The [datasheet](doc/datasheet.rst) gives the minimum, typical and maximum of
+each figure with its source, the main curves and the production test procedure.
 
 The range configuration runs the short benches at the crossings of supply and
 temperature, the passives against the transistors, ss at 85 C and 1.62 V, and sf and fs
@@ -146,15 +153,14 @@ corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 co
 
 `make linearity` drives the chain with two tones of equal EMF at 2.452 and 2.454 GHz,
 so that the product 2 f1 - f2 falls on the 6 MHz channel, at tt and slow with 5, 10
-and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six runs of 6.5 to 10
-CPU minutes, 23 to 27 minutes on 2 cores). On the extracted core the in-band IIP3 at
+and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six chain runs of 6.5 to 10 CPU minutes and two model runs of about 8.5, four at a time). On the extracted core the in-band IIP3 at
 the 200 ohm port is -8.3 dBm at tt and -14.8 dBm at slow, so slow keeps 3.2 dB over the
 -18 dBm that the specification asks of the model. At tt the product rises 4 dB per dB
 between 10 and 20 mV, and that pair is not taken as an intercept. At tt most of the
 product arises in the baseband stages. At slow the hold nodes already carry most of it
-while the shared node carries far less, which points at the switches. The record leaves
-a place for the model's IIP3 at the same corners, which it fills once the model bench
-is in `signoff/rxfe.toml`.
+while the shared node carries far less, which points at the switches. The target also
+runs the model bench at both corners: the model gives -7.69 and -14.31 dBm, within
+0.62 dB of the transistors.
 
 ## Layout of the repository
 
@@ -163,7 +169,9 @@ is in `signoff/rxfe.toml`.
 | cells | One SPICE subcircuit a block. rxfe.spice is the top level |
 | layout | The rxcore layout script (klayout.db), run by `make layout` into build/gds; `signoff/rxcore.toml` signs the drawn core off on its own |
 | benches | ngspice testbenches and their shared fixture (source, reference current, LO phases, next-stage load) |
-| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept |
+| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept, the model's benches |
+| model | The real-number model (rxfe_model.sv) and the extraction of its parameters from block simulations (extract.py) |
+| rtl | The test sequencer (test_seq.sv); its bench and flow script are in benches/seq_sim and benches/seq_flow |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Unit tests of the measurement code, planted faults (tests/faults) |
-| doc | Design review, design notes |
+| doc | Datasheet, design review, design notes, test sequencer, records of make crossings and make linearity |
