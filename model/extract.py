@@ -2,13 +2,12 @@
 
 import cmath
 import math
-import os
 import sys
 from pathlib import Path
 
 from rxfe.chain import IF_FREQUENCY
 from rxfe.noise import (BENCHES, HARMONICS, baseband_noise, fill_deck, noise_factor, parse_values,
-                        run_ngspice, switch_instances)
+                        run_ngspice, signoff_environment, switch_instances)
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
@@ -370,15 +369,9 @@ def read_params(path, names=PARAMETERS):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"extract: {error.args[0]} is not set", file=sys.stderr)
-        return 1
     figures = {}
     try:
+        folder, header, netlist = signoff_environment()
         params = extract(folder, header, netlist, figures)
         write_params(folder / "model_params.txt", params)
         read_params(folder / "model_params.txt")

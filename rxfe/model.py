@@ -1,7 +1,6 @@
 """Benches of the real-number model: in-band IIP3, agreement with the transistors, image rejection."""
 
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import chain_gain
+from rxfe.noise import chain_gain, signoff_environment
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -99,17 +98,10 @@ def image_rejection(out_i, out_q):
     return db(wanted / image)
 
 
-def environment():
-    try:
-        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} is not set") from None
-
-
 def bench_model():
     from model.extract import extract, write_params
 
-    folder, header, netlist = environment()
+    folder, header, netlist = signoff_environment()
     params = folder / "model_params.txt"
     write_params(params, extract(folder, header, netlist))
     binary = compile_model(folder)
@@ -133,7 +125,7 @@ def bench_model_irr():
     """The linear model of one mismatch sample; only the small-signal parameters matter here."""
     from model.extract import extract_linear, write_params
 
-    folder, header, netlist = environment()
+    folder, header, netlist = signoff_environment()
     params = folder / "model_params.txt"
     write_params(params, extract_linear(folder, header, netlist))
     binary = compile_model(folder, linear=True)

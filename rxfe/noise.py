@@ -182,6 +182,14 @@ def run_ngspice(deck, folder, name):
     return log
 
 
+def signoff_environment():
+    """Run folder, header and netlist that signoff gives a command bench."""
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} is not set") from None
+
+
 def chain_gain(folder, header, netlist):
     """Conversion gain of I and Q from the short transient, over one IF period."""
     run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
@@ -194,13 +202,7 @@ def chain_gain(folder, header, netlist):
 
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"noise: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
+        folder, header, netlist = signoff_environment()
         log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist), folder, "noise")
         values = parse_values(log, "@@ ")
         harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
