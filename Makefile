@@ -1,7 +1,6 @@
 # rxfe: build, simulate and sign off
 
 CONFIG := signoff/rxfe.toml
-SHELL := /bin/bash
 PYTHON ?= python3
 
 .PHONY: all chain test pytest signoff setup lock crossings figures linearity layout FORCE
@@ -21,19 +20,12 @@ chain: setup layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn core first, then the two chain configurations side by side. Their
-# lines are tagged as they come, and each log is printed whole at the end.
+# One configuration at a time. Run side by side, the two chain configurations took
+# longer in all, and their slowest runs came within two minutes of signoff's time-out.
 signoff: layout
 	signoff run signoff/rxcore.toml
-	@mkdir -p build/logs
-	@$(MAKE) -k -j 2 build/logs/signoff-rxfe.txt build/logs/signoff-rxfe_range.txt; status=$$?; \
-	  cat build/logs/signoff-rxfe.txt build/logs/signoff-rxfe_range.txt; exit $$status
-
-build/logs/signoff-%.txt: FORCE
-	@mkdir -p $(@D)
-	@echo '$$ signoff run signoff/$*.toml' > $@
-	@signoff run signoff/$*.toml 2>&1 | tee -a $@ | sed -u 's/^/[$*] /'; \
-	  status=$${PIPESTATUS[0]}; [ $$status -eq 0 ] || echo "exit status $$status" >> $@; exit $$status
+	signoff run $(CONFIG)
+	signoff run signoff/rxfe_range.toml
 
 test: setup pytest signoff
 

@@ -448,3 +448,18 @@ Time step of the LNA two-tone
   which moved that side's intercept by 8% (model_lna_ip3, tt). At 5 ps the products
   are within 0.4% (2.43 GHz) and 2.3% (2.46 GHz) of the 4 ps run, and the intercept,
   set by the lower product, within 0.2%. The deck holds the step at 5 ps.
+
+Configurations side by side
+  With the model benches added, ``make signoff`` first ran the rxfe and range
+  configurations at the same time, each on every core. On a clean clone the range
+  configuration's spec check then took 49 minutes instead of 19, and its start-up runs
+  took up to 28 minutes against signoff's 30-minute time-out. ``make signoff`` runs
+  them one at a time again.
+
+The flow under a parallel make
+  The same run started the sequencer's flow from inside ``make -j``, and the flow's
+  own make inherited the caller's flags and job server. It then found no rule for its
+  SDC targets and stopped after the floorplan, so ``seq_flow`` gave no figures. The
+  flow script now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and
+  a run of ``seq_flow`` with MAKEFLAGS set to ``-j2 -k`` gives the same figures as one
+  without.

@@ -38,6 +38,10 @@ results=$work/results/sky130hd/test_seq/base
 logs=$work/logs/sky130hd/test_seq/base
 rm -rf "$work"
 start=$SECONDS
+
+# The flow's make must not inherit a caller's flags or job server: under a parallel
+# make test it found no rule for its own SDC targets and stopped after the floorplan.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
         > "$run/flow.log" 2>&1; then
     tail -n 30 "$run/flow.log" >&2
