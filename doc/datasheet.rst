@@ -191,7 +191,7 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      -
      - dB
      - model
-     - E
+     - A
    * - Baseband bandwidth, one-pole fit at 6 MHz
      - 23.4
      - 27.9
@@ -254,27 +254,26 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      -
      - ns
      - layout
-     - F
+     - A
    * - Sequencer hold slack, fast Liberty, 5% derate
      - 0.077
      -
      -
      - ns
      - layout
-     - F
+     - A
 
 Runs behind the table:
 
-A. ``.ci/run`` on a clean clone of fe0a90b, ``signoff run`` on ``signoff/rxfe.toml``
-   and ``signoff/rxfe_range.toml``. The circuits have not changed since.
-B. The model bench, ``signoff sim signoff/rxfe.toml model --corner C --samples 0`` at
-   tt, slow and fast on d5200ac. The supply current at slow and fast and the mux and
-   bandwidth figures are parameters that its block simulations extract.
+A. ``.ci/run`` on a clean clone of 3418234: ``signoff run`` on ``signoff/rxfe.toml``
+   and ``signoff/rxfe_range.toml``. It holds the chain and block benches, the model
+   bench at tt, slow and fast, ten mismatch samples of ``model_irr`` and the
+   sequencer's flow (82 cells in the routed block).
+B. The same run's model bench. The supply current at slow and fast, the mux readings
+   and the bandwidth are parameters that its block simulations extract.
 C. ``make crossings``, recorded in ``doc/crossings.txt``.
 D. ``make linearity``, recorded in ``doc/linearity.txt``. At tt the lower two tone
    levels set the figure, because the product rises faster than 3:1 above 10 mV.
-E. ``signoff sim signoff/rxfe.toml model_irr --corner tt`` on d5200ac, ten samples.
-F. ``signoff sim signoff/rxfe.toml seq_flow`` on 314705a, 82 cells in the routed block.
 
 Main curves
 -----------
@@ -289,6 +288,12 @@ I by 90 degrees because the LO sits below the RF.
 The four switch gates, the shared node and the hold nodes over two LO cycles at tt
 (``make figures``). Each gate is high for a quarter of the cycle, and no two are high
 together.
+
+.. image:: figures/corners.png
+
+Conversion gain and noise figure estimate at the three corners and at the nine corners
+of the range configuration (run A). The gain is the lesser of I and Q, from the chain
+bench at tt, slow and fast and from the noise command's own transient elsewhere.
 
 .. image:: figures/two_tone.png
 

@@ -26,7 +26,7 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 9dd7fee
+All figures below come from one run of `.ci/run` on a clean clone of commit 3418234
 (`signoff run` on `signoff/rxcore.toml`, `signoff/rxfe.toml` and
 `signoff/rxfe_range.toml`). rxcore (LNA, mixer switches, final LO drivers) is drawn and
 every row simulates its capacitance extraction; the other blocks are schematics with
@@ -60,11 +60,11 @@ at 290 K.
 
 Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
 resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
-capacitors. The analog rows come from the CI run named above. The model rows come from
-`signoff sim signoff/rxfe.toml model` and `model_irr` at d5200ac, and the sequencer's
-from `seq_sim` and `seq_flow` at 314705a; CI had not yet run them when this table was
-written. The [datasheet](doc/datasheet.rst) gives the minimum, typical and maximum of
-each figure with its source, the main curves and the production test procedure.
+capacitors. The IIP3 and image-rejection rows are the real-number model's, with its
+parameters from block simulations at each corner, and the model's conversion gain is
+held against a chain transient of the command's own. The
+[datasheet](doc/datasheet.rst) gives the minimum, typical and maximum of each figure
+with its source, the main curves and the production test procedure.
 
 The range configuration runs the short benches at the crossings of supply and
 temperature, the passives against the transistors, ss at 85 C and 1.62 V, and sf and fs
@@ -135,10 +135,11 @@ make chain    # draws rxcore, then the whole chain at the typical corner with it
 make test     # unit tests, then the layout and signoff run on each configuration in signoff/
 ```
 
-`make chain` takes about 6 minutes on 8 cores. `.ci/run` took 42.4 minutes of wall
-time on 8 cores in the run above, of which `make crossings` shared the first 8 minutes;
-the rxfe configuration's spec check took 22 minutes and the range configuration's 19,
-above the 30 minutes that CI aims at.
+`make chain` takes about 6 minutes on 8 cores. `.ci/run` took 68.5 minutes of wall
+time on 8 cores in the run above, well over the 30 minutes that CI aims at. The rxfe
+configuration's spec check took 31 minutes and its three planted faults 18.5, most of
+that the bias fault, which reruns the model bench (about 8.5 CPU minutes a corner). The
+range configuration took 18.5 minutes.
 
 `signoff run` simulates every bench at the typical, slow and fast corners, with a
 fixed-seed mismatch run where matching matters, and holds each figure to the
