@@ -6,8 +6,8 @@ import sys
 from pathlib import Path
 
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import (BENCHES, HARMONICS, baseband_noise, fill_deck, noise_factor, parse_values,
-                        run_ngspice, signoff_environment, switch_instances)
+from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, fill_deck, noise_factor,
+                        parse_values, run_ngspice, signoff_environment, switch_instances)
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
@@ -387,8 +387,7 @@ def main():
         model_gain_q_db=db(model_gain(params, "q")),
         iq_gain_error_db=gain_error,
         iq_phase_error_deg=phase_error,
-        # available power at the 200 ohm port for a peak EMF A is A^2 / (8 R)
-        lna_iip3_dbm=10.0 * math.log10(params["lna_iip3_v"] ** 2 / (8 * 200.0) / 1e-3),
+        lna_iip3_dbm=available_power_dbm(params["lna_iip3_v"]),
     )
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

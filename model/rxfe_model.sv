@@ -4,9 +4,10 @@
 // envelope passes the LNA (gain and a third-order term on the envelope), the 25% mixer (the
 // switches' third-order term on the envelope, then each path's own complex conversion, so I/Q
 // imbalance is a parameter) and the baseband stage (gain, one pole and a third-order term on each
-// real output), with an input-referred noise source set by the noise figure. LINEAR drops the
-// third-order terms, and with NOISE off only the small-signal parameters are read. In test mode the held phase passes the tester's low-frequency tone to its
-// own path, and the mux gives the LNA's bias and output common mode. One parameter file a corner.
+// real output), with an input-referred noise source set by the noise figure. In test mode the
+// held phase passes the tester's low-frequency tone to its own path, and the mux gives the LNA's
+// bias and output common mode. One parameter file a corner. LINEAR drops the third-order terms,
+// and with NOISE off as well only the small-signal parameters are read.
 module rxfe_model #(
   parameter string PARAMS = "model_params.txt",
   parameter real   STEP   = 1.0,

@@ -10,12 +10,11 @@ import tomllib
 from pathlib import Path
 
 from rxfe.chain import LO_FREQUENCY
-from rxfe.noise import parse_values
+from rxfe.noise import available_power_dbm, parse_values
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
 TONE_FREQUENCIES = (2.452e9, 2.454e9)
 WINDOW = 500e-9
-SOURCE_RESISTANCE = 200.0
 COLUMNS = ("time", "EMF", "I", "Q", "shared node", "I hold", "Q hold")
 
 # record of make linearity
@@ -30,11 +29,6 @@ SLOPE_TOLERANCE = 0.3
 LEAST_STEP_DB = 5.9
 SOURCE_STEP_DB = 6.0
 WIDTH = 92
-
-
-def available_dbm(amplitude, resistance=SOURCE_RESISTANCE):
-    """Available power of a differential peak EMF behind its source resistance."""
-    return 10.0 * math.log10(amplitude ** 2 / (8.0 * resistance) / 1e-3)
 
 
 def gain_at(frequency, points):
@@ -113,7 +107,7 @@ def analyse(time, emf, out_i, out_q, shared, hold_i, hold_q, window=WINDOW):
     figures = {
         "tone1_emf_mv": sources[0] * 1e3,
         "tone2_emf_mv": sources[1] * 1e3,
-        "tone_dbm": available_dbm(math.sqrt(sources[0] * sources[1])),
+        "tone_dbm": available_power_dbm(math.sqrt(sources[0] * sources[1])),
     }
     for name, path in paths.items():
         low, high = path["fundamentals"]
@@ -125,12 +119,12 @@ def analyse(time, emf, out_i, out_q, shared, hold_i, hold_q, window=WINDOW):
             f"im3_12_{name}_dbv": db(upper),
             f"im3_{name}_dbc": db(lower / low),
             f"gain6_{name}_db": db(path["lower_gain"]),
-            f"iip3_{name}_dbm": available_dbm(path["lower_intercept"]),
-            f"iip3_upper_{name}_dbm": available_dbm(path["upper_intercept"]),
+            f"iip3_{name}_dbm": available_power_dbm(path["lower_intercept"]),
+            f"iip3_upper_{name}_dbm": available_power_dbm(path["upper_intercept"]),
         }
     figures["iip3_dbm"] = min(figures["iip3_i_dbm"], figures["iip3_q_dbm"])
     figures["lna_im3_dbc"] = db(lna["products"][0] / lna["fundamentals"][0])
-    figures["lna_iip3_dbm"] = available_dbm(lna["lower_intercept"])
+    figures["lna_iip3_dbm"] = available_power_dbm(lna["lower_intercept"])
     for name, hold in holds.items():
         figures[f"hold_im3_{name}_dbc"] = db(hold["products"][0] / hold["fundamentals"][0])
     return figures

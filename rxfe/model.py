@@ -8,23 +8,17 @@ from pathlib import Path
 import numpy as np
 
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import chain_gain, signoff_environment
+from rxfe.noise import available_power_dbm, chain_gain, signoff_environment
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "rxfe_model.sv", ROOT / "benches" / "model_tb.sv"]
-SOURCE_RESISTANCE = 200.0
 
 # 500 ns holds whole cycles of 6, 8, 10 and 12 MHz
 WINDOW = 500e-9
 SMALL_SIGNAL = 2e-3
 TWO_TONE = 5e-3
 TONES = (8e6, 10e6)
-
-
-def available_power_dbm(emf_amplitude):
-    """A tone of differential peak EMF a from the 200 ohm source offers a^2 / 8R."""
-    return 10.0 * math.log10(emf_amplitude ** 2 / (8.0 * SOURCE_RESISTANCE) / 1e-3)
 
 
 def intercept_dbm(tone_emf, im3_emf):

@@ -42,6 +42,11 @@ def source_psd(resistance=SOURCE_RESISTANCE, temperature=REFERENCE_TEMPERATURE):
     return 4.0 * BOLTZMANN * temperature * resistance
 
 
+def available_power_dbm(emf_amplitude, resistance=SOURCE_RESISTANCE):
+    """A differential peak EMF a behind the source resistance R offers a^2 / 8R."""
+    return 10.0 * math.log10(emf_amplitude ** 2 / (8.0 * resistance) / 1e-3)
+
+
 def mixer_conversion(harmonic):
     angle = harmonic * math.pi / 4.0
     return abs(math.sin(angle) / angle)

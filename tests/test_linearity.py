@@ -7,7 +7,8 @@ import pytest
 
 from rxfe import linearity
 from rxfe.chain import LO_FREQUENCY
-from rxfe.linearity import TONE_FREQUENCIES, analyse, available_dbm
+from rxfe.linearity import TONE_FREQUENCIES, analyse
+from rxfe.noise import available_power_dbm as available_dbm
 from rxfe.waveform import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
