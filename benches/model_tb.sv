@@ -16,6 +16,7 @@ module model_tb #(parameter bit LINEAR = 0);
   rxfe_model #(.STEP(0.25), .NOISE(0), .LINEAR(LINEAR)) dut (
     .rf_i(rf_i), .rf_q(rf_q), .test_emf(test_emf),
     .tm(1'b0), .hold0(1'b0), .hold90(1'b0), .hold180(1'b0), .hold270(1'b0),
+    .lo_static0(1'b0), .lo_static90(1'b0), .lo_static180(1'b0), .lo_static270(1'b0),
     .sel0(1'b0), .sel1(1'b0),
     .out_i(out_i), .out_q(out_q), .atest(atest), .atest_on(atest_on),
     .illegal_states(illegal_states)

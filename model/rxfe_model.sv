@@ -5,9 +5,10 @@
 // switches' third-order term on the envelope, then each path's own complex conversion, so I/Q
 // imbalance is a parameter) and the baseband stage (gain, one pole and a third-order term on each
 // real output), with an input-referred noise source set by the noise figure. In test mode the
-// held phase passes the tester's low-frequency tone to its own path, and the mux gives the LNA's
-// bias and output common mode. One parameter file a corner. LINEAR drops the third-order terms,
-// and with NOISE off as well only the small-signal parameters are read.
+// held phase passes the tester's low-frequency tone to its own path, and so does a phase whose
+// LO pin is held high with tm low. The mux gives the LNA's bias and output common mode. One
+// parameter file a corner. LINEAR drops the third-order terms, and with NOISE off as well only
+// the small-signal parameters are read.
 module rxfe_model #(
   parameter string PARAMS = "model_params.txt",
   parameter real   STEP   = 1.0,
@@ -18,6 +19,7 @@ module rxfe_model #(
   input  real  rf_i, rf_q,
   input  real  test_emf,
   input  logic tm, hold0, hold90, hold180, hold270, sel0, sel1,
+  input  logic lo_static0, lo_static90, lo_static180, lo_static270,
   output real  out_i, out_q,
   output real  atest,
   output logic atest_on,
@@ -142,26 +144,34 @@ module rxfe_model #(
 
   always #(STEP) begin : sample
     real x_re, x_im, scale, y_re, y_im, mix_i, mix_q, tone;
-    int holds;
+    logic [3:0] holds, statics, phases;
+    int on;
 
-    holds = hold0 + hold90 + hold180 + hold270;
+    // With tm low a static LO level switches its phase on like a hold, and with tm
+    // high the predrivers block the LO pins, so the static levels are ignored.
+    holds = {hold270, hold180, hold90, hold0};
+    statics = {lo_static270, lo_static180, lo_static90, lo_static0};
+    phases = tm === 1'b1 ? holds : statics;
+    on = $countones(holds) + (tm === 1'b1 ? 0 : $countones(statics));
+
     // Icarus's $isunknown flags known values too, so an unknown control is found
     // by its reduction instead.
-    if (holds > 1 || (holds == 1 && tm !== 1'b1) || ^{tm, hold0, hold90, hold180, hold270} === 1'bx)
+    if (on > 1 || ($countones(holds) == 1 && tm !== 1'b1) || ^{tm, holds} === 1'bx
+        || (tm !== 1'b1 && ^statics === 1'bx))
       illegal_states = illegal_states + 1;
 
     // analog mux
     atest_on = sel0 ^ sel1;
     atest = (sel0 && !sel1) ? atest_bias : (sel1 && !sel0) ? atest_cm : 0.0;
 
-    if (tm === 1'b1) begin
-      // test mode, the held phase's own path
+    if (tm === 1'b1 || (tm === 1'b0 && |statics === 1'b1)) begin
+      // test path, the phase that is on drives its own path
       tone = test_emf;
       if (NOISE) tone = tone + noise_sigma * gaussian() / $sqrt(2.0);
       pole_i = 0.0;
       pole_q = 0.0;
-      out_i = hold0 ? tm_gain[0] * tone : hold180 ? tm_gain[2] * tone : 0.0;
-      out_q = hold90 ? tm_gain[1] * tone : hold270 ? tm_gain[3] * tone : 0.0;
+      out_i = phases[0] ? tm_gain[0] * tone : phases[2] ? tm_gain[2] * tone : 0.0;
+      out_q = phases[1] ? tm_gain[1] * tone : phases[3] ? tm_gain[3] * tone : 0.0;
     end else begin
       x_re = rf_i;
       x_im = rf_q;

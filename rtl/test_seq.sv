@@ -1,8 +1,9 @@
 // Test sequencer for the rxfe production test, clocked at 20 MHz (50 ns).
-// The tester strobe is synchronised to clk by two flops, and each rising edge steps
-// the sequencer through off, hold 0, 90, 180 and 270 (tm high), the mux on the LNA bias,
-// the mux on the LNA output common mode, and back to off. Every output comes straight from
-// a flop, so exactly one hold is high in each hold step and none glitch between steps.
+// The tester strobe is synchronised to clk by two flops, and each rising edge steps the
+// sequencer through off, hold 0, 90, 180 and 270 (tm high, all four LO pins high), LO 0, 90,
+// 180 and 270 (tm low, that phase's LO pin high), the mux on the LNA bias, the mux on the LNA
+// output common mode, and back to off. Every output comes straight from a flop, so none glitch
+// between steps and exactly one phase is on in each hold and LO step.
 module test_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,18 +13,26 @@ module test_seq (
   output logic       hold90,
   output logic       hold180,
   output logic       hold270,
+  output logic       lo_static0,
+  output logic       lo_static90,
+  output logic       lo_static180,
+  output logic       lo_static270,
   output logic       sel0,
   output logic       sel1,
-  output logic [2:0] step
+  output logic [3:0] step
 );
 
-  localparam logic [2:0] OFF     = 3'd0;
-  localparam logic [2:0] HOLD0   = 3'd1;
-  localparam logic [2:0] HOLD90  = 3'd2;
-  localparam logic [2:0] HOLD180 = 3'd3;
-  localparam logic [2:0] HOLD270 = 3'd4;
-  localparam logic [2:0] BIAS    = 3'd5;
-  localparam logic [2:0] CM      = 3'd6;
+  localparam logic [3:0] OFF     = 4'd0;
+  localparam logic [3:0] HOLD0   = 4'd1;
+  localparam logic [3:0] HOLD90  = 4'd2;
+  localparam logic [3:0] HOLD180 = 4'd3;
+  localparam logic [3:0] HOLD270 = 4'd4;
+  localparam logic [3:0] LO0     = 4'd5;
+  localparam logic [3:0] LO90    = 4'd6;
+  localparam logic [3:0] LO180   = 4'd7;
+  localparam logic [3:0] LO270   = 4'd8;
+  localparam logic [3:0] BIAS    = 4'd9;
+  localparam logic [3:0] CM      = 4'd10;
 
   // reset: asserted at once, released on a clock edge
   logic reset_meta, reset_sync_n;
@@ -56,7 +65,8 @@ module test_seq (
   assign advance = strobe_sync && !strobe_last;
 
   // step counter
-  logic [2:0] step_next;
+  logic [3:0] step_next;
+  logic       hold_next;
 
   always_comb
     if (!advance)
@@ -64,28 +74,40 @@ module test_seq (
     else if (step >= CM)
       step_next = OFF;
     else
-      step_next = step + 3'd1;
+      step_next = step + 4'd1;
+
+  assign hold_next = step_next >= HOLD0 && step_next <= HOLD270;
 
   // registered outputs, loaded from the next step
+  // In the hold steps every LO pin is driven high as well, so a predriver that
+  // ignored tm would switch its phase on and show up in the gain.
   always_ff @(posedge clk or negedge reset_sync_n)
     if (!reset_sync_n) begin
-      step    <= OFF;
-      tm      <= 1'b0;
-      hold0   <= 1'b0;
-      hold90  <= 1'b0;
-      hold180 <= 1'b0;
-      hold270 <= 1'b0;
-      sel0    <= 1'b0;
-      sel1    <= 1'b0;
+      step         <= OFF;
+      tm           <= 1'b0;
+      hold0        <= 1'b0;
+      hold90       <= 1'b0;
+      hold180      <= 1'b0;
+      hold270      <= 1'b0;
+      lo_static0   <= 1'b0;
+      lo_static90  <= 1'b0;
+      lo_static180 <= 1'b0;
+      lo_static270 <= 1'b0;
+      sel0         <= 1'b0;
+      sel1         <= 1'b0;
     end else begin
-      step    <= step_next;
-      tm      <= step_next >= HOLD0 && step_next <= HOLD270;
-      hold0   <= step_next == HOLD0;
-      hold90  <= step_next == HOLD90;
-      hold180 <= step_next == HOLD180;
-      hold270 <= step_next == HOLD270;
-      sel0    <= step_next == BIAS;
-      sel1    <= step_next == CM;
+      step         <= step_next;
+      tm           <= hold_next;
+      hold0        <= step_next == HOLD0;
+      hold90       <= step_next == HOLD90;
+      hold180      <= step_next == HOLD180;
+      hold270      <= step_next == HOLD270;
+      lo_static0   <= hold_next || step_next == LO0;
+      lo_static90  <= hold_next || step_next == LO90;
+      lo_static180 <= hold_next || step_next == LO180;
+      lo_static270 <= hold_next || step_next == LO270;
+      sel0         <= step_next == BIAS;
+      sel1         <= step_next == CM;
     end
 
 endmodule

@@ -32,7 +32,7 @@ for file in "$SEQ_SLOW_LIB" "$SEQ_FAST_LIB" "$slow_rcx" "$fast_rcx"; do
     [ -f "$file" ] || { echo "seq_flow: no $file" >&2; exit 1; }
 done
 
-# stock flow, two threads, everything under the run folder
+# stock flow, one thread, everything under the run folder
 work=$run/flow
 results=$work/results/sky130hd/test_seq/base
 logs=$work/logs/sky130hd/test_seq/base
@@ -42,7 +42,7 @@ start=$SECONDS
 # The flow's make must not inherit a caller's flags or job server: under a parallel
 # make test it found no rule for its own SDC targets and stopped after the floorplan.
 unset MAKEFLAGS MFLAGS MAKELEVEL
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=2 finish \
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" NUM_CORES=1 finish \
         > "$run/flow.log" 2>&1; then
     tail -n 30 "$run/flow.log" >&2
     echo "seq_flow: the flow failed, log in $run/flow.log" >&2

@@ -1,5 +1,5 @@
 `timescale 1ns/1ps
-// Self-checking bench: test_seq stepped by a tester strobe, driving the rxfe model in test mode
+// Self-checking bench: test_seq stepped by a tester strobe, driving the rxfe model
 
 `ifndef PARAMS_FILE
 `define PARAMS_FILE "tests/cases/model_params_tt.txt"
@@ -15,6 +15,11 @@ module test_seq_tb;
   localparam real TONE_V = 2.0e-3;
   localparam real TONE_NS = 1.0e9 / TONE_HZ;
 
+  // RF envelope, 1 mV EMF at 500 kHz above the LO, which must not reach the outputs in the
+  // hold and LO steps
+  localparam real RF_HZ = 500.0e3;
+  localparam real RF_V = 1.0e-3;
+
   // gain measurement over whole tone periods, after the path has settled
   localparam int  SETTLE_PERIODS = 2;
   localparam int  MEASURE_PERIODS = 4;
@@ -24,6 +29,7 @@ module test_seq_tb;
   localparam real GAIN_TOLERANCE = 0.01;  // relative, on the signed gain
   localparam real OTHER_PATH_LIMIT = 0.01;  // other path, share of the held path's expected gain
   localparam real MUX_TOLERANCE_V = 1.0e-3;
+  localparam real RF_LEAK_LIMIT_V = 0.1e-3;  // RF tone's amplitude at either output
 
   // outputs follow a strobe's rising edge by three clocks, and a step never lasts fewer than five
   localparam int  LATENCY_CLOCKS = 4;
@@ -32,7 +38,8 @@ module test_seq_tb;
   logic rst_n = 1'bx;
   logic strobe = 1'b0;
   logic tm, hold0, hold90, hold180, hold270, sel0, sel1;
-  logic [2:0] step;
+  logic lo_static0, lo_static90, lo_static180, lo_static270;
+  logic [3:0] step;
 
   real rf_i = 0.0;
   real rf_q = 0.0;
@@ -44,20 +51,26 @@ module test_seq_tb;
   test_seq dut (
     .clk(clk), .rst_n(rst_n), .strobe(strobe),
     .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
-    .sel0(sel0), .sel1(sel1), .step(step)
+    .lo_static0(lo_static0), .lo_static90(lo_static90), .lo_static180(lo_static180),
+    .lo_static270(lo_static270), .sel0(sel0), .sel1(sel1), .step(step)
   );
 
   rxfe_model #(.PARAMS(`PARAMS_FILE), .STEP(1.0), .SEED(1), .NOISE(0)) model (
     .rf_i(rf_i), .rf_q(rf_q), .test_emf(test_emf),
     .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
-    .sel0(sel0), .sel1(sel1),
+    .lo_static0(lo_static0), .lo_static90(lo_static90), .lo_static180(lo_static180),
+    .lo_static270(lo_static270), .sel0(sel0), .sel1(sel1),
     .out_i(out_i), .out_q(out_q), .atest(atest), .atest_on(atest_on),
     .illegal_states(illegal_states)
   );
 
   always #(CLOCK_NS / 2.0) clk = ~clk;
 
-  always #1 test_emf = TONE_V * $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+  always #1 begin
+    test_emf = TONE_V * $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+    rf_i = RF_V * $cos(2.0 * PI * RF_HZ * $realtime * 1.0e-9);
+    rf_q = RF_V * $sin(2.0 * PI * RF_HZ * $realtime * 1.0e-9);
+  end
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -112,62 +125,87 @@ module test_seq_tb;
     cm_v = read_param("atest_cm_v");
   end
 
-  // expected outputs of each step, {tm, hold0, hold90, hold180, hold270, sel1, sel0}
-  function automatic logic [6:0] expected_outputs(input int index);
+  // expected outputs of each step, {tm, hold0..270, lo_static0..270, sel1, sel0}
+  localparam int STEPS = 11;
+
+  function automatic logic [10:0] expected_outputs(input int index);
     case (index)
-      1: return 7'b1_1000_00;
-      2: return 7'b1_0100_00;
-      3: return 7'b1_0010_00;
-      4: return 7'b1_0001_00;
-      5: return 7'b0_0000_01;
-      6: return 7'b0_0000_10;
-      default: return 7'b0_0000_00;
+      1:  return 11'b1_1000_1111_00;
+      2:  return 11'b1_0100_1111_00;
+      3:  return 11'b1_0010_1111_00;
+      4:  return 11'b1_0001_1111_00;
+      5:  return 11'b0_0000_1000_00;
+      6:  return 11'b0_0000_0100_00;
+      7:  return 11'b0_0000_0010_00;
+      8:  return 11'b0_0000_0001_00;
+      9:  return 11'b0_0000_0000_01;
+      10: return 11'b0_0000_0000_10;
+      default: return 11'b0_0000_0000_00;
     endcase
   endfunction
 
   function automatic string step_name(input int index);
     case (index)
-      1: return "hold 0";
-      2: return "hold 90";
-      3: return "hold 180";
-      4: return "hold 270";
-      5: return "mux bias";
-      6: return "mux cm";
+      1:  return "hold 0";
+      2:  return "hold 90";
+      3:  return "hold 180";
+      4:  return "hold 270";
+      5:  return "LO 0";
+      6:  return "LO 90";
+      7:  return "LO 180";
+      8:  return "LO 270";
+      9:  return "mux bias";
+      10: return "mux cm";
       default: return "off";
     endcase
   endfunction
 
+  function automatic logic [10:0] outputs();
+    return {tm, hold0, hold90, hold180, hold270, lo_static0, lo_static90, lo_static180,
+            lo_static270, sel1, sel0};
+  endfunction
+
   task automatic check_step(input int index, input string when);
-    logic [6:0] seen;
-    seen = {tm, hold0, hold90, hold180, hold270, sel1, sel0};
+    logic [10:0] seen;
+    seen = outputs();
     if (seen !== expected_outputs(index))
       fail($sformatf("%s, %s: outputs %b, expected %b", step_name(index), when, seen,
                      expected_outputs(index)));
-    if (step !== index[2:0])
+    if (step !== index[3:0])
       fail($sformatf("%s, %s: step reads %b, expected %0d", step_name(index), when, step, index));
   endtask
 
-  // every clock: one hold at most, holds only in test mode, no unknowns
+  // every clock: the outputs agree with the step, one phase on at most, no unknowns
   int illegal_seen = 0;
 
   always @(negedge clk) begin
-    int holds;
+    int holds, statics;
     holds = hold0 + hold90 + hold180 + hold270;
+    statics = lo_static0 + lo_static90 + lo_static180 + lo_static270;
     if (holds > 1)
       fail($sformatf("%0d holds high together", holds));
     if (holds > 0 && tm !== 1'b1)
       fail("a hold is high with tm low");
     if (tm === 1'b1 && holds != 1)
       fail($sformatf("tm high with %0d holds", holds));
-    if ((sel0 === 1'b1 || sel1 === 1'b1) && (tm === 1'b1 || sel0 === sel1))
-      fail($sformatf("mux select %b%b with tm %b", sel1, sel0, tm));
+    if (tm === 1'b1 && statics != 4)
+      fail($sformatf("tm high with %0d LO pins high, expected all four", statics));
+    if (tm !== 1'b1 && statics > 1)
+      fail($sformatf("tm low with %0d LO pins high", statics));
+    if ((sel0 === 1'b1 || sel1 === 1'b1) && (tm === 1'b1 || sel0 === sel1 || statics > 0))
+      fail($sformatf("mux select %b%b with tm %b and %0d LO pins high", sel1, sel0, tm, statics));
+    if (!$isunknown(step)) begin
+      if (step >= STEPS)
+        fail($sformatf("step reads %0d", step));
+      else if (outputs() !== expected_outputs(step))
+        fail($sformatf("step %0d with outputs %b", step, outputs()));
+    end
     if (illegal_states != illegal_seen) begin
       fail($sformatf("the model counted %0d illegal samples", illegal_states - illegal_seen));
       illegal_seen = illegal_states;
     end
     if (counting_unknowns)
-      unknown_outputs += $countbits({tm, hold0, hold90, hold180, hold270, sel0, sel1, step},
-                                    1'bx, 1'bz);
+      unknown_outputs += $countbits({outputs(), step}, 1'bx, 1'bz);
   end
 
   // tester strobe, rising at a seeded random phase of the clock and held for 5 to 20 clocks
@@ -193,46 +231,83 @@ module test_seq_tb;
     check_step(index, "after the strobe fell");
   endtask
 
-  // held path's gain, in-phase Fourier sum over whole tone periods
-  task automatic measure_gain(input int phase);
-    real sum_i, sum_q, gain_i, gain_q, held, other, expected;
+  // Held path's gain, an in-phase Fourier sum over whole tone periods, and the RF tone's
+  // amplitude on both paths over the same window, which holds whole periods of both.
+  task automatic measure(input int index, output real gain_i, output real gain_q,
+                         output real rf_out_i, output real rf_out_q);
+    real sum_i, sum_q, rf_cos_i, rf_sin_i, rf_cos_q, rf_sin_q;
     int samples;
 
     #(SETTLE_PERIODS * TONE_NS);
     sum_i = 0.0;
     sum_q = 0.0;
+    rf_cos_i = 0.0;
+    rf_sin_i = 0.0;
+    rf_cos_q = 0.0;
+    rf_sin_q = 0.0;
     samples = $rtoi(MEASURE_PERIODS * TONE_NS / SAMPLE_NS);
     for (int n = 0; n < samples; n++) begin
-      real reference;
+      real reference, rf_cos, rf_sin;
       reference = $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+      rf_cos = $cos(2.0 * PI * RF_HZ * $realtime * 1.0e-9);
+      rf_sin = $sin(2.0 * PI * RF_HZ * $realtime * 1.0e-9);
       sum_i += out_i * reference;
       sum_q += out_q * reference;
+      rf_cos_i += out_i * rf_cos;
+      rf_sin_i += out_i * rf_sin;
+      rf_cos_q += out_q * rf_cos;
+      rf_sin_q += out_q * rf_sin;
       #(SAMPLE_NS);
     end
     gain_i = 2.0 * sum_i / samples / TONE_V;
     gain_q = 2.0 * sum_q / samples / TONE_V;
+    rf_out_i = 2.0 * $sqrt(rf_cos_i * rf_cos_i + rf_sin_i * rf_sin_i) / samples;
+    rf_out_q = 2.0 * $sqrt(rf_cos_q * rf_cos_q + rf_sin_q * rf_sin_q) / samples;
+  endtask
+
+  // hold and LO steps: the phase's own path at its test-mode gain, no RF
+  task automatic check_gain(input int index);
+    real gain_i, gain_q, rf_out_i, rf_out_q, held, other, expected;
+    int phase;
+
+    phase = (index <= 4) ? index - 1 : index - 5;
+    measure(index, gain_i, gain_q, rf_out_i, rf_out_q);
 
     // phases 0 and 180 hold the I path, 90 and 270 the Q path
     held = (phase % 2 == 0) ? gain_i : gain_q;
     other = (phase % 2 == 0) ? gain_q : gain_i;
     expected = expected_gain[phase];
-    $display("%s: held path gain %0.4f, expected %0.4f, other path %0.5f",
-             step_name(phase + 1), held, expected, other);
+    $display("%s: held path gain %0.4f, expected %0.4f, other path %0.5f, RF %0.2e V, %0.2e V",
+             step_name(index), held, expected, other, rf_out_i, rf_out_q);
     if ($abs(held - expected) > GAIN_TOLERANCE * $abs(expected))
-      fail($sformatf("%s: held path gain %0.4f, expected %0.4f", step_name(phase + 1), held,
+      fail($sformatf("%s: held path gain %0.4f, expected %0.4f", step_name(index), held,
                      expected));
     if ($abs(other) > OTHER_PATH_LIMIT * $abs(expected))
-      fail($sformatf("%s: other path gain %0.5f", step_name(phase + 1), other));
+      fail($sformatf("%s: other path gain %0.5f", step_name(index), other));
+    if (rf_out_i > RF_LEAK_LIMIT_V || rf_out_q > RF_LEAK_LIMIT_V)
+      fail($sformatf("%s: RF reaches the outputs, %0.2e V and %0.2e V", step_name(index),
+                     rf_out_i, rf_out_q));
     if (atest_on !== 1'b0)
-      fail($sformatf("%s: atest_on is %b", step_name(phase + 1), atest_on));
+      fail($sformatf("%s: atest_on is %b", step_name(index), atest_on));
+  endtask
+
+  // Off step: the RF tone is received, so the leak check above can see it. The bar is ten
+  // times the leak limit and well below the model's conversion gain.
+  task automatic check_reception;
+    real gain_i, gain_q, rf_out_i, rf_out_q;
+    measure(0, gain_i, gain_q, rf_out_i, rf_out_q);
+    $display("off: RF %0.2e V, %0.2e V, test tone %0.5f, %0.5f", rf_out_i, rf_out_q, gain_i,
+             gain_q);
+    if (rf_out_i < 10.0 * RF_LEAK_LIMIT_V || rf_out_q < 10.0 * RF_LEAK_LIMIT_V)
+      fail($sformatf("off: RF tone at %0.2e V and %0.2e V", rf_out_i, rf_out_q));
   endtask
 
   // mux output over a microsecond
   task automatic check_mux(input int index);
     real expected, worst;
     logic driven;
-    expected = (index == 5) ? bias_v : (index == 6) ? cm_v : 0.0;
-    driven = index == 5 || index == 6;
+    expected = (index == 9) ? bias_v : (index == 10) ? cm_v : 0.0;
+    driven = index == 9 || index == 10;
     worst = 0.0;
     for (int n = 0; n < 100; n++) begin
       if ($abs(atest - expected) > worst)
@@ -250,16 +325,36 @@ module test_seq_tb;
 
   task automatic run_step(input int index);
     advance(index);
-    if (index >= 1 && index <= 4)
-      measure_gain(index - 1);
+    if (index >= 1 && index <= 8)
+      check_gain(index);
     else
       check_mux(index);
+    if (index == 0)
+      check_reception();
     check_step(index, "at the end of the step");
+  endtask
+
+  // reset in the given step, with a strobe held high across its release
+  task automatic reset_within(input int last);
+    for (int index = 1; index <= last; index++)
+      run_step(index);
+    #(CLOCK_NS * 0.37) rst_n = 1'b0;
+    #2;
+    check_step(0, $sformatf("2 ns into a reset in %s", step_name(last)));
+    #(3.0 * CLOCK_NS) strobe = 1'b1;
+    #(3.0 * CLOCK_NS + 21.1) rst_n = 1'b1;
+    #(8.0 * CLOCK_NS);
+    check_step(0, "after a reset released with the strobe high");
+    strobe = 1'b0;
+    #(4.0 * CLOCK_NS);
+
+    for (int index = 1; index <= STEPS; index++)
+      run_step(index % STEPS);
   endtask
 
   initial begin
     // power-up, every flop unknown until the reset asserts ahead of the model's first sample
-    #0.05 $display("power-up: outputs %b, step %b", {tm, hold0, hold90, hold180, hold270, sel1, sel0}, step);
+    #0.05 $display("power-up: outputs %b, step %b", outputs(), step);
     #0.05 rst_n = 1'b0;
     #0.1 counting_unknowns = 1;
     #(4.0 * CLOCK_NS);
@@ -269,25 +364,12 @@ module test_seq_tb;
     check_step(0, "after power-up reset");
 
     // whole sequence
-    for (int index = 1; index <= 7; index++)
-      run_step(index % 7);
+    for (int index = 1; index <= STEPS; index++)
+      run_step(index % STEPS);
 
-    // reset in the middle, with a strobe held high across its release
-    for (int index = 1; index <= 3; index++)
-      run_step(index);
-    #(CLOCK_NS * 0.37) rst_n = 1'b0;
-    #2;
-    check_step(0, "2 ns into a reset");
-    #(3.0 * CLOCK_NS) strobe = 1'b1;
-    #(3.0 * CLOCK_NS + 21.1) rst_n = 1'b1;
-    #(8.0 * CLOCK_NS);
-    check_step(0, "after a reset released with the strobe high");
-    strobe = 1'b0;
-    #(4.0 * CLOCK_NS);
-
-    // whole sequence again, from off
-    for (int index = 1; index <= 7; index++)
-      run_step(index % 7);
+    // reset in the middle of a hold step and of an LO step, each followed by a whole sequence
+    reset_within(3);
+    reset_within(7);
 
     #(4.0 * CLOCK_NS);
     if (illegal_states !== 0)
