@@ -6,6 +6,20 @@ receiver through its test mode with a single strobe line. It runs from a 20 MHz 
 clock on sky130hd standard cells. Each rising edge of the strobe moves it one step on,
 and after the last step it returns to off.
 
+Each LO predriver computes NOT(hold OR (lo AND NOT tm)), so the receiver has two ways to
+turn a phase on without an RF LO. In the hold steps tm is high and the hold input turns
+the phase on. In the LO steps tm is low and a static high level on that phase's LO pin
+turns it on through the LO devices of the predriver's AOI (xalp, xaln), its tm stack
+device (xatn) and the tm inverter (xtmp, xtmn). A hold step depends on none of these, so
+an open xaln, for example, passes every hold step but takes the phase's gain away in its
+LO step. The sequencer gives the four LO levels on ``lo_static0`` to ``lo_static270``, and
+the load board (or, in a system, the LO generator's static override) applies them to the
+LO pins during the test.
+
+In the hold steps all four LO pins are driven high. A predriver that ignored tm would
+then turn its own phase on next to the held one, and the gains of the hold steps would
+be wrong.
+
 .. list-table::
    :header-rows: 1
 
@@ -13,11 +27,13 @@ and after the last step it returns to off.
      - Name
      - tm
      - Hold high
+     - LO pins high
      - sel1 sel0
      - What the tester measures
    * - 0
      - off
      - 0
+     - none
      - none
      - 00
      - nothing, the receiver runs normally
@@ -25,35 +41,69 @@ and after the last step it returns to off.
      - hold 0
      - 1
      - hold0
+     - all four
      - 00
      - 100 kHz gain of the I path
    * - 2
      - hold 90
      - 1
      - hold90
+     - all four
      - 00
      - 100 kHz gain of the Q path
    * - 3
      - hold 180
      - 1
      - hold180
+     - all four
      - 00
      - 100 kHz gain of the I path, inverted
    * - 4
      - hold 270
      - 1
      - hold270
+     - all four
      - 00
      - 100 kHz gain of the Q path, inverted
    * - 5
+     - LO 0
+     - 0
+     - none
+     - lo_static0
+     - 00
+     - 100 kHz gain of the I path
+   * - 6
+     - LO 90
+     - 0
+     - none
+     - lo_static90
+     - 00
+     - 100 kHz gain of the Q path
+   * - 7
+     - LO 180
+     - 0
+     - none
+     - lo_static180
+     - 00
+     - 100 kHz gain of the I path, inverted
+   * - 8
+     - LO 270
+     - 0
+     - none
+     - lo_static270
+     - 00
+     - 100 kHz gain of the Q path, inverted
+   * - 9
      - mux bias
      - 0
      - none
+     - none
      - 01
      - LNA bias (vbias) on atest
-   * - 6
+   * - 10
      - mux cm
      - 0
+     - none
      - none
      - 10
      - LNA output common mode (vcm_lna) on atest
@@ -82,10 +132,13 @@ Ports
    * - hold0, hold90, hold180, hold270
      - out
      - Hold one LO phase on
+   * - lo_static0, lo_static90, lo_static180, lo_static270
+     - out
+     - Static level for each LO pin
    * - sel0, sel1
      - out
      - Analog test mux select
-   * - step[2:0]
+   * - step[3:0]
      - out
      - Current step, for the tester to read back
 
@@ -97,8 +150,9 @@ value so that only a rising edge counts. The outputs change on the third clock e
 after the strobe rises, 100 to 150 ns later. The strobe must stay high for at least
 three clock periods (150 ns) and low for as long again before the next edge.
 
-Every output is a flop loaded from the decoded next step, so the holds never glitch and
-at most one of them is high at a time. A hold is only ever high with tm.
+Every output is a flop loaded from the decoded next step, so no output glitches between
+steps and at most one phase is on at a time. A hold is only ever high with tm, and an LO
+level is high with tm low only in its own LO step.
 
 Reset clears every flop as soon as rst_n falls, so the outputs are off from power-up on.
 It is released on a clock edge through two flops. The synchroniser flops reset high, so a
@@ -111,25 +165,29 @@ Verification
 The ``seq_sim`` bench (``benches/seq_sim``) runs the sequencer with the real-number model
 in Icarus. The parameter file is ``tests/cases/model_params_tt.txt``, and the model runs
 with its noise off. The tester's strobe rises at a seeded random phase of the clock and
-stays high for 5 to 20 clocks. A 2 mV EMF tone at 100 kHz is applied throughout. The
-bench checks the following:
+stays high for 5 to 20 clocks. A 2 mV EMF test tone at 100 kHz and a 1 mV RF envelope
+tone 500 kHz above the LO are applied throughout. The bench checks the following:
 
 - After each strobe, the outputs and the step readback match the table, four clocks
   after the strobe rises, after it falls and again at the end of the step.
-- In each hold step, the held path's gain, as an in-phase Fourier sum over four tone
-  periods after two periods of settling, is within 1% of the signed gain in the
-  parameter file (the magnitude with the sign of the phase's cosine). The other path
-  stays below 1% of that gain, and atest_on is low.
+- In each hold and LO step, the phase's own path (I for 0 and 180, Q for 90 and 270)
+  has the signed gain in the parameter file within 1%, the magnitude with the sign of
+  the phase's cosine. The gain is an in-phase Fourier sum over four test tone periods
+  after two periods of settling. The other path stays below 1% of that gain, the RF tone
+  stays below 0.1 mV at both outputs, and atest_on is low.
+- In the off step the RF tone reaches both outputs at 1 mV or more, so the bench's RF
+  measurement is shown to see a received tone.
 - In the mux steps, atest is within 1 mV of ``atest_bias_v`` or ``atest_cm_v`` with
   atest_on high. When off, atest is 0 with atest_on low.
-- On every clock, at most one hold is high, a hold is high only with tm, tm is high only
-  with one hold, and the mux select is only driven with tm low. The model's
-  illegal_states must stay 0.
+- On every clock, the outputs match the row of the step that is read back, at most one
+  hold is high, a hold is high only with tm, and tm is high only with one hold and all
+  four LO levels. With tm low at most one LO level is high, and the mux select is only
+  driven with tm low and no LO level high. The model's illegal_states must stay 0.
 - Reset is asserted at power-up with every flop unknown, and released at an arbitrary
   phase. From then on, every output bit that is X or Z on a clock counts in
-  ``unknown_outputs``. Reset is asserted a second time in the hold 180 step. The outputs
-  must be off 2 ns later, with a strobe held high across the release, and then the whole
-  sequence is run again from off.
+  ``unknown_outputs``. Reset is asserted again in the hold 180 step and later in the
+  LO 180 step. Each time, the outputs must be off 2 ns later and stay off with a strobe
+  held high across the release, and then the whole sequence is run again from off.
 
 The bench prints ``failures`` and ``unknown_outputs``, and both must be 0.
 
@@ -143,32 +201,52 @@ late on cell and net delays. The bench prints the worst setup and hold slack ove
 corners (recovery and removal on the reset included), and the detailed router's
 violations plus any nets that still break the antenna rule.
 
+The model turns phase k on when hold_k is high, or when tm is low and lo_static_k is
+high. A phase that is on passes the test tone to its own path at the test-mode gain of
+its hold step (``tm_gain`` and ``tm_phase`` in the parameter file) and nothing of the RF
+input. With tm high the LO levels are ignored. The model counts a sample in
+``illegal_states`` when two or more phases would be on, when a hold is high without tm,
+or when a control that matters is unknown.
+
 A planted fault (``tests/faults/strobe_level.patch``) makes the sequencer step on the
 strobe's level instead of its edge, and ``seq_sim`` then reports failures.
 
 Results
 -------
 
-From ``signoff sim`` runs of both benches:
+The figures below come from ``signoff sim`` of ``seq_flow`` and of ``seq_sim`` on the
+logic branch, each with one job. The faulted figure comes from ``benches/seq_sim/run.sh``
+on a copy of the tree with the fault patch applied.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
+     - Run
    * - Cells after synthesis
-     - 35 (15 flops)
+     - 91 (20 flops)
+     - seq_flow
    * - Cells in the routed block, taps and buffers included, fillers left out
-     - 82
+     - 140
+     - seq_flow
    * - Route violations
      - 0
+     - seq_flow
    * - Worst setup slack (slow corner, step[2] to its port)
-     - 37.78 ns
-   * - Worst hold slack (fast corner, removal of the synchronised reset)
-     - 0.077 ns
+     - 37.51 ns
+     - seq_flow
+   * - Worst hold slack (fast corner, removal of strobe_last against the synchronised reset)
+     - 0.111 ns
+     - seq_flow
+   * - Setup and hold slack at the other corner (fast setup, slow hold)
+     - 39.00 ns, 0.438 ns
+     - seq_flow
    * - seq_sim failures, unknown outputs
      - 0, 0
+     - seq_sim
    * - seq_sim failures with the planted fault
-     - 103
+     - 310
+     - run.sh on the faulted copy
 
-The flow takes about 70 s on two threads, and the bench about 3 s.
+The flow takes about 85 s on one thread, and the bench about 16 s.

@@ -194,7 +194,7 @@ module test_seq_tb;
       fail($sformatf("tm low with %0d LO pins high", statics));
     if ((sel0 === 1'b1 || sel1 === 1'b1) && (tm === 1'b1 || sel0 === sel1 || statics > 0))
       fail($sformatf("mux select %b%b with tm %b and %0d LO pins high", sel1, sel0, tm, statics));
-    if (!$isunknown(step)) begin
+    if (^step !== 1'bx) begin
       if (step >= STEPS)
         fail($sformatf("step reads %0d", step));
       else if (outputs() !== expected_outputs(step))
@@ -233,7 +233,7 @@ module test_seq_tb;
 
   // Held path's gain, an in-phase Fourier sum over whole tone periods, and the RF tone's
   // amplitude on both paths over the same window, which holds whole periods of both.
-  task automatic measure(input int index, output real gain_i, output real gain_q,
+  task automatic measure(output real gain_i, output real gain_q,
                          output real rf_out_i, output real rf_out_q);
     real sum_i, sum_q, rf_cos_i, rf_sin_i, rf_cos_q, rf_sin_q;
     int samples;
@@ -271,7 +271,7 @@ module test_seq_tb;
     int phase;
 
     phase = (index <= 4) ? index - 1 : index - 5;
-    measure(index, gain_i, gain_q, rf_out_i, rf_out_q);
+    measure(gain_i, gain_q, rf_out_i, rf_out_q);
 
     // phases 0 and 180 hold the I path, 90 and 270 the Q path
     held = (phase % 2 == 0) ? gain_i : gain_q;
@@ -295,7 +295,7 @@ module test_seq_tb;
   // times the leak limit and well below the model's conversion gain.
   task automatic check_reception;
     real gain_i, gain_q, rf_out_i, rf_out_q;
-    measure(0, gain_i, gain_q, rf_out_i, rf_out_q);
+    measure(gain_i, gain_q, rf_out_i, rf_out_q);
     $display("off: RF %0.2e V, %0.2e V, test tone %0.5f, %0.5f", rf_out_i, rf_out_q, gain_i,
              gain_q);
     if (rf_out_i < 10.0 * RF_LEAK_LIMIT_V || rf_out_q < 10.0 * RF_LEAK_LIMIT_V)
