@@ -151,8 +151,15 @@ after the strobe rises, 100 to 150 ns later. The strobe must stay high for at le
 three clock periods (150 ns) and low for as long again before the next edge.
 
 Every output is a flop loaded from the decoded next step, so no output glitches between
-steps and at most one phase is on at a time. A hold is only ever high with tm, and an LO
-level is high with tm low only in its own LO step.
+steps, and in every step at most one phase is on. A hold is only ever high with tm, and
+an LO level is high with tm low only in its own LO step.
+
+Note that tm and the LO levels change on the same clock edge when the sequencer enters
+hold 0 from off and LO 0 from hold 270. For the skew between them, on the chip and
+through the load board, more than one phase can be on (for example phases 90 to 270
+while tm has fallen and their LO pins are still high). The switches then short the
+baseband inputs for that time, which does no harm, and the tester's settling time before
+each measurement covers it.
 
 Reset clears every flop as soon as rst_n falls, so the outputs are off from power-up on.
 It is released on a clock edge through two flops. The synchroniser flops reset high, so a
