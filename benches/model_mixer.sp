@@ -1,6 +1,7 @@
 * model_mixer: mixer conversion with its LO drivers, the LNA as a Norton source at the shared node
 .include fixture.spice
 .include ../cells/rxfe.spice
+.options klu
 * 30 uA at 2.450 GHz, about the open-circuit voltage of a 2 mV EMF
 .param first_current=30u second_current=0
 .include model_mixer_circuit.spice

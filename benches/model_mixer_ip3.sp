@@ -1,6 +1,7 @@
 * model_mixer_ip3: mixer two-tone at 6 and 9 MHz, the LNA as a Norton source at the shared node
 .include fixture.spice
 .include ../cells/rxfe.spice
+.options klu
 * 100 uA a tone, about the open-circuit voltage of a 10 mV EMF
 .param first_current=100u second_current=100u
 .include model_mixer_circuit.spice

@@ -2,9 +2,10 @@
 .include fixture.spice
 .include ../cells/rxfe.spice
 .include chain_circuit.spice
+.options klu
 
-* 130 ns to settle, then one IF period
-.tran 2p 300n 125n 10p
+* 50 ns to settle, then one IF period, as in the chain bench
+.tran 2p 220n 48n 10p
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn)
 
 .control

@@ -1,6 +1,7 @@
 * startup: supply ramp with the LO running, baseband outputs starting at the upper rail
 .include fixture.spice
 .include ../cells/rxfe.spice
+.options klu
 
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -10,10 +11,10 @@ vemf emfp emfn 0
 xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 
-xlo0 lo0 lo_phase delay=0
-xlo90 lo90 lo_phase delay={lo_period/4}
-xlo180 lo180 lo_phase delay={lo_period/2}
-xlo270 lo270 lo_phase delay={3*lo_period/4}
+xlo0 lo0 lo_smooth delay=0
+xlo90 lo90 lo_smooth delay={lo_period/4}
+xlo180 lo180 lo_smooth delay={lo_period/2}
+xlo270 lo270 lo_smooth delay={3*lo_period/4}
 
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe
@@ -33,11 +34,14 @@ let block = -v(rfp)
 set block = "$&block"
 alter @c.xsource.cbp[ic] = $block
 alter @c.xsource.cbn[ic] = $block
-tran 10p 800n 0 20p uic
+* 600 ns is the least run that can still show the 500 ns row failing. The final
+* value then lies about 1.4 mV short of the one at 800 ns at tt, which moves
+* settle_ns by about 4 ns.
+tran 10p 600n 0 20p uic
 
 let settle = 0
 foreach node outip outin outqp outqn
-  meas tran final avg v($node) from=750n to=800n
+  meas tran final avg v($node) from=550n to=600n
   let deviation = abs(v($node) - final)
   meas tran last when deviation=0.02 cross=last
   if last > settle
@@ -49,11 +53,11 @@ echo "settle_ns = $&settle_ns"
 
 * An output held at a rail also settles, so the final common mode is
 * checked against vcm as well.
-meas tran reference avg v(x1.vcm) from=750n to=800n
+meas tran reference avg v(x1.vcm) from=550n to=600n
 let common_i = (v(outip) + v(outin))/2
 let common_q = (v(outqp) + v(outqn))/2
-meas tran cm_i avg common_i from=750n to=800n
-meas tran cm_q avg common_q from=750n to=800n
+meas tran cm_i avg common_i from=550n to=600n
+meas tran cm_q avg common_q from=550n to=600n
 let cm_error_mv = max(abs(cm_i - reference), abs(cm_q - reference)) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 .endc

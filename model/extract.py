@@ -25,9 +25,9 @@ LINEAR_PARAMETERS = tuple(name for name in PARAMETERS
                           if not name.endswith(("_iip3_v", "_oip3_v")) and name != "nf_db")
 
 # two-tone plans: tones, the product next to each tone, window
-LNA_TONES = (2.440e9, 2.450e9)
-LNA_PRODUCTS = (2.430e9, 2.460e9)
-LNA_WINDOW = 100e-9
+LNA_TONES = (2.425e9, 2.450e9)
+LNA_PRODUCTS = (2.400e9, 2.475e9)
+LNA_WINDOW = 40e-9
 LNA_LEVELS = ("10m", "20m")
 MIXER_TONES = (6e6, 9e6)
 MIXER_PRODUCTS = (3e6, 12e6)

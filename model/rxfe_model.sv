@@ -8,13 +8,14 @@
 // held phase passes the tester's low-frequency tone to its own path, and so does a phase whose
 // LO pin is held high with tm low. The mux gives the LNA's bias and output common mode. One
 // parameter file a corner. LINEAR drops the third-order terms, and with NOISE off as well only
-// the small-signal parameters are read.
+// the small-signal parameters are read. RECEIVE off reads only the test path's parameters.
 module rxfe_model #(
   parameter string PARAMS = "model_params.txt",
   parameter real   STEP   = 1.0,
   parameter int    SEED   = 1,
   parameter bit    NOISE  = 1,
-  parameter bit    LINEAR = 0
+  parameter bit    LINEAR = 0,
+  parameter bit    RECEIVE = 1
 ) (
   input  real  rf_i, rf_q,
   input  real  test_emf,
@@ -100,17 +101,20 @@ module rxfe_model #(
     path = PARAMS;
     void'($value$plusargs("rxfe_params=%s", path));
 
-    lna_gain    = lookup("lna_gain");
-    lna_phase   = lookup("lna_phase_deg") * PI / 180.0;
-    mix_gain_i  = lookup("mix_gain_i");
-    mix_phase_i = lookup("mix_phase_i_deg") * PI / 180.0;
-    mix_gain_q  = lookup("mix_gain_q");
-    mix_phase_q = lookup("mix_phase_q_deg") * PI / 180.0;
-    bb_gain_i   = lookup("bb_gain_i");
-    bb_pole_i   = lookup("bb_pole_i_hz");
-    bb_gain_q   = lookup("bb_gain_q");
-    bb_pole_q   = lookup("bb_pole_q_hz");
-    if (!LINEAR) begin
+    // RECEIVE off reads the test path alone, and the receive path stays silent
+    if (RECEIVE) begin
+      lna_gain    = lookup("lna_gain");
+      lna_phase   = lookup("lna_phase_deg") * PI / 180.0;
+      mix_gain_i  = lookup("mix_gain_i");
+      mix_phase_i = lookup("mix_phase_i_deg") * PI / 180.0;
+      mix_gain_q  = lookup("mix_gain_q");
+      mix_phase_q = lookup("mix_phase_q_deg") * PI / 180.0;
+      bb_gain_i   = lookup("bb_gain_i");
+      bb_pole_i   = lookup("bb_pole_i_hz");
+      bb_gain_q   = lookup("bb_gain_q");
+      bb_pole_q   = lookup("bb_pole_q_hz");
+    end
+    if (RECEIVE && !LINEAR) begin
       lna_iip3 = lookup("lna_iip3_v");
       mix_iip3 = lookup("mix_iip3_v");
       bb_oip3  = lookup("bb_oip3_v");
@@ -172,6 +176,9 @@ module rxfe_model #(
       pole_q = 0.0;
       out_i = phases[0] ? tm_gain[0] * tone : phases[2] ? tm_gain[2] * tone : 0.0;
       out_q = phases[1] ? tm_gain[1] * tone : phases[3] ? tm_gain[3] * tone : 0.0;
+    end else if (!RECEIVE) begin
+      out_i = 0.0;
+      out_q = 0.0;
     end else begin
       x_re = rf_i;
       x_im = rf_q;

@@ -11,7 +11,7 @@ from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degre
 RF_FREQUENCY = 2.450e9
 LO_FREQUENCY = 2.444e9
 IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
-WINDOW = 500e-9
+WINDOW = 1.0 / IF_FREQUENCY
 
 
 def conversion(time, emf, out_i, out_q, window=WINDOW):

@@ -13,6 +13,8 @@ from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "rxfe_model.sv", ROOT / "benches" / "model_tb.sv"]
+TEST_SOURCES = [ROOT / "model" / "rxfe_model.sv", ROOT / "benches" / "model_test_tb.sv"]
+TEST_FIGURES = ("tm_gain_min_db", "tm_gain_max_db", "atest_bias_v", "atest_cm_v", "illegal_states")
 
 # 500 ns holds whole cycles of 6, 8, 10 and 12 MHz
 WINDOW = 500e-9
@@ -132,9 +134,57 @@ def bench_model_irr():
     }
 
 
+def run_test_steps(params, folder):
+    """The production test's analog steps on the model, with the test path's parameters alone."""
+    binary = Path(folder) / "rxfe_model_test.vvp"
+    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in TEST_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog failed: {result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(binary), f"+rxfe_params={params}"], capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (Path(folder) / "model_test.log").write_text(log)
+    if result.returncode != 0 or "FATAL" in log:
+        raise MeasurementError("model test steps failed; see model_test.log")
+    return step_readings(log)
+
+
+def step_readings(log):
+    """Figures of the test-step bench's log; each must be there once, and no state illegal."""
+    readings = {}
+    for line in log.splitlines():
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in TEST_FIGURES:
+            continue
+        if name in readings:
+            raise MeasurementError(f"model test steps: {name} printed twice")
+        try:
+            readings[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"model test steps: unreadable {line!r}") from None
+        if not math.isfinite(readings[name]):
+            raise MeasurementError(f"model test steps: {name} is not finite")
+    missing = [name for name in TEST_FIGURES if name not in readings]
+    if missing:
+        raise MeasurementError(f"model test steps: no {', '.join(missing)}")
+    if readings.pop("illegal_states") != 0:
+        raise MeasurementError("model test steps: illegal states in the model")
+    return readings
+
+
+def bench_model_test():
+    """The model's readings of the production test at the corner, from the test path's block run."""
+    from model.extract import test_mode, write_params
+
+    folder, header, netlist = signoff_environment()
+    params = folder / "model_params.txt"
+    write_params(params, test_mode(folder, header, netlist))
+    return run_test_steps(params, folder)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    benches = {"model": bench_model, "model_irr": bench_model_irr}
+    benches = {"model": bench_model, "model_irr": bench_model_irr, "model_test": bench_model_test}
     if len(argv) != 1 or argv[0] not in benches:
         print(f"usage: python3 -m rxfe.model {'|'.join(benches)}", file=sys.stderr)
         return 2

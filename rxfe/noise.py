@@ -14,6 +14,9 @@ noise at the odd harmonics folding in through sin(k pi/4)/(k pi/4) relative to
 the fundamental, and both sidebands of each harmonic landing on the IF. The
 source is silent in the runs and its noise is taken at 290 K whatever the
 circuit temperature. The figure is the per-path double-sideband one.
+
+The command also runs the testmode bench at the same corner and prints each held
+phase's 100 kHz gain less the RF gain of its own path, for the test-mode tracking.
 """
 
 import math
@@ -205,6 +208,30 @@ def chain_gain(folder, header, netlist):
     return conversion(*(data[name] for name in columns), window=1.0 / IF_FREQUENCY)
 
 
+PHASE_PATHS = {0: "i", 90: "q", 180: "i", 270: "q"}
+
+
+def held_gains(log):
+    """The four held 100 kHz gains of a testmode run, each printed once."""
+    gains = {}
+    for phase in PHASE_PATHS:
+        found = re.findall(rf"^gain{phase}_db = (\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"testmode: gain{phase}_db printed {len(found)} times")
+        try:
+            gains[phase] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"testmode: unreadable gain{phase}_db {found[0]!r}") from None
+        if not math.isfinite(gains[phase]):
+            raise MeasurementError(f"testmode: gain{phase}_db is not finite")
+    return gains
+
+
+def tracking_offsets(held, gains):
+    """Each held gain at 100 kHz less the RF conversion gain of its own path, in dB."""
+    return {phase: held[phase] - gains[f"gain_{path}_db"] for phase, path in PHASE_PATHS.items()}
+
+
 def main():
     try:
         folder, header, netlist = signoff_environment()
@@ -216,6 +243,8 @@ def main():
         gains = chain_gain(folder, header, netlist)
         conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
         factor = noise_factor(harmonics, added, conversion_gain)
+        held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist), folder, "testmode"))
+        offsets = tracking_offsets(held, gains)
     except (MeasurementError, KeyError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
@@ -227,6 +256,10 @@ def main():
     print(f"gain_i_db = {gains['gain_i_db']:.3f}")
     print(f"gain_q_db = {gains['gain_q_db']:.3f}")
     print(f"mixer_conversion_db = {gains['gain_i_db'] - lna_gain - baseband_gain:.3f}")
+    for phase, offset in offsets.items():
+        print(f"tm_offset{phase}_db = {offset:.4f}")
+    print(f"tm_offset_max_db = {max(offsets.values()):.4f}")
+    print(f"tm_offset_min_db = {min(offsets.values()):.4f}")
     return 0
 
 

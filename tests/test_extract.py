@@ -19,11 +19,11 @@ def write_columns(path, names, *columns):
 
 
 def lna_record(path, tone, products, gain=4.0):
-    """EMF and output of a two-tone run with chosen products at 2.43 and 2.46 GHz."""
+    """EMF and output of a two-tone run with chosen products next to each tone."""
     time = np.arange(0.0, 120e-9, 1e-12)
-    emf = tone * (np.sin(2 * math.pi * 2.44e9 * time) + np.sin(2 * math.pi * 2.45e9 * time))
+    emf = tone * sum(np.sin(2 * math.pi * frequency * time) for frequency in extract.LNA_TONES)
     out = gain * emf
-    for frequency, amplitude in zip((2.43e9, 2.46e9), products):
+    for frequency, amplitude in zip(extract.LNA_PRODUCTS, products):
         out = out + amplitude * np.cos(2 * math.pi * frequency * time)
     write_columns(path, ["time", "emf", "out"], time, emf, out)
 
@@ -57,7 +57,7 @@ def test_cubic_gives_its_intercept_through_the_fourier_sums(tmp_path):
     # y = g (x - 4 x^3 / (3 A^2)) has the input intercept A
     intercept, gain, tone = 0.8, 4.0, 0.01
     time = np.arange(0.0, 120e-9, 1e-12)
-    emf = tone * (np.sin(2 * math.pi * 2.44e9 * time) + np.sin(2 * math.pi * 2.45e9 * time))
+    emf = tone * sum(np.sin(2 * math.pi * frequency * time) for frequency in extract.LNA_TONES)
     out = gain * (emf - 4.0 * emf ** 3 / (3.0 * intercept ** 2))
     write_columns(tmp_path / "cubic.dat", ["time", "emf", "out"], time, emf, out)
     run = lna_two_tone(tmp_path / "cubic.dat")

@@ -125,3 +125,41 @@ def test_missing_parameter_fails(binary, tmp_path):
 def test_missing_file_fails(binary, tmp_path):
     with pytest.raises(MeasurementError):
         model.model_gains(binary, tmp_path / "none.txt", tmp_path)
+
+
+# production test steps on the model
+
+def test_steps_give_each_held_gain(tmp_path):
+    params = params_with(tmp_path, tm_gain90=50.0, tm_phase180_deg=180.0)
+    readings = model.run_test_steps(params, tmp_path)
+    assert readings["tm_gain_max_db"] == pytest.approx(db(50.0), abs=1e-4)
+    assert readings["tm_gain_min_db"] < readings["tm_gain_max_db"]
+
+
+def test_steps_read_the_mux(tmp_path):
+    params = params_with(tmp_path, atest_bias_v=0.9, atest_cm_v=0.6)
+    readings = model.run_test_steps(params, tmp_path)
+    assert readings["atest_bias_v"] == pytest.approx(0.9)
+    assert readings["atest_cm_v"] == pytest.approx(0.6)
+    swapped = model.run_test_steps(params_with(tmp_path, atest_bias_v=0.6, atest_cm_v=0.9), tmp_path)
+    assert swapped["atest_bias_v"] == pytest.approx(0.6)
+    assert swapped["atest_cm_v"] == pytest.approx(0.9)
+
+
+def test_steps_need_the_test_parameters(tmp_path):
+    lines = [line for line in KNOWN.read_text().splitlines() if not line.startswith("atest_cm_v")]
+    params = tmp_path / "params.txt"
+    params.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        model.run_test_steps(params, tmp_path)
+
+
+def test_step_readings_fail_on_garbled_log():
+    good = "tm_gain_min_db = 30\ntm_gain_max_db = 31\natest_bias_v = 0.9\natest_cm_v = 0.6\nillegal_states = 0\n"
+    assert model.step_readings(good)["atest_cm_v"] == 0.6
+    for bad in (good.replace("atest_cm_v = 0.6", "atest_cm_v = x"),
+                good.replace("atest_bias_v = 0.9\n", ""),
+                good + "atest_cm_v = 0.7\n",
+                good.replace("illegal_states = 0", "illegal_states = 2")):
+        with pytest.raises(MeasurementError):
+            model.step_readings(bad)

@@ -148,3 +148,33 @@ def test_fill_deck_fails_without_a_deck(tmp_path):
     (tmp_path / "empty.sp").write_text("")
     with pytest.raises(MeasurementError):
         fill_deck(tmp_path / "empty.sp", "h", "n")
+
+
+# test-mode offsets
+
+TESTMODE_LOG = """Circuit: testmode
+gain0_db = 31.3
+gain90_db = 31.2
+gain180_db = 31.4
+gain270_db = 31.0
+lo_gain0_db = 31.3
+"""
+
+
+def test_offsets_pair_each_phase_with_its_own_path():
+    held = noise.held_gains(TESTMODE_LOG)
+    offsets = noise.tracking_offsets(held, {"gain_i_db": 26.0, "gain_q_db": 25.0})
+    assert offsets == pytest.approx({0: 5.3, 90: 6.2, 180: 5.4, 270: 6.0})
+    swapped = noise.tracking_offsets(held, {"gain_i_db": 25.0, "gain_q_db": 26.0})
+    assert swapped == pytest.approx({0: 6.3, 90: 5.2, 180: 6.4, 270: 5.0})
+
+
+@pytest.mark.parametrize("log", [
+    TESTMODE_LOG.replace("gain90_db = 31.2\n", ""),
+    TESTMODE_LOG.replace("gain180_db = 31.4", "gain180_db = x"),
+    TESTMODE_LOG + "gain0_db = 30.0\n",
+    TESTMODE_LOG.replace("gain270_db = 31.0", "gain270_db = nan"),
+])
+def test_held_gains_refuse_a_garbled_log(log):
+    with pytest.raises(MeasurementError):
+        noise.held_gains(log)
