@@ -69,6 +69,7 @@ alter vhold270 = 0
 * tm must keep the three other phases off. A predriver that passed its LO input
 * in test mode would join I to Q, and the held path's gain would fall.
 set worst = "0"
+set idle = "-1000"
 alter vlo0 = $supply
 alter vlo90 = $supply
 alter vlo180 = $supply
@@ -80,6 +81,8 @@ let blocked_gain0_db = db(v(outip) - v(outin))
 echo "blocked_gain0_db = $&blocked_gain0_db"
 let worst = max($worst, abs(blocked_gain0_db - $held0))
 set worst = "$&worst"
+let idle = max($idle, db(v(outqp) - v(outqn)))
+set idle = "$&idle"
 alter vhold0 = 0
 
 alter vhold90 = $supply
@@ -88,6 +91,8 @@ let blocked_gain90_db = db(v(outqp) - v(outqn))
 echo "blocked_gain90_db = $&blocked_gain90_db"
 let worst = max($worst, abs(blocked_gain90_db - $held90))
 set worst = "$&worst"
+let idle = max($idle, db(v(outip) - v(outin)))
+set idle = "$&idle"
 alter vhold90 = 0
 
 alter vhold180 = $supply
@@ -96,6 +101,8 @@ let blocked_gain180_db = db(v(outip) - v(outin))
 echo "blocked_gain180_db = $&blocked_gain180_db"
 let worst = max($worst, abs(blocked_gain180_db - $held180))
 set worst = "$&worst"
+let idle = max($idle, db(v(outqp) - v(outqn)))
+set idle = "$&idle"
 alter vhold180 = 0
 
 alter vhold270 = $supply
@@ -104,6 +111,8 @@ let blocked_gain270_db = db(v(outqp) - v(outqn))
 echo "blocked_gain270_db = $&blocked_gain270_db"
 let worst = max($worst, abs(blocked_gain270_db - $held270))
 set worst = "$&worst"
+let idle = max($idle, db(v(outip) - v(outin)))
+set idle = "$&idle"
 alter vhold270 = 0
 
 alter vlo0 = 0
@@ -120,6 +129,8 @@ let lo_gain0_db = db(v(outip) - v(outin))
 echo "lo_gain0_db = $&lo_gain0_db"
 let worst = max($worst, abs(lo_gain0_db - $held0))
 set worst = "$&worst"
+let idle = max($idle, db(v(outqp) - v(outqn)))
+set idle = "$&idle"
 alter vlo0 = 0
 
 alter vlo90 = $supply
@@ -128,6 +139,8 @@ let lo_gain90_db = db(v(outqp) - v(outqn))
 echo "lo_gain90_db = $&lo_gain90_db"
 let worst = max($worst, abs(lo_gain90_db - $held90))
 set worst = "$&worst"
+let idle = max($idle, db(v(outip) - v(outin)))
+set idle = "$&idle"
 alter vlo90 = 0
 
 alter vlo180 = $supply
@@ -136,6 +149,8 @@ let lo_gain180_db = db(v(outip) - v(outin))
 echo "lo_gain180_db = $&lo_gain180_db"
 let worst = max($worst, abs(lo_gain180_db - $held180))
 set worst = "$&worst"
+let idle = max($idle, db(v(outqp) - v(outqn)))
+set idle = "$&idle"
 alter vlo180 = 0
 
 alter vlo270 = $supply
@@ -144,11 +159,21 @@ let lo_gain270_db = db(v(outqp) - v(outqn))
 echo "lo_gain270_db = $&lo_gain270_db"
 let worst = max($worst, abs(lo_gain270_db - $held270))
 set worst = "$&worst"
+let idle = max($idle, db(v(outip) - v(outin)))
+set idle = "$&idle"
 alter vlo270 = 0
+
+* every phase off with tm low and the LO pins low, as in the mux steps
+ac lin 1 100k 100k
+let idle = max($idle, max(db(v(outip) - v(outin)), db(v(outqp) - v(outqn))))
+set idle = "$&idle"
 alter vtm = $supply
 
-* largest step against its held gain
+* largest step against its held gain, and the least held gain over the loudest
+* path that should be silent
 echo "lo_step_error_db = $worst"
+let isolation_db = min(min($held0, $held90), min($held180, $held270)) - $idle
+echo "isolation_db = $&isolation_db"
 
 * mux: 01 LNA bias, 10 LNA output common mode
 alter vsel0 = $supply

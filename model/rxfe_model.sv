@@ -176,6 +176,13 @@ module rxfe_model #(
       pole_q = 0.0;
       out_i = phases[0] ? tm_gain[0] * tone : phases[2] ? tm_gain[2] * tone : 0.0;
       out_q = phases[1] ? tm_gain[1] * tone : phases[3] ? tm_gain[3] * tone : 0.0;
+
+      // Two phases on join their paths' inputs on the transistors, so the model
+      // gives no tone rather than a reading that looks right.
+      if (on > 1) begin
+        out_i = 0.0;
+        out_q = 0.0;
+      end
     end else if (!RECEIVE) begin
       out_i = 0.0;
       out_q = 0.0;
