@@ -1,7 +1,8 @@
 * startup: supply ramp with the LO running, baseband outputs starting at the upper rail
 .include fixture.spice
 .include ../cells/rxfe.spice
-.options klu
+* A relative tolerance of 2e-3 halves the run and moves settle_ns by 0.6 ns at tt.
+.options klu reltol=2e-3
 
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -463,3 +463,50 @@ The flow under a parallel make
   flow script now clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and
   a run of ``seq_flow`` with MAKEFLAGS set to ``-j2 -k`` gives the same figures as one
   without.
+
+Sign-off cost
+-------------
+
+Chain window and settling
+  The chain bench ran 200 ns of settling and a 500 ns window, which holds whole cycles
+  of the IF, the RF and the LO. One IF period (166.7 ns) after 43 to 63 ns of settling
+  read the same gains within 0.002 dB and the same I/Q phase error within 0.001 degree
+  at tt (the chain deck run outside signoff with each window), because the LO's
+  remainder at the outputs is far below the IF and the hold nodes and baseband settle
+  within 40 ns. The chain, the noise command's transient and the model's agreement run
+  now take 50 ns and one IF period, 220 ns in all, against 700 ns.
+
+Options that did not shorten a run
+  A 20 ps step ceiling, reltol of 3e-3 and trtol of 14 left the chain's run time within
+  a few percent, because the LO sources' breakpoints set the step, and Gear
+  integration was slower and moved the gain by 0.006 dB. The KLU solver cut a chain run
+  by 17% with the same figures to the last printed digit, so every transient deck uses
+  it. The noise deck stays on the default solver, since KLU breaks ``.noise``.
+
+Smooth LO edges move the gain at slow
+  Phases with tanh edges of the same 30 ps and the same half-swing crossings take no
+  breakpoints and cut a chain run by a quarter. The gain then moved by +0.014 dB at tt,
+  -0.05 dB at slow (26.442 against 26.493 dB on the Q path) and +0.025 dB at fast,
+  because the edge shape changes the predrivers' delays at slow. Only the start-up
+  bench, whose settling moved by 0.1 ns with them, uses the smooth phases.
+
+LNA two-tone spacing
+  Tones 25 MHz apart (2.425 and 2.45 GHz) hold whole cycles of the tones and their
+  products in 40 ns, against 100 ns for tones 10 MHz apart. The LNA's intercept read
+  0.9625 V against 0.9822 V at tt, 2% lower, which moves the model's IIP3 by about
+  0.05 dB because the LNA sets about a quarter of the product there. With 9 ns of
+  settling instead of 19 ns it read 0.8% higher, so the settling stays.
+
+Start-up run length
+  The outputs close on their final value with a time constant of about 90 ns at tt,
+  every output alike. Cut at 600 ns, the last 50 ns lay 1.4 mV short of the value at
+  800 ns, and settle_ns read 256.9 against 261.3 ns, which is the optimistic side. The
+  bench now extrapolates the final values (outputs and vcm) from three 50 ns averages
+  and reads 261.8 ns and 22.64 mV against 261.3 ns and 22.63 mV at 800 ns. A tail
+  still moving by more than 1 mV in 50 ns without closing geometrically counts as not
+  settled.
+
+lo bench step
+  The lo bench's 0.5 ps time step set its ceiling too. A 2 ps ceiling moved the gaps by
+  0.02 ps at most and the pulses by 0.02 ps at sf, 1.62 V, -40 C, ss, 1.62 V, 85 C and
+  ss, 1.98 V, -40 C, at a third of the run time.
