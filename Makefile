@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings figures linearity layout FORCE
+.PHONY: all chain test pytest signoff setup lock crossings figures linearity test-limits layout FORCE
 
 all: chain
 
@@ -85,6 +85,26 @@ linearity: setup layout
 	$(MAKE) -j 4 $(LINEARITY_RUNS:%=build/linearity/%.txt) $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
 	$(PYTHON) -m rxfe.linearity record --corners $(LINEARITY_CORNERS) --levels $(LINEARITY_LEVELS) \
 	  --output doc/linearity.txt
+
+# test-mode gain at the tester's condition and RF gain at the crossings, per process part, outside CI
+TEST_PARTS := tt ss_high ff_low sf_high sf_low fs_high fs_low
+TEST_CONDITIONS := test low_cold low_hot high_cold high_hot
+TEST_LIMIT_JOBS ?= 2
+TEST_LIMIT_RUNS := $(foreach part,$(TEST_PARTS),testmode-$(part)_test $(TEST_CONDITIONS:%=noise_gain-$(part)_%))
+test_limit_sim = signoff sim benches/test_limits.toml $(word 1,$(subst -, ,$1)) --corner $(word 2,$(subst -, ,$1)) \
+  --samples 0 -j 1 --out build/signoff/testlimits-$1
+
+# one bench at one corner, in its own run folder
+build/test_limits/%.txt: FORCE
+	@mkdir -p build/test_limits
+	@echo '$$ $(call test_limit_sim,$*)' > $@
+	@/usr/bin/time -f 'run time %e s elapsed, %U s CPU' -a -o $@ $(call test_limit_sim,$*) >> $@ 2>&1 \
+	  || echo "exit status $$?" >> $@
+
+test-limits: setup layout
+	$(MAKE) -j $(TEST_LIMIT_JOBS) $(TEST_LIMIT_RUNS:%=build/test_limits/%.txt)
+	$(PYTHON) -m rxfe.test_limits record --config benches/test_limits.toml --parts $(TEST_PARTS) \
+	  --conditions $(TEST_CONDITIONS) --output doc/test_limits.txt
 
 # rxcore layout, drawn with klayout.db
 layout:
