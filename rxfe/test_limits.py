@@ -147,7 +147,7 @@ def limits(test, rf):
         "lower": lower,
         "upper": upper,
         "lower_limit": math.ceil(round(lower * 10, 6)) / 10,
-        "upper_limit": math.ceil(round(upper * 10, 6)) / 10,
+        "upper_limit": round(upper, 1),
     }
 
 
@@ -164,11 +164,15 @@ def places(values, target, least=None):
                 groups.setdefault((part, path if least else None), []).append(phase)
     words = []
     for (part, path), phases in groups.items():
-        text = f"{part} with phase{'s' if len(phases) > 1 else ''} {' and '.join(phases)} held"
+        text = f"{part} with phase{'s' if len(phases) > 1 else ''} {listing(phases)} held"
         if least:
             text += f", against the {path.upper()} path at {part}_{least[part][path][1]}"
         words.append(text)
     return "; ".join(words)
+
+
+def listing(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def condition_label(vdd, temp):
@@ -268,7 +272,11 @@ def record(config, parts, conditions, build="build"):
     out += table(["part"] + [phase for phase, _ in PHASES] + ["margin"],
                  [[part] + [f"{result['difference'][part][phase]:.2f}" for phase, _ in PHASES]
                   + [f"{min(test[part].values()) - result['lower_limit']:.2f}"] for part in parts]) + [""]
-    paragraph("The margin is a part's least test gain over the lower test limit below.")
+    margins = {part: min(test[part].values()) - result["lower_limit"] for part in parts}
+    thinnest = min(margins, key=margins.get)
+    paragraph(f"The margin is a part's least test gain over the lower test limit below. The thinnest, "
+              f"{margins[thinnest]:.2f} dB at {thinnest}, is all that such a part keeps for mismatch and "
+              "tester error, which these runs leave out.")
 
     out += ["Limits", ""]
     paragraph(f"The largest difference is {result['worst']:.2f} dB, at {result['worst_at']}. The lower test "
@@ -277,8 +285,8 @@ def record(config, parts, conditions, build="build"):
     paragraph("No requirement bounds the gain from above, so the upper limit screens only for gross faults. "
               f"It is the highest test gain of these parts, {result['highest']:.2f} dB at "
               f"{result['highest_at']}, plus the {UPPER_GUARD_DB:g} dB guard that the present limits use, which "
-              f"keeps mismatch and tester error from failing good parts. That gives {result['upper']:.2f} dB, "
-              f"rounded up to {result['upper_limit']:.1f} dB.")
+              f"keeps mismatch and tester error from failing good parts. That gives {result['upper_limit']:.1f} dB "
+              f"({result['upper']:.2f} dB before rounding).")
     out += table(["test limit", "dB"], [["lower", f"{result['lower_limit']:.1f}"],
                                          ["upper", f"{result['upper_limit']:.1f}"]])
     return "\n".join(out) + "\n"

@@ -6,7 +6,7 @@ import pytest
 
 from rxfe import test_limits
 from rxfe.chain import IF_FREQUENCY, RF_FREQUENCY
-from rxfe.test_limits import conditions_of, read_corners, record, rf_gain
+from rxfe.test_limits import conditions_of, limits, read_corners, record, rf_gain
 from rxfe.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -143,3 +143,15 @@ def test_test_condition_must_be_the_testers(build):
     config.write_text(config.read_text().replace("temp = 27", "temp = 25"))
     with pytest.raises(MeasurementError, match="tester"):
         record(config, PARTS, CONDITIONS, folder)
+
+
+def test_lower_limit_rounds_up_and_upper_to_nearest():
+    test = {"ss_high": {phase: 32.104 for phase in ("0", "90", "180", "270")}}
+    rf = {"ss_high": {"test": {"gain_i_db": 26.35, "gain_q_db": 26.35},
+                      "low_hot": {"gain_i_db": 24.788, "gain_q_db": 24.774}}}
+    result = limits(test, rf)
+    assert result["worst"] == pytest.approx(32.104 - 24.774)
+    assert result["least"]["ss_high"]["q"] == (24.774, "low_hot")
+    assert result["lower_limit"] == pytest.approx(29.4)
+    assert result["upper_limit"] == pytest.approx(33.1)
+    assert result["highest_at"] == "ss_high with phases 0, 90, 180 and 270 held"
