@@ -239,3 +239,61 @@ plan alone, with hand calculations.
      - wrong
      - Already so: harmonic k is scaled by its conversion over the fundamental's.
      - ``tests/test_noise.py`` (k = 3 gives a third of the fundamental).
+
+Review of the production test and the sign-off cost
+---------------------------------------------------
+
+The production test was read against the design, and the changed plan (LO steps, the
+sequencer's new outputs, the model's static LO inputs, the tracking goals over the
+range and the cheaper benches) went to one more reviewer who saw only the
+requirements and that plan. Cases 1 to 5 come from the first reading, the rest from
+the reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every test step ran with tm = 1 and the LO pins low, so the predrivers' LO
+       devices (xalp, xaln), the tmb stack device (xatn) and the tm inverter (xtmp,
+       xtmn) were never exercised. An open xaln or xatn, or a stuck tmb, passed every
+       step.
+     - serious
+     - Four steps with tm low turn each phase on through its LO pin, and the four hold
+       steps run with every LO pin high, so tm must block them. The sequencer drives
+       the levels on ``lo_static0`` to ``lo_static270``.
+     - Row ``lo_steps`` (bench ``testmode``) at tt, slow and fast and ``lo_steps_range``
+       at the nine range corners. The planted fault ``predriver_lo_open`` (xaln's drain
+       on a misspelled net) fails it at all three corners, with the LO steps 147 dB
+       down. An open xtmn, tried once outside CI, failed it by 248 dB through the hold
+       steps. ``seq_sim`` checks the eleven steps on the model.
+   * - The gain limits came from the corner tracking, but the tester measures at 1.8 V
+       and 27 C, so a part's 100 kHz gain there must bound its RF gain at its own worst
+       supply and temperature.
+     - serious
+     - Limits from ``make test-limits``: the test-mode gain at 1.8 V and 27 C and the
+       RF gain at the four supply and temperature crossings for seven process parts.
+     - ``doc/test_limits.txt`` and the datasheet's production test.
+   * - Test-mode tracking read 1.01 dB at ss, 1.62 V, 85 C, and the range configuration
+       had no tracking rows to show it.
+     - serious
+     - Tracking goals at the nine range corners against a tt corner in the range
+       configuration, from the noise command's own transient and the testmode deck.
+     - Goals ``tm_track_high_*`` and ``tm_track_low_*`` in ``signoff/rxfe_range.toml``.
+   * - The mux windows held no mismatch. By the 31 mV sigma of the shared node's common
+       mode, the 0.53 V lower limit sat about 2.2 sigma below typical, and about 1.4%
+       of good parts would fail (estimate).
+     - minor
+     - A ten-sample mismatch run of the testmode bench, and windows from it.
+     - Stretch rows ``mux_bias_mismatch`` and ``mux_cm_mismatch``. The windows are
+       fixed numbers in the ``model_test`` rows.
+   * - CI used 652 CPU minutes and passed signoff's 30-minute time-out on a loaded
+       machine.
+     - serious
+     - Shorter transients (one IF period after 50 ns), the KLU solver, a 2 ps step
+       ceiling in the lo bench, a 40 ns LNA two-tone, a 600 ns start-up run with an
+       extrapolated final value, and the model-moving fault on a short bench.
+     - The cost table in the README, from a clean-clone run of ``.ci/run``.
