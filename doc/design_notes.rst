@@ -76,6 +76,62 @@ Test-mode tracking at slow
   and -0.66 dB at fast (``.ci/run``), 0.25 dB from the 1 dB limit where 0.4 dB was the
   aim.
 
+The switches' overdrive sets the mixer's share of the tracking
+  We split the tracking into its parts on the extracted core. The RF gain of the I path
+  is from the noise command's own transient, the 100 kHz gain from the ``testmode``
+  bench, and a scratch AC deck of the whole rxfe in test mode gave the LNA's gain from
+  the EMF at 100 kHz (phase 0 held) and at 2.45 GHz (every switch off), and the held
+  path from the shared node to the output at 100 kHz and 6 MHz. The mixer's part is
+  what is left of the RF gain. Against tt, where the 100 kHz gain is 5.20 dB above the
+  RF gain, the parts in dB are:
+
+  ====================  ========  =====  ========  ============
+  Corner                Tracking  LNA    Baseband  Mixer and LO
+  ====================  ========  =====  ========  ============
+  slow                  +0.85     +0.39  +0.07     +0.39
+  ss, 1.62 V, 85 C      +0.65     +0.21  +0.02     +0.43
+  ss, 1.98 V, -40 C     +0.40     +0.34  +0.05     +0.01
+  ff, 1.62 V, 85 C      -0.52     -0.56  -0.05     +0.09
+  fast                  -0.63     -0.56  -0.05     -0.03
+  ====================  ========  =====  ========  ============
+
+  The mixer's part is large only on ss transistors at 1.62 V, and vanishes at 1.98 V
+  with the same transistors cold. The lo bench deck, rerun with one gate and the shared
+  node written out, shows why. The gates rise in 38 to 45 ps (10 to 90%), and a switch
+  conducts well only while its gate is about a threshold above the shared node. At tt,
+  slow and ss, 1.62 V, 85 C the pulse at half supply is 92.7, 89.2 and 80.6 ps, but the
+  gate spends only 72, 57 and 51 ps more than 0.8 V above the shared node (0.60, 0.55
+  and 0.49 V). The held path in test mode sees the gate at the rail and none of this.
+  A scan of the predriver on the same deck (second inverter 1.4 times wider, first
+  inverter resized to bring the gap at sf, 1.62 V, -40 C back) sharpened the gate
+  edges but, at equal sf gap, left the slow pulse and the window above threshold where
+  they were against tt. The lever is therefore the switches' source, the shared node.
+  Note that the testmode bench reads 30.40 dB at ss, 1.62 V, 85 C with nominal passives
+  and 30.98 dB with high passives, so the two gains of one tracking figure must come
+  from the same corner.
+
+  Attempt 1 raised the LNA's bias by half a replica unit (50 to 55 uA, bias block).
+  The shared node falls by about 65 mV (0.53 V at tt, 0.48 V at slow, 0.41 V at ss,
+  1.62 V, 85 C). The chain bench reads 26.21, 27.00 and 24.70 dB on the I path at tt,
+  slow and fast, and 13.0 and 15.6 mA at tt and fast. With the testmode bench
+  (31.35, 32.70 and 29.22 dB) the tracking is +0.59 dB at slow (Q path, I +0.57) and
+  -0.61 dB at fast. The noise command reads 24.70 dB and 9.15 dB of noise figure at
+  ss, 1.62 V, 85 C (tracking +0.37 dB) and 26.84 dB at fs, 1.62 V, -40 C (+0.39 dB).
+  Over the nine corners of the range configuration (noise command with the testmode
+  bench at the same corner) the tracking lies between -0.59 and +0.47 dB, the
+  conversion gain between 23.66 dB (ff, 1.62 V, 85 C) and 27.99 dB, and the noise
+  estimate at or below 9.23 dB (ff, 1.62 V, 85 C, 9.31 dB before). The cost is the
+  LNA pair's headroom at ss, 1.62 V, 85 C, where its 100 kHz gain falls by 0.22 dB,
+  and the output common mode after start-up, which follows the lower input common
+  mode: 29.3 mV at tt, 46.2 mV at slow, 35.7 mV at ss, 1.62 V, 85 C and 55.3 mV at
+  sf, 1.62 V, -40 C, where the row allows 50 mV and the design before read 38.6 mV
+  (startup bench). The baseband loops keep at least 100 and 59.8 degrees of phase
+  margin at all twelve corners (stability bench), and the least input conductance at
+  the RF pins is 44.6 uS (lna_input, slow). Because of the start-up row at sf, 1.62 V,
+  -40 C the bias stays at 50 uA. The next step is a vcm or CMFB change in the
+  baseband that takes the output common mode back within the row at the lower shared
+  node, so that the extra half unit can be kept.
+
 Mixer and hold capacitors
 -------------------------
 
