@@ -108,7 +108,10 @@ The switches' overdrive sets the mixer's share of the tracking
   they were against tt. The lever is therefore the switches' source, the shared node.
   Note that the testmode bench reads 30.40 dB at ss, 1.62 V, 85 C with nominal passives
   and 30.98 dB with high passives, so the two gains of one tracking figure must come
-  from the same corner.
+  from the same corner. With high passives the noise command's RF gain is 24.77 dB on
+  the Q path, and the tracking is 1.01 dB, over the limit. That corner is now in the
+  range configuration as ``ss_hot_high``, for the noise and testmode rows and the
+  tracking goals.
 
   Attempt 1 raised the LNA's bias by half a replica unit (50 to 55 uA, bias block).
   The shared node falls by about 65 mV (0.53 V at tt, 0.48 V at slow, 0.41 V at ss,
@@ -128,9 +131,18 @@ The switches' overdrive sets the mixer's share of the tracking
   (startup bench). The baseband loops keep at least 100 and 59.8 degrees of phase
   margin at all twelve corners (stability bench), and the least input conductance at
   the RF pins is 44.6 uS (lna_input, slow). Because of the start-up row at sf, 1.62 V,
-  -40 C the bias stays at 50 uA. The next step is a vcm or CMFB change in the
-  baseband that takes the output common mode back within the row at the lower shared
-  node, so that the extra half unit can be kept.
+  -40 C the bias stays at 50 uA.
+
+  Attempt 2 added a quarter unit instead (52.5 uA). The tracking at ss, 1.62 V, 85 C
+  with high passives came to 0.83 dB (offset 5.99 dB against 5.16 dB at tt, noise
+  command and testmode bench), and the chain read 26.19, 26.85 and 24.70 dB at tt,
+  slow and fast with 12.85 mA at tt. The start-up common mode rose to 42.5 mV at slow
+  and 50.9 mV at sf, 1.62 V, -40 C, again over the row, so the bias stays at 50 uA
+  and the tracking goal at ``ss_hot_high`` stays open at 1.01 dB. The output common
+  mode follows the op-amp's input common mode because the CMFB loop has only about
+  12 dB of gain (stability bench, ``cm_loop_dc_db``). The next step is more CMFB loop
+  gain, or a vcm that follows the mixer's common mode, so that the LNA can run at the
+  higher bias with the output common mode held.
 
 Mixer and hold capacitors
 -------------------------
