@@ -22,7 +22,8 @@ Block diagram
                 |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn
                 +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest
 
-    strobe, clk, rst_n --> test_seq --> tm, hold0..hold270, sel0, sel1, step[2:0]
+    strobe, clk, rst_n --> test_seq --> tm, hold0..hold270, lo_static0..lo_static270,
+                                        sel0, sel1, step[3:0]
 
 The LNA, the eight switches and the four final LO drivers are drawn as one core
 (rxcore, 70 by 82 um). The other blocks are schematics with estimated wire loads, and
@@ -51,7 +52,7 @@ Ports
      - 20 uA sunk by the IP, a bandgap voltage over a res_high_po resistor
    * - tm, hold0 to hold270
      - in
-     - Test mode. tm = 1 with one hold high keeps that phase's switches on and every other phase off
+     - Test mode. tm = 1 with one hold high keeps that phase's switches on and every other phase off, whatever the LO pins. With tm = 0 a static high LO pin turns its own phase on
    * - sel0, sel1
      - in
      - Analog mux select: 01 LNA bias, 10 LNA output common mode, 00 and 11 off
@@ -64,9 +65,12 @@ Ports
    * - clk, rst_n, strobe
      - in
      - Test sequencer clock (20 MHz), reset (active low) and tester strobe
-   * - step[2:0]
+   * - step[3:0]
      - out
      - Test sequencer step, for the tester to read back
+   * - lo_static0 to lo_static270
+     - out
+     - Static LO levels of the test sequencer, for the LO pins during the test
 
 Operating conditions
 --------------------
@@ -328,13 +332,18 @@ Production test
 
 The test needs only a supply, a 20 uA reference current, a 100 kHz sine source, a
 two-channel digitiser and a DC voltmeter. Every step is taken through the test
-sequencer, so the tester drives just clk, rst_n and strobe.
+sequencer, so the tester drives just clk, rst_n and strobe. The test checks every
+phase twice: once held on with tm high, and once turned on through its own LO input
+with tm low, so the LO devices of each predriver and the tm inverter are exercised as
+well as the hold path.
 
 Set-up
 ~~~~~~
 
-1. Apply 1.80 V to vdd and sink 20 uA from iref with a current source.
-2. Tie lo0 to lo270 low. The LO is not used in test mode.
+1. Apply 1.80 V to vdd at 27 C and sink 20 uA from iref with a current source.
+2. Connect lo_static0 to lo_static270 of the sequencer to lo0 to lo270. In a system
+   the LO generator's static override takes these levels. The LO does not run during
+   the test.
 3. Drive the RF pins from the 100 kHz source as a differential EMF of 5 mV peak behind
    100 ohm per side, through 10 nF per side, as in the application. An RF balun
    passes no 100 kHz, so the load board has a wideband transformer or a differential
@@ -350,8 +359,10 @@ Steps
 
 Raise strobe once for each step, and keep it high, and then low, for at least three
 clocks each. The outputs change on the third clock edge after strobe rises. Read
-step[2:0] back before each measurement. Gains are the output's 100 kHz amplitude over
-the 5 mV EMF, taken over whole periods after 20 us of settling.
+step[3:0] back before each measurement. Gains are the output's 100 kHz amplitude over
+the 5 mV EMF, taken over whole periods after 20 us of settling. In every step both
+outputs are read. The path that is not measured must lie at least 30 dB under the
+measured one, which finds a phase that stays on after its step.
 
 .. list-table::
    :header-rows: 1
@@ -362,47 +373,82 @@ the 5 mV EMF, taken over whole periods after 20 us of settling.
      - Expected (tt)
      - Test limit
    * - 1
-     - hold 0
+     - hold 0, every LO pin high
      - I output at 100 kHz
      - 31.3 dB
-     - 28.2 to 34.5 dB
+     - 29.5 to 33.1 dB
    * - 2
-     - hold 90
+     - hold 90, every LO pin high
      - Q output at 100 kHz
      - 31.3 dB
-     - 28.2 to 34.5 dB, within 0.5 dB of step 1
+     - 29.5 to 33.1 dB, within 0.5 dB of step 1
    * - 3
-     - hold 180
+     - hold 180, every LO pin high
      - I output at 100 kHz
      - 31.3 dB, inverted against step 1
-     - 28.2 to 34.5 dB, inverted
+     - 29.5 to 33.1 dB, inverted
    * - 4
-     - hold 270
+     - hold 270, every LO pin high
      - Q output at 100 kHz
      - 31.3 dB, inverted against step 2
-     - 28.2 to 34.5 dB, inverted
-   * - 5
+     - 29.5 to 33.1 dB, inverted
+   * - 5 to 8
+     - LO 0, 90, 180 and 270: tm low, that LO pin high
+     - the same output as steps 1 to 4
+     - as steps 1 to 4
+     - within 0.2 dB of steps 1 to 4, same sign
+   * - 9
      - mux on LNA bias
-     - atest, DC
-     - 0.883 V
-     - 0.80 to 0.96 V
-   * - 6
+     - atest, DC; both outputs
+     - 0.883 V; no tone
+     - 0.80 to 0.97 V; both outputs 30 dB under step 1
+   * - 10
      - mux on LNA output common mode
-     - atest, DC
-     - 0.599 V
-     - 0.53 to 0.70 V
+     - atest, DC; both outputs
+     - 0.599 V; no tone
+     - 0.45 to 0.77 V; both outputs 30 dB under step 1
    * - 0
      - off
      - atest
      - high impedance
      -
 
-The gain limits come from the specification's test-mode row. At tt the 100 kHz gain is
-5.2 dB above the RF conversion gain, and that difference stays within 1 dB of its
-typical value at the slow and fast corners (0.88 and -0.63 dB, run A). A part whose 100 kHz gain is at least 28.2 dB therefore
-has at least 22 dB of RF conversion gain. The upper limit is the highest 100 kHz gain
-over the crossings (33.5 dB, run C) plus the same 1 dB. The mux limits are the range
-over the corners and the crossings (runs B and C). They do not yet include mismatch,
-because the test bench has no mismatch run. The sequencer's own bench checks each step
+The hold steps run with every LO pin high, so a predriver that passed its LO input in
+test mode would turn its phase on beside the held one and spoil the reading. In the LO
+steps the phase turns on only through its LO devices. A part with an open LO device
+(the planted fault ``predriver_lo_open``) reads more than 140 dB low in its LO step
+while its hold step is normal.
+
+The gain limits follow from runs at the tester's own condition (``make test-limits``,
+recorded in ``doc/test_limits.txt``). For seven process parts (tt, ss and ff with
+their passives, sf and fs with high and with low passives) that record takes the
+test-mode gain at 1.8 V and 27 C and the RF conversion gain at 1.8 V, 27 C and the four
+crossings of 1.62 and 1.98 V with -40 and 85 C, on the extracted core. The largest
+difference between a phase's test gain and the least RF gain of its own path is
+7.33 dB, at ss with high passives against 1.62 V and 85 C. The spread of that
+difference over the ten mismatch samples at tt is 0.031 dB (one sigma, chain and
+testmode benches, same seeds), and 4.5 sigma of it is added. A part whose test gains
+reach 22 + 7.33 + 0.14 dB, rounded up to 29.5 dB, therefore has at least 22 dB of RF
+conversion gain over the whole supply and temperature range. The guard band is 7.5 dB
+above the specification's 22 dB. The upper limit is the highest test gain of the seven
+parts (32.10 dB, ss with high passives) plus 1 dB, which leaves room for mismatch and
+tester error. Tester accuracy is not in these limits, and the test program must add
+its own.
+
+Note that the nominal ff part with low passives reads 29.46 dB at the tester, just
+under the lower limit, because the difference between test gain and RF gain moves by
+1.45 dB over the process parts. The row ``model_test_gain_low`` shows this and stands
+open in ``signoff/pending``, with the test-mode tracking at ss, 1.62 V, 85 C that sets
+the limit. The record was made with the noise command's earlier 300 ns transient,
+whose gains agree with the present 220 ns one within 0.002 dB at tt.
+
+The mux windows are the range of the seven process parts at 1.8 V and 27 C widened by
+4.5 sigma of a ten-sample mismatch run at tt (sigma 4.7 mV on the LNA bias and 29 mV
+on the output common mode, stretch rows ``mux_bias_mismatch`` and
+``mux_cm_mismatch``). The model's own readings at 1.8 V and 27 C for the tt, slow and
+fast process corners are held against all four limits by the ``model_test`` rows
+(all met but the lower gain limit at fast, as above), and
+the planted ``lna_bias_unit`` fault, which halves the LNA current, reads 0.90 to
+0.92 V on the output common mode there. The sequencer's own bench checks each step
 against the model (``seq_sim``), and ``doc/test_sequencer.rst`` describes the
 sequencer's logic.

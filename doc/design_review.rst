@@ -297,3 +297,83 @@ the reviewer.
        ceiling in the lo bench, a 40 ns LNA two-tone, a 600 ns start-up run with an
        extrapolated final value, and the model-moving fault on a short bench.
      - The cost table in the README, from a clean-clone run of ``.ci/run``.
+   * - One open LO pfet (xalp) in the phase 180 predriver leaves that gate on once its
+       LO step has turned it on, because with tm low nothing else pulls it off. The
+       next step then reads its own path with the I path loading the shared node,
+       about 0.4 dB low, and passes a lower limit alone.
+     - serious
+     - The tester reads both outputs in every step. The path that must be silent has
+       to lie at least 30 dB under the held gain, both paths must be silent in the
+       mux steps, and each LO step must read within 0.2 dB of the same phase's hold
+       step.
+     - Row ``test_isolation`` (least held gain over the loudest silent output, 114 dB
+       at tt) and ``lo_steps`` show a good part's margins, and the datasheet's
+       procedure carries the limits. The stuck-open case itself needs a transient
+       bench of the step sequence, which does not exist yet (``signoff/pending``,
+       ``test-sequence-transient``).
+   * - The testmode bench solves an operating point for each step, so a node left
+       floating by an open device is set by leakage, not by the previous step.
+     - serious
+     - None yet. For the planted open xaln the leakage of the 9.4 um of pfet against
+       0.42 um of nfet pulls the node high at tt, slow and fast, as the preceding hold
+       step leaves it on a real part, and the fault is caught by 146 dB.
+     - ``predriver_lo_open`` fault; the transient bench is pending as above.
+   * - The start-up bench took its final value from the last 50 ns of its own run. An
+       output closing with a 200 ns time constant, truly settled 572 ns after the
+       ramp, would read 408 ns and pass.
+     - serious
+     - Final values of the outputs and vcm extrapolated from three 50 ns averages when
+       they close geometrically. A tail still moving by more than 1 mV in 50 ns
+       without closing so counts as not settled. The off-chip DC blocks start at
+       their operating point, as before; a start-up with discharged blocks belongs to
+       the wake-up of a power-down mode.
+     - ``startup_settle`` and ``startup_cm`` at every corner of both configurations.
+       At tt the bench reads 261.8 ns against 261.3 ns from the earlier 800 ns run.
+   * - Rows on the model's test readings at the slow and fast corners would compare
+       readings at 1.62 and 1.98 V with windows that hold at 1.8 V and 27 C.
+     - serious
+     - The rows run at 1.8 V and 27 C with each corner's process and passives.
+     - ``model_test_gain_low``, ``model_test_gain_high``, ``model_mux_bias`` and
+       ``model_mux_cm`` (``at`` 1.8 V, 27 C).
+   * - Windows computed in CI from the design under test would follow a fault, and
+       windows from the extremes of ten samples fail about one good part in six.
+     - serious
+     - Fixed windows: the range over the seven process parts at 1.8 V and 27 C plus
+       4.5 sigma of the ten-sample mismatch run (LNA bias 0.80 to 0.97 V, output
+       common mode 0.45 to 0.77 V).
+     - ``model_mux_bias`` and ``model_mux_cm``; the planted ``lna_bias_unit`` reads
+       0.90 to 0.92 V at all three corners and fails. A run of about 100 samples to
+       check the fallout was not made.
+   * - The lower gain limit had no guard for what the 100 kHz test cannot see.
+     - serious
+     - The record runs on the extracted core, and 4.5 sigma (0.14 dB) of the test
+       offset's spread over the chain's and testmode's ten matched samples is added.
+       Tester accuracy is left to the test program.
+     - ``doc/test_limits.txt`` and the datasheet. The limit (29.5 dB) rejects the
+       nominal ff part (29.46 dB), so ``model_test_gain_low`` is open in
+       ``signoff/pending``.
+   * - The model passed the test tone at full gain with two phases on, where the
+       transistors short or load the paths, and tm and the LO levels change on the
+       same clock edge.
+     - minor
+     - The model gives no tone while two phases are on. The edges are left as they
+       are, because the overlap lasts only the skew and the tester settles for
+       20 us after every step.
+     - ``seq_sim`` checks one phase at most on every clock.
+   * - The LNA two-tone's new tones sit outside the IF band, where the N-path load of
+       the running mixer differs, and 40 ns is not a whole number of LO cycles.
+     - none shown
+     - None. In that deck every switch is off and no LO runs, so the LNA sees no N-path
+       load and there is no LO-rate content.
+     - ``model_lna_ip3`` deck.
+   * - The tracking goals bound the largest offset at a corner against the least at tt,
+       which is stricter than each phase against its own.
+     - minor
+     - Kept. Without mismatch the four phases differ by 0.02 dB at most, so the goal is
+       stricter by that much.
+     - ``tm_track_high_*`` and ``tm_track_low_*``.
+   * - Smooth LO edges with no breakpoints could let the start-up run step over an
+       edge.
+     - none shown
+     - None. The deck holds the step to 20 ps, under a twentieth of the LO period.
+     - ``startup`` deck.

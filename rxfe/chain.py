@@ -4,6 +4,7 @@ import cmath
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
@@ -42,14 +43,30 @@ def conversion(time, emf, out_i, out_q, window=WINDOW):
     }
 
 
+def conversion_of(path, window=WINDOW):
+    """Figures of a data file holding time, the EMF and the I and Q outputs."""
+    data = read_wrdata(path)
+    columns = list(data)
+    if len(columns) != 4:
+        raise MeasurementError(f"{Path(path).name}: expected time, EMF, I and Q, found {columns}")
+    return conversion(*(data[name] for name in columns), window=window)
+
+
+def read_configuration(path):
+    """A signoff configuration as a dictionary; a missing or unreadable file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such configuration")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        data = read_wrdata(folder / "chain.dat")
-        columns = list(data)
-        if len(columns) != 4:
-            raise MeasurementError(f"chain.dat: expected time, EMF, I and Q, found {columns}")
-        figures = conversion(*(data[name] for name in columns))
+        figures = conversion_of(folder / "chain.dat")
     except MeasurementError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1

@@ -6,10 +6,9 @@ import os
 import re
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
-from rxfe.chain import LO_FREQUENCY
+from rxfe.chain import LO_FREQUENCY, read_configuration
 from rxfe.noise import available_power_dbm, parse_values
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
@@ -147,13 +146,7 @@ def measure():
 
 
 def has_bench(config, name):
-    path = Path(config)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such configuration")
-    try:
-        settings = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    settings = read_configuration(config)
     return any(bench.get("name") == name for bench in settings.get("bench", []))
 
 

@@ -26,8 +26,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rxfe.chain import IF_FREQUENCY, conversion
-from rxfe.waveform import MeasurementError, db, read_wrdata
+from rxfe.chain import IF_FREQUENCY, conversion_of
+from rxfe.waveform import MeasurementError, db
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_TEMPERATURE = 290.0
@@ -201,11 +201,7 @@ def signoff_environment():
 def chain_gain(folder, header, netlist):
     """Conversion gain of I and Q from the short transient, over one IF period."""
     run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
-    data = read_wrdata(Path(folder) / "noise_gain.dat")
-    columns = list(data)
-    if len(columns) != 4:
-        raise MeasurementError(f"noise_gain.dat: expected time, EMF, I and Q, found {columns}")
-    return conversion(*(data[name] for name in columns), window=1.0 / IF_FREQUENCY)
+    return conversion_of(Path(folder) / "noise_gain.dat", window=1.0 / IF_FREQUENCY)
 
 
 PHASE_PATHS = {0: "i", 90: "q", 180: "i", 270: "q"}

@@ -6,11 +6,10 @@ import os
 import re
 import sys
 import textwrap
-import tomllib
 from pathlib import Path
 
-from rxfe.chain import IF_FREQUENCY, conversion
-from rxfe.waveform import MeasurementError, read_wrdata
+from rxfe.chain import IF_FREQUENCY, conversion_of, read_configuration
+from rxfe.waveform import MeasurementError
 
 TESTER_VDD = 1.8
 TESTER_TEMP = 27.0
@@ -25,11 +24,7 @@ WIDTH = 92
 
 def rf_gain(path):
     """Conversion gain of I and Q over the last IF period of a noise_gain.dat."""
-    data = read_wrdata(path)
-    columns = list(data)
-    if len(columns) != 4:
-        raise MeasurementError(f"{path}: expected time, EMF, I and Q, found {columns}")
-    figures = conversion(*(data[name] for name in columns), window=1.0 / IF_FREQUENCY)
+    figures = conversion_of(path, window=1.0 / IF_FREQUENCY)
     return {name: figures[name] for name in RF_FIGURES}
 
 
@@ -46,13 +41,7 @@ def measure():
 
 
 def read_corners(config):
-    path = Path(config)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such configuration")
-    try:
-        settings = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise MeasurementError(f"{path}: {error}") from None
+    settings = read_configuration(config)
     return {corner["name"]: corner for corner in settings.get("corner", [])}
 
 
