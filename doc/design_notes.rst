@@ -137,12 +137,23 @@ The switches' overdrive sets the mixer's share of the tracking
   with high passives came to 0.83 dB (offset 5.99 dB against 5.16 dB at tt, noise
   command and testmode bench), and the chain read 26.19, 26.85 and 24.70 dB at tt,
   slow and fast with 12.85 mA at tt. The start-up common mode rose to 42.5 mV at slow
-  and 50.9 mV at sf, 1.62 V, -40 C, again over the row, so the bias stays at 50 uA
-  and the tracking goal at ``ss_hot_high`` stays open at 1.01 dB. The output common
-  mode follows the op-amp's input common mode because the CMFB loop has only about
-  12 dB of gain (stability bench, ``cm_loop_dc_db``). The next step is more CMFB loop
-  gain, or a vcm that follows the mixer's common mode, so that the LNA can run at the
-  higher bias with the output common mode held.
+  and 50.9 mV at sf, 1.62 V, -40 C, again over the row. The output common mode follows
+  the op-amp's input common mode because the CMFB loop has only about 12 dB of gain
+  (stability bench, ``cm_loop_dc_db``), and it sat under vcm at every corner (26.8 mV
+  at tt, 11 mV at fast, 50 mV at sf, 1.62 V, -40 C).
+
+  Attempt 3 keeps the half unit and moves the CMFB's mirror from 2.875 to 3.125
+  (``xmm`` 23 to 25 um), which lifts the output common mode by about 25 mV at every
+  corner. The start-up common mode then reads 4.6, 21.4 and 25.9 mV at tt, slow and
+  fast and at most 31.5 mV over the nine range corners (fs, 1.98 V, 85 C), with
+  settling at most 374 ns. The tracking at ss, 1.62 V, 85 C with high passives is
+  0.72 dB (offset 5.85 dB against 5.13 dB at tt) and lies within -0.60 to +0.72 dB at
+  every range corner. The noise estimate reads 7.23 dB at tt and at most 9.33 dB over
+  the range, the conversion gain at least 23.70 dB, the CM loop keeps 61.6 degrees
+  (ss, 1.62 V, -40 C, low passives) and the model's IIP3 at slow rose from -14.34 to
+  -12.03 dBm with the switches' extra overdrive (``signoff sim`` of the range
+  configuration and of the model bench at slow). This is the design. The other rows
+  are from the clean-clone CI run named in the README.
 
 Mixer and hold capacitors
 -------------------------

@@ -277,12 +277,18 @@ the reviewer.
      - Limits from ``make test-limits``: the test-mode gain at 1.8 V and 27 C and the
        RF gain at the four supply and temperature crossings for seven process parts.
      - ``doc/test_limits.txt`` and the datasheet's production test.
-   * - Test-mode tracking read 1.01 dB at ss, 1.62 V, 85 C, and the range configuration
-       had no tracking rows to show it.
+   * - Test-mode tracking read 1.01 dB at ss, 1.62 V, 85 C with high passives, and the
+       range configuration had no tracking rows to show it.
      - serious
-     - Tracking goals at the nine range corners against a tt corner in the range
-       configuration, from the noise command's own transient and the testmode deck.
-     - Goals ``tm_track_high_*`` and ``tm_track_low_*`` in ``signoff/rxfe_range.toml``.
+     - Tracking goals at the nine range corners and at that corner (``ss_hot_high``),
+       against a tt corner in the range configuration, from the noise command's own
+       transient and the testmode deck. The cause is the switches' overdrive on ss
+       transistors at 1.62 V. The LNA now runs at 55 uA, which lowers the shared node
+       by about 65 mV, and the CMFB mirror is re-centred so that the output common
+       mode after start-up stays within its row. The tracking there is 0.72 dB
+       (design notes, three recorded attempts).
+     - Goals ``tm_track_high_*`` and ``tm_track_low_*`` in ``signoff/rxfe_range.toml``,
+       and ``startup_cm`` and ``startup_cm_range``.
    * - The mux windows held no mismatch. By the 31 mV sigma of the shared node's common
        mode, the 0.53 V lower limit sat about 2.2 sigma below typical, and about 1.4%
        of good parts would fail (estimate).
