@@ -375,23 +375,23 @@ measured one, which finds a phase that stays on after its step.
    * - 1
      - hold 0, every LO pin high
      - I output at 100 kHz
-     - 31.3 dB
-     - 29.5 to 33.1 dB
+     - 31.4 dB
+     - 29.4 to 33.1 dB
    * - 2
      - hold 90, every LO pin high
      - Q output at 100 kHz
-     - 31.3 dB
-     - 29.5 to 33.1 dB, within 0.5 dB of step 1
+     - 31.4 dB
+     - 29.4 to 33.1 dB, within 0.5 dB of step 1
    * - 3
      - hold 180, every LO pin high
      - I output at 100 kHz
-     - 31.3 dB, inverted against step 1
-     - 29.5 to 33.1 dB, inverted
+     - 31.4 dB, inverted against step 1
+     - 29.4 to 33.1 dB, inverted
    * - 4
      - hold 270, every LO pin high
      - Q output at 100 kHz
-     - 31.3 dB, inverted against step 2
-     - 29.5 to 33.1 dB, inverted
+     - 31.4 dB, inverted against step 2
+     - 29.4 to 33.1 dB, inverted
    * - 5 to 8
      - LO 0, 90, 180 and 270: tm low, that LO pin high
      - the same output as steps 1 to 4
@@ -400,13 +400,13 @@ measured one, which finds a phase that stays on after its step.
    * - 9
      - mux on LNA bias
      - atest, DC; both outputs
-     - 0.883 V; no tone
-     - 0.80 to 0.97 V; both outputs 30 dB under step 1
+     - 0.895 V; no tone
+     - 0.81 to 0.99 V; both outputs 30 dB under step 1
    * - 10
      - mux on LNA output common mode
      - atest, DC; both outputs
-     - 0.599 V; no tone
-     - 0.45 to 0.77 V; both outputs 30 dB under step 1
+     - 0.529 V; no tone
+     - 0.37 to 0.71 V; both outputs 30 dB under step 1
    * - 0
      - off
      - atest
@@ -425,30 +425,29 @@ their passives, sf and fs with high and with low passives) that record takes the
 test-mode gain at 1.8 V and 27 C and the RF conversion gain at 1.8 V, 27 C and the four
 crossings of 1.62 and 1.98 V with -40 and 85 C, on the extracted core. The largest
 difference between a phase's test gain and the least RF gain of its own path is
-7.33 dB, at ss with high passives against 1.62 V and 85 C. The spread of that
-difference over the ten mismatch samples at tt is 0.031 dB (one sigma, chain and
-testmode benches, same seeds), and 4.5 sigma of it is added. A part whose test gains
-reach 22 + 7.33 + 0.14 dB, rounded up to 29.5 dB, therefore has at least 22 dB of RF
-conversion gain over the whole supply and temperature range. The guard band is 7.5 dB
-above the specification's 22 dB. The upper limit is the highest test gain of the seven
-parts (32.10 dB, ss with high passives) plus 1 dB, which leaves room for mismatch and
-tester error. Tester accuracy is not in these limits, and the test program must add
-its own.
+7.22 dB, at fs with high passives against 1.62 V and 85 C. The spread of that
+difference over ten mismatch samples at tt is 0.029 dB (one sigma, chain and testmode
+benches with the same seeds), and 4.5 sigma of it is added. A part whose test gains
+reach 22 + 7.22 + 0.13 dB, rounded up to 29.4 dB, therefore has at least 22 dB of RF
+conversion gain over the whole supply and temperature range, so the guard band is
+7.4 dB above the specification's 22 dB. The upper limit is the highest test gain of
+the seven parts (32.13 dB, ss with high passives) plus 1 dB, which leaves room for
+mismatch and tester error. Tester accuracy is not in these limits, and the test
+program must add its own.
 
-Note that the nominal ff part with low passives reads 29.46 dB at the tester, just
-under the lower limit, because the difference between test gain and RF gain moves by
-1.45 dB over the process parts. The row ``model_test_gain_low`` shows this and stands
-open in ``signoff/pending``, with the test-mode tracking at ss, 1.62 V, 85 C that sets
-the limit. The record was made with the noise command's earlier 300 ns transient,
-whose gains agree with the present 220 ns one within 0.002 dB at tt.
+Note that the nominal ff part with low passives reads 29.47 dB at the tester, only
+0.07 dB over the lower limit, because the difference between test gain and RF gain
+moves by 1.45 dB over the process parts (5.77 dB at ff with low passives, 7.22 dB at
+fs with high passives). With the test gain's own mismatch spread of about 0.06 dB
+some fast parts will fail the lower limit, and the test program should expect that
+loss at the fast process corner.
 
 The mux windows are the range of the seven process parts at 1.8 V and 27 C widened by
-4.5 sigma of a ten-sample mismatch run at tt (sigma 4.7 mV on the LNA bias and 29 mV
+4.5 sigma of a ten-sample mismatch run at tt (sigma 5.0 mV on the LNA bias and 30 mV
 on the output common mode, stretch rows ``mux_bias_mismatch`` and
 ``mux_cm_mismatch``). The model's own readings at 1.8 V and 27 C for the tt, slow and
 fast process corners are held against all four limits by the ``model_test`` rows
-(all met but the lower gain limit at fast, as above), and
-the planted ``lna_bias_unit`` fault, which halves the LNA current, reads 0.90 to
-0.92 V on the output common mode there. The sequencer's own bench checks each step
+and the planted ``lna_bias_unit`` fault, which takes the LNA to a little over half its
+current, reads 0.82 to 0.83 V on the output common mode there. The sequencer's own bench checks each step
 against the model (``seq_sim``), and ``doc/test_sequencer.rst`` describes the
 sequencer's logic.

@@ -345,19 +345,19 @@ the reviewer.
        windows from the extremes of ten samples fail about one good part in six.
      - serious
      - Fixed windows: the range over the seven process parts at 1.8 V and 27 C plus
-       4.5 sigma of the ten-sample mismatch run (LNA bias 0.80 to 0.97 V, output
-       common mode 0.45 to 0.77 V).
+       4.5 sigma of the ten-sample mismatch run (LNA bias 0.81 to 0.99 V, output
+       common mode 0.37 to 0.71 V).
      - ``model_mux_bias`` and ``model_mux_cm``; the planted ``lna_bias_unit`` reads
-       0.90 to 0.92 V at all three corners and fails. A run of about 100 samples to
+       0.82 to 0.83 V at all three corners and fails. A run of about 100 samples to
        check the fallout was not made.
    * - The lower gain limit had no guard for what the 100 kHz test cannot see.
      - serious
-     - The record runs on the extracted core, and 4.5 sigma (0.14 dB) of the test
-       offset's spread over the chain's and testmode's ten matched samples is added.
+     - The record runs on the extracted core, and 4.5 sigma (0.13 dB) of the test
+       offset's spread over the chain's and testmode's ten samples, drawn with the
+       same seeds, is added.
        Tester accuracy is left to the test program.
-     - ``doc/test_limits.txt`` and the datasheet. The limit (29.5 dB) rejects the
-       nominal ff part (29.46 dB), so ``model_test_gain_low`` is open in
-       ``signoff/pending``.
+     - ``doc/test_limits.txt``, the datasheet and ``model_test_gain_low``. The limit
+       (29.4 dB) leaves the nominal ff part with low passives only 0.07 dB.
    * - The model passed the test tone at full gain with two phases on, where the
        transistors short or load the paths, and tm and the LO levels change on the
        same clock edge.
