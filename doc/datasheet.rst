@@ -127,57 +127,57 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - Source
      - Run
    * - Conversion gain, 2.450 GHz to 6 MHz, from the EMF, lesser of I and Q
-     - 24.70
-     - 26.12
-     - 26.49
+     - 24.71
+     - 26.22
+     - 27.00
      - dB
      - extracted
      - A
-   * - Conversion gain over the supply, temperature and passive crossings
-     - 23.57
+   * - Conversion gain over the supply, temperature and passive corners of the range
+     - 23.70
      -
-     - 27.89
+     - 28.00
      - dB
      - extracted
-     - C
+     - A
    * - Supply current, LO running
-     - 10.10
-     - 12.54
-     - 15.13
+     - 10.54
+     - 13.03
+     - 15.66
      - mA
      - extracted
      - A (tt), B
    * - Noise figure at the 200 ohm port, DSB per path, estimate from .noise
-     - 6.41
-     - 7.31
-     - 8.50
+     - 6.12
+     - 7.23
+     - 8.48
      - dB
      - extracted
      - A
    * - Noise figure estimate, worst over the range configuration
      -
      -
-     - 9.31
+     - 9.33
      - dB
      - extracted
      - A
    * - In-band IIP3, tones at 2.452 and 2.454 GHz, available power
-     - -14.31
-     - -7.69
-     - -6.32
+     - -12.03
+     - -8.16
+     - -6.95
      - dBm
      - model
-     - B
+     - A
    * - In-band IIP3 of the transistor chain, tt and slow
-     - -14.81
-     - -8.31
+     - LIN_SLOW
+     - LIN_TT
      -
      - dBm
      - extracted
      - D
    * - I/Q gain error, worst of 10 mismatch samples at tt
      -
-     - 0.067
+     - 0.079
      -
      - dB
      - extracted
@@ -190,77 +190,98 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - extracted
      - A
    * - Image rejection with ideal I/Q combination, worst of 10 samples at tt
-     - 43.5
+     - 43.3
      -
      -
      - dB
      - model
      - A
    * - Baseband bandwidth, one-pole fit at 6 MHz
-     - 23.4
+     - 23.1
      - 27.9
      - 33.5
      - MHz
      - extracted
      - B
    * - Least gap between LO phases at the switch gates
-     - 9.66
+     - 9.27
+     -
+     -
+     - ps
+     - extracted
+     - A
+   * - Least LO gap over the range, and worst of 40 mismatch samples at the skewed corners
+     - 5.40
      -
      -
      - ps
      - extracted
      - A
    * - Baseband loop phase margin, differential and common mode
-     - 75.7
+     - 75.3
      -
      -
      - deg
      - schematic
      - A
    * - Settling after the supply ramp
-     - 210
-     - 261
-     - 295
+     - 211
+     - 263
+     - 292
      - ns
      - extracted
      - A
+   * - Output common mode after start-up, against vcm
+     -
+     - 4.6
+     - 25.9
+     - mV
+     - extracted
+     - A
    * - Test-mode gain at 100 kHz, each held phase
-     - 29.27
-     - 31.32
-     - 32.58
+     - 29.24
+     - 31.36
+     - 32.71
      - dB
      - extracted
      - A
-   * - Test-mode gain minus conversion gain, against its typical value
-     - -0.63
+   * - Test-mode gain minus conversion gain, against its typical value, over both configurations
+     - -0.61
      - 0
-     - 0.88
+     - 0.72
      - dB
      - extracted
      - A
+   * - Test-mode gain at 100 kHz at 1.8 V and 27 C, seven process parts
+     - 29.47
+     - 31.36
+     - 32.13
+     - dB
+     - extracted
+     - E
    * - atest, LNA bias (sel 01)
-     - 0.835
-     - 0.883
-     - 0.925
+     - 0.849
+     - 0.895
+     - 0.934
      - V
      - extracted
      - B
    * - atest, LNA output common mode (sel 10)
-     - 0.544
-     - 0.599
-     - 0.686
+     - 0.479
+     - 0.529
+     - 0.620
      - V
      - extracted
      - B
    * - Sequencer setup slack, slow Liberty, 5% derate
-     - 37.78
+     - 37.51
      -
      -
      - ns
      - layout
      - A
    * - Sequencer hold slack, fast Liberty, 5% derate
-     - 0.077
+     - 0.111
      -
      -
      - ns
@@ -269,15 +290,15 @@ extracted core with the other blocks as schematics (extracted), the real-number 
 
 Runs behind the table:
 
-A. ``.ci/run`` on a clean clone of 3418234: ``signoff run`` on ``signoff/rxfe.toml``
+A. ``.ci/run`` on a clean clone of 633e696: ``signoff run`` on ``signoff/rxfe.toml``
    and ``signoff/rxfe_range.toml``. It holds the chain and block benches, the model
    bench at tt, slow and fast, ten mismatch samples of ``model_irr`` and the
-   sequencer's flow (82 cells in the routed block).
+   sequencer's flow (140 cells in the routed block).
 B. The same run's model bench. The supply current at slow and fast, the mux readings
    and the bandwidth are parameters that its block simulations extract.
 C. ``make crossings``, recorded in ``doc/crossings.txt``.
-D. ``make linearity``, recorded in ``doc/linearity.txt``. At tt the lower two tone
-   levels set the figure, because the product rises faster than 3:1 above 10 mV.
+D. ``make linearity``, recorded in ``doc/linearity.txt``.
+E. ``make test-limits``, recorded in ``doc/test_limits.txt``.
 
 Main curves
 -----------
@@ -295,8 +316,9 @@ together.
 
 .. image:: figures/corners.png
 
-Conversion gain and noise figure estimate at the three corners and at the nine corners
-of the range configuration (run A). The gain is the lesser of I and Q, from the chain
+Conversion gain and noise figure estimate at the three corners and at the ten corners
+of the range configuration (run A).
+The gain is the lesser of I and Q, from the chain
 bench at tt, slow and fast and from the noise command's own transient elsewhere.
 
 .. image:: figures/two_tone.png

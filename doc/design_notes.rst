@@ -153,7 +153,12 @@ The switches' overdrive sets the mixer's share of the tracking
   (ss, 1.62 V, -40 C, low passives) and the model's IIP3 at slow rose from -14.34 to
   -12.03 dBm with the switches' extra overdrive (``signoff sim`` of the range
   configuration and of the model bench at slow). This is the design. The other rows
-  are from the clean-clone CI run named in the README.
+  are from the clean-clone CI run named in the README. That run also showed the worst
+  of the 40 LO-gap samples at the skewed corners at 5.40 ps against 4.66 ps before
+  (sf, 1.62 V, -40 C), so ``lo_gap_skewed_mismatch`` is met. The LO chain did not
+  change, so the lower shared node moved the gates' edges, most likely through the
+  switches' gate capacitance, which depends on their source voltage. We did not look
+  further.
 
 Mixer and hold capacitors
 -------------------------

@@ -1,0 +1,193 @@
+Sign-off cost
+=============
+
+CI runs ``signoff run`` on the three configurations in ``signoff/`` one after another.
+The benches that run the LO at 2.444 GHz cost almost all of it, because the LO's edges
+set the time step. We cut their simulated time and their cost per nanosecond without
+dropping a row, a corner or a mismatch sample (design notes, Sign-off cost).
+
+Cost of each bench
+------------------
+
+CPU seconds of one run at tt, from ``signoff sim CONFIG BENCH --corner tt -j 1`` with
+``/usr/bin/time`` (user plus system), on the 8-core machine with other simulations
+beside it. Before is the design and benches of commit adffd6c, now is the same design
+with the cheaper benches. The runs in CI count every corner, mismatch sample and
+planted fault of the three configurations as they are now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Before (s a run)
+     - Now (s a run)
+     - Now in CI (CPU min)
+   * - chain
+     - 13
+     - 412
+     - 108
+     - 23.5
+   * - noise (command)
+     - 14
+     - 184
+     - 110
+     - 25.6
+   * - model (command)
+     - 3
+     - 510
+     - 333
+     - 16.7
+   * - model_irr (command), a sample
+     - 10
+     - 136
+     - 109
+     - 18.2
+   * - startup
+     - 12
+     - 455
+     - 112
+     - 22.5
+   * - lo
+     - 65
+     - 14.2
+     - 5.8
+     - 6.3
+   * - testmode
+     - 26
+     - 3.7
+     - 5.3
+     - 2.3
+   * - model_test (command)
+     - 6
+     -
+     - 3.7
+     - 0.4
+   * - seq_flow (command)
+     - 1
+     -
+     - 84
+     - 1.4
+   * - seq_sim (command)
+     - 2
+     -
+     - 16.7
+     - 0.6
+   * - lna, lna_input, stability, bb_opamp, rxcore
+     - 33
+     - 1 to 6
+     - 1 to 6
+     - 1.2
+
+That is about 118 CPU minutes of simulation. With the layout, DRC, LVS, extraction,
+the unit tests and the installs, the clean-clone run of ``.ci/run`` on commit 633e696
+took 17.8 minutes of wall time and 126 CPU minutes (7468 s user and 101 s system,
+``/usr/bin/time``) on 8 cores. The same run counts at the old cost per run come to
+about 310 CPU minutes by the table (an estimate), and the clean-clone run of adffd6c
+on a loaded machine used 652.
+
+The longer sweeps stay outside CI as make targets with committed records:
+``make crossings`` (``doc/crossings.txt``), ``make linearity`` (``doc/linearity.txt``)
+and ``make test-limits`` (``doc/test_limits.txt``, 42 runs, 85 CPU minutes).
+
+Figures before and after
+------------------------
+
+Before is the clean-clone CI run of commit 3418234, whose design is that of adffd6c.
+After is ``signoff run --only spec,goals`` of ``signoff/rxfe.toml`` and
+``signoff/rxfe_range.toml`` on the same design with the cheaper benches (commits
+ea3dddc and e01adbe), and ``signoff sim`` of the start-up bench in its final form at
+tt, slow and fast. The tolerances are those that the change was held to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before (tt / slow / fast)
+     - After (tt / slow / fast)
+     - Tolerance
+   * - Conversion gain, lesser of I and Q (dB)
+     - 26.12 / 26.49 / 24.70
+     - 26.115 / 26.493 / 24.694
+     - 0.05 dB
+   * - Test-mode tracking, worst phase (dB)
+     - 0 / 0.88 / -0.63
+     - 0 / 0.878 / -0.632
+     - 0.05 dB
+   * - Supply current (mA)
+     - 12.54
+     - 12.54
+     -
+   * - I/Q gain and phase error, worst of 10 samples
+     - 0.067 dB, 0.68 deg
+     - 0.067 dB, 0.678 deg
+     - 0.1 deg
+   * - Noise figure estimate (dB)
+     - 7.31 / 6.41 / 8.50
+     - 7.305 / 6.41 / 8.497
+     - 0.1 dB
+   * - Least LO gap (ps)
+     - 9.66 / 13.33 / 10.15
+     - 9.669 / 13.342 / 10.153
+     - 0.5 ps
+   * - Least LO gap, worst of 10 samples (ps)
+     - 8.53
+     - 8.54
+     - 0.5 ps
+   * - LO pulse at slow (ps)
+     - 88.1
+     - 88.05
+     - 0.5 ps
+   * - In-band IIP3, model (dBm)
+     - -7.69 / -14.31 / -6.32
+     - -7.74 / -14.34 / -6.31
+     - 0.5 dB
+   * - Model against transistors (dB)
+     - 0.017 / 0.045 / 0.019
+     - 0.017 / 0.046 / 0.019
+     -
+   * - Image rejection, model, worst of 10 samples (dB)
+     - 43.5
+     - 43.49
+     -
+   * - Phase margin, differential and CM (deg)
+     - 107.4, 79.4 / 105.6, 75.7 / 107.4, 78.1
+     - 107.4, 79.4 / 105.6, 75.7 / 107.4, 78.1
+     -
+   * - Start-up settling (ns)
+     - 261 / 295 / 210
+     - 261.8 / 297.0 / 210.2
+     -
+   * - Least input conductance (uS)
+     - 47.5 / 44.5 / 52.1
+     - 47.5 / 44.5 / 52.1
+     -
+   * - Range: noise estimate, worst (dB)
+     - 9.31
+     - 9.31
+     - 0.1 dB
+   * - Range: conversion gain, least (dB)
+     - 23.57
+     - 23.57
+     - 0.05 dB
+   * - Range: LO gap, least, and worst of 40 samples (ps)
+     - 6.86, 4.65
+     - 6.87, 4.66
+     - 0.5 ps
+   * - Range: start-up settling, worst (ns), and CM error (mV)
+     - 366, 38.6
+     - 372, 38.6
+     -
+   * - Range: CM phase margin, least (deg)
+     - 59.8
+     - 59.8
+     -
+
+Every move is inside its tolerance. The model's IIP3 moved by at most 0.05 dB with the
+LNA two-tone's new spacing. The start-up figures moved by up to 6 ns at the worst range
+corner because the run now ends at 600 ns and extrapolates its final value, where it
+used to average the last 50 ns of an 800 ns run.
+
+The design then changed (the LNA at 55 uA and the CMFB mirror at 3.125x, design
+notes, test-mode tracking), which moved the figures for design reasons. The README
+gives them from the clean-clone CI run.

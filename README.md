@@ -26,79 +26,86 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 3418234
+All figures below come from one run of `.ci/run` on a clean clone of commit 633e696
 (`signoff run` on `signoff/rxcore.toml`, `signoff/rxfe.toml` and
-`signoff/rxfe_range.toml`). rxcore (LNA, mixer switches, final LO drivers) is drawn and
-every row simulates its capacitance extraction; the other blocks are schematics with
-estimated wire loads. The mismatch rows are the worst of ten fixed-seed samples at the
-typical corner. The noise figure is an estimate from `.noise` combined through the
-chain's own conversion gain and the 25% mixer's harmonic folding, with the source noise
-at 290 K.
+`signoff/rxfe_range.toml`). The commits after it remove one pending row that the run
+showed met and change only documents and records. rxcore (LNA, mixer switches, final LO
+drivers) is drawn and every row simulates its capacitance extraction; the other blocks
+are schematics with estimated wire loads. The mismatch rows are the worst of ten
+fixed-seed samples at the typical corner. The noise figure is an estimate from `.noise`
+combined through the chain's own conversion gain and the 25% mixer's harmonic folding,
+with the source noise at 290 K.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.12 | 26.49 | 24.70 |
-| Supply current, LO running (mA) | at most 20 | 12.54 | | |
-| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.067 | | |
+| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.22 | 27.00 | 24.71 |
+| Supply current, LO running (mA) | at most 20 | 13.03 | | |
+| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.079 | | |
 | I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.68 | | |
-| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.31 | 6.41 | 8.50 |
-| Least gap between LO phases at the switch gates (ps) | at least 0 | 9.7 | 13.3 | 10.2 |
-| Least LO gap, worst of 10 samples (ps) | | 8.5 | | |
-| Least switch-gate pulse at half supply (ps) | | 92.0 | 88.1 | 91.6 |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.23 | 6.12 | 8.48 |
+| Least gap between LO phases at the switch gates (ps) | at least 0 | 9.27 | 13.03 | 9.86 |
+| Least LO gap, worst of 10 samples (ps) | at least 5 | 8.29 | | |
+| Least switch-gate pulse at half supply (ps) | at least 80 at slow | 92.4 | 88.4 | 91.9 |
 | Baseband differential loop phase margin (degrees) | at least 45 | 107.4 | 105.6 | 107.4 |
-| Baseband CMFB loop phase margin (degrees) | at least 45 | 79.4 | 75.7 | 78.1 |
-| Test-mode gain at 100 kHz, each held phase (dB) | | 31.32 | 32.58 | 29.27 |
-| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.88 | -0.63 |
-| Start-up settling after the supply ramp (ns) | at most 500 | 261 | 295 | 210 |
-| Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.5 | 44.5 | 52.1 |
-| rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.34 | 10.97 | 9.33 |
-| In-band IIP3 at the 200 ohm port, model (dBm) | at least -18 | -7.69 | -14.31 | -6.32 |
-| Model against the transistors, conversion gain (dB) | at most 1 | 0.017 | 0.045 | 0.019 |
-| Image rejection, model, worst of 10 samples (dB) | stretch 35 | 43.5 | | |
+| Baseband CMFB loop phase margin (degrees) | at least 45 | 78.0 | 75.3 | 76.5 |
+| Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.58 | -0.61 |
+| Test-mode LO steps against the held gain (dB) | at most 0.1 | 0.00004 | 0.00005 | 0.00005 |
+| Test-mode isolation of the silent output (dB) | at least 30 | 113.6 | 113.0 | 114.4 |
+| Start-up settling after the supply ramp (ns) | at most 500 | 263 | 292 | 211 |
+| Output common mode after start-up (mV) | at most 50 | 4.6 | 21.4 | 25.9 |
+| Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.6 | 44.6 | 52.1 |
+| rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.45 | 11.16 | 9.35 |
+| In-band IIP3 at the 200 ohm port, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
+| Model against the transistors, conversion gain (dB) | at most 1 | 0.009 | 0.042 | 0.002 |
+| Model's test gain at 1.8 V and 27 C (dB) | 29.4 to 33.1 | 31.36 | 32.13 | 29.47 |
+| Model's mux readings at 1.8 V and 27 C, bias and common mode (V) | 0.81 to 0.99, 0.37 to 0.71 | 0.895, 0.529 | 0.916, 0.509 | 0.864, 0.573 |
+| Image rejection, model, worst of 10 samples (dB) | stretch 35 | 43.3 | | |
 | Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | |
-| Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 37.78, 0.077 | | |
+| Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 37.51, 0.111 | | |
 
 Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
 resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
 capacitors. The IIP3 and image-rejection rows are the real-number model's, with its
 parameters from block simulations at each corner, and the model's conversion gain is
-held against a chain transient of the command's own. The
+held against a chain transient of the command's own. The model's test readings are
+taken at the tester's 1.8 V and 27 C with each corner's process and passives. The
 [datasheet](doc/datasheet.rst) gives the minimum, typical and maximum of each figure
 with its source, the main curves and the production test procedure.
 
 The range configuration runs the short benches at the crossings of supply and
-temperature, the passives against the transistors, ss at 85 C and 1.62 V, and sf and fs
-at both ends, on the extracted core. Its worst cases from the same run:
+temperature, the passives against the transistors, ss at 85 C and 1.62 V with nominal
+and with high passives, and sf and fs at both ends, on the extracted core, and holds
+the test-mode tracking there against a tt corner of its own. Its worst cases from the
+same run:
 
 | Row | Limit | Worst case | Where |
 |---|---|---|---|
-| Noise figure, estimate (dB) | at most 10 | 9.31 | ff, 1.62 V, 85 C, low passives |
-| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 23.57 | ff, 1.62 V, 85 C, low passives |
-| Least LO gap (ps) | at least 5 | 6.9 | sf, 1.62 V, -40 C, high passives |
-| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | 4.65 (open) | sf, 1.62 V, -40 C, high passives |
-| Least switch-gate peak (% of supply) | at least 95 | 98.4 | ss, 1.62 V, 85 C |
+| Noise figure, estimate (dB) | at most 10 | 9.33 | ss, 1.62 V, 85 C, high passives |
+| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 23.70 | ff, 1.62 V, 85 C, low passives |
+| Test-mode tracking against tt (dB) | within 1 | 0.72 | ss, 1.62 V, 85 C, high passives |
+| Least LO gap (ps) | at least 5 | 6.56 | sf, 1.62 V, -40 C, high passives |
+| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | 5.40 | sf, 1.62 V, -40 C, high passives |
+| Least switch-gate peak (% of supply) | at least 95 | 97.9 | ss, 1.62 V, 85 C |
 | Baseband differential loop phase margin (degrees) | at least 45 | 100.3 | ss, 1.62 V, -40 C, low passives |
-| Baseband CMFB loop phase margin (degrees) | at least 45 | 59.8 | ss, 1.62 V, -40 C, low passives |
-| Start-up settling (ns) | at most 500 | 366 | ff, 1.98 V, 85 C, high passives |
-| Output common mode after start-up (mV) | at most 50 | 38.6 | sf, 1.62 V, -40 C, high passives |
-| Least input conductance at the RF pins (uS) | at least 0 | 39.2 | ff, 1.98 V, 85 C, high passives |
+| Baseband CMFB loop phase margin (degrees) | at least 45 | 61.6 | ss, 1.62 V, -40 C, low passives |
+| Start-up settling (ns) | at most 500 | 374 | ff, 1.98 V, 85 C, high passives |
+| Output common mode after start-up (mV) | at most 50 | 31.5 | fs, 1.98 V, 85 C, low passives |
+| Least input conductance at the RF pins (uS) | at least 0 | 39.3 | ff, 1.98 V, 85 C, high passives |
+| Test-mode LO steps (dB), isolation (dB) | at most 0.1, at least 30 | 0.00005, 112.0 | |
 
-One row is open. The LO gap is made by skewing the edge that turns each switch gate on
-against the one that turns it off, and the skew is set between two ends: the gap at
-sf, 1.62 V, -40 C and the test-mode tracking at slow, which loses about 0.065 dB for
-each picosecond by which the slow pulse narrows against the typical one. No two phases
-overlap at any corner or in any mismatch sample, but one of the 40 samples at sf,
-1.62 V, -40 C leaves 4.65 ps where the row asks for 5 ps, and the tracking at slow is
-0.88 dB of its 1 dB. The design notes record the six attempts. The chain, with the
-other benches, was also run outside CI at the four crossings (`make crossings`,
-`doc/crossings.txt`): conversion gain 23.57 to 27.89 dB, supply current 12.3 to
-12.7 mA, and every locked row that one corner can judge met; the stretch noise row of
-7 dB is missed at the two fast crossings (9.31 and 8.98 dB).
+In that run every row of the specification and of the project was met. rxcore and
+rxfe printed SIGNOFF PASS. The range configuration printed SIGNOFF FAIL for one reason
+only: its pending row on the skewed LO gap, open since the LO chain's sixth attempt,
+had nothing left under it, because the LNA at 55 uA (the third attempt on the
+test-mode tracking, design notes) also moved the worst mismatch sample at sf, 1.62 V,
+-40 C from 4.66 to 5.40 ps. That row is now removed. The stretch noise row of 7 dB at
+typical is missed at 7.23 dB.
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
 The plot shows the chain bench's data at tt from the same run (drawn by
-`doc/figures/plot_chain.py`): a 2 mV source EMF at 2.450 GHz gives I and Q at 6 MHz,
+`doc/figures/plot_chain.py`), one IF period after 50 ns of settling: a 2 mV source EMF at 2.450 GHz gives I and Q at 6 MHz,
 with Q leading I by 90 degrees because the LO sits below the RF.
 
 ![rxcore as drawn](doc/figures/rxcore_layout.png)
@@ -135,17 +142,41 @@ make chain    # draws rxcore, then the whole chain at the typical corner with it
 make test     # unit tests, then the layout and signoff run on each configuration in signoff/
 ```
 
-`make chain` takes about 6 minutes on 8 cores. `.ci/run` took 68.5 minutes of wall
-time on 8 cores in the run above, well over the 30 minutes that CI aims at. The rxfe
-configuration's spec check took 31 minutes and its three planted faults 18.5, most of
-that the bias fault, which reruns the model bench (about 8.5 CPU minutes a corner). The
-range configuration took 18.5 minutes.
+`make chain` takes about 4 minutes on 8 cores. `.ci/run` took 17.8 minutes of wall
+time and 126 CPU minutes (`/usr/bin/time`, user plus system) on 8 cores in the run
+above, against 68.5 minutes and several hundred CPU minutes before the benches were
+made cheaper. The rxfe configuration's spec check took 10.3 minutes and its four planted
+faults 20 seconds, and the range configuration 6.8 minutes. On 2 cores CI should take
+about an hour. What each bench costs:
+
+| Bench | Runs in CI | CPU s a run | CPU min in CI |
+|---|---|---|---|
+| chain | 13 | 108 | 23.5 |
+| noise (command) | 14 | 110 | 25.6 |
+| model (command) | 3 | 333 | 16.7 |
+| model_irr (command), a sample | 10 | 109 | 18.2 |
+| startup | 12 | 112 | 22.5 |
+| lo | 65 | 5.8 | 6.3 |
+| testmode | 26 | 5.3 | 2.3 |
+| model_test (command) | 6 | 3.7 | 0.4 |
+| seq_flow, seq_sim (commands) | 3 | 84, 16.7 | 2.0 |
+| lna, lna_input, stability, bb_opamp, rxcore | 33 | 1 to 6 | 1.2 |
+
+Each figure is one run at tt from `signoff sim CONFIG BENCH --corner tt -j 1`.
+`doc/signoff_cost.rst` gives the costs before the change and every row's figure before
+and after it.
 
 `signoff run` simulates every bench at the typical, slow and fast corners, with a
 fixed-seed mismatch run where matching matters, and holds each figure to the
 specification. The last line of its output is the verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`,
 which CI prints.
+
+`make test-limits` runs the testmode bench at the tester's 1.8 V and 27 C and the
+noise command's chain transient at 1.8 V, 27 C and the four crossings of supply and
+temperature, for seven process parts, outside CI, and rewrites `doc/test_limits.txt`,
+which sets the production test's gain limits (42 runs, 85 CPU minutes, seven at a time
+with `TEST_LIMIT_JOBS=7`).
 
 `make crossings` runs the block benches, the noise estimate and the chain at four
 crossing corners of the supply, temperature and passive ranges, outside CI, four
