@@ -169,8 +169,8 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - model
      - A
    * - In-band IIP3 of the transistor chain, tt and slow
-     - LIN_SLOW
-     - LIN_TT
+     - -11.95
+     - -7.87
      -
      - dBm
      - extracted
@@ -343,8 +343,9 @@ gain and third-order term, the switches' third-order term, each path's own compl
 conversion (so the I/Q imbalance of a mismatch sample carries through), and the
 baseband stage's gain, pole and third-order term. Noise enters as an input-referred
 source set by the noise figure, with a fixed seed. In test mode the held phase passes
-``test_emf`` to its own path at the test path's gain, and ``atest`` gives the mux
-readings. ``model/extract.py`` writes one parameter file for each corner from block
+``test_emf`` to its own path at the test path's gain, and so does a phase whose static
+LO level (``lo_static0`` to ``lo_static270``) is high with tm low. Two phases on at
+once give no tone, and ``atest`` gives the mux readings. ``model/extract.py`` writes one parameter file for each corner from block
 simulations at that corner, and ``tests/cases/model_params_tt.txt`` is such a file for
 tt. The model's conversion gain agrees with the transistor chain within 0.05 dB at
 tt, slow and fast (run B).

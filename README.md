@@ -180,19 +180,24 @@ with `TEST_LIMIT_JOBS=7`).
 
 `make crossings` runs the block benches, the noise estimate and the chain at four
 crossing corners of the supply, temperature and passive ranges, outside CI, four
-corners side by side, and rewrites `doc/crossings.txt` (about 15 minutes on 8 cores).
+corners side by side, and rewrites `doc/crossings.txt` (about 12 minutes on 8 cores).
+On the design above the chain gives 23.70 to 28.00 dB and 12.8 to 13.1 mA there, and
+every locked row that one corner can judge is met. The stretch noise row of 7 dB is
+missed at the two fast crossings (9.22 and 8.96 dB).
+
 `make figures` reruns the bench behind the hold-node plot in `doc/figures`.
 
 `make linearity` drives the chain with two tones of equal EMF at 2.452 and 2.454 GHz,
 so that the product 2 f1 - f2 falls on the 6 MHz channel, at tt and slow with 5, 10
-and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six chain runs of 6.5 to 10 CPU minutes and two model runs of about 8.5, four at a time). On the extracted core the in-band IIP3 at
-the 200 ohm port is -8.3 dBm at tt and -14.8 dBm at slow, so slow keeps 3.2 dB over the
--18 dBm that the specification asks of the model. At tt the product rises 4 dB per dB
-between 10 and 20 mV, and that pair is not taken as an intercept. At tt most of the
-product arises in the baseband stages. At slow the hold nodes already carry most of it
-while the shared node carries far less, which points at the switches. The target also
-runs the model bench at both corners: the model gives -7.69 and -14.31 dBm, within
-0.62 dB of the transistors.
+and 20 mV per tone, outside CI, and rewrites `doc/linearity.txt` (six chain runs and
+two model runs, four at a time, about 25 minutes on 8 cores). On the extracted core
+the in-band IIP3 at the 200 ohm port is -7.87 dBm at tt and -11.95 dBm at slow, so
+slow keeps 6 dB over the -18 dBm that the specification asks of the model. The target
+also runs the model bench at both corners: the model gives -8.16 and -12.03 dBm,
+within 0.29 dB of the transistors. At 50 uA the slow corner read -14.8 dBm with most
+of the product at the hold nodes, which pointed at the switches. The LNA at 55 uA
+gives them more overdrive, and the record now puts most of the product after the hold
+nodes at both corners.
 
 ## Layout of the repository
 
@@ -201,9 +206,9 @@ runs the model bench at both corners: the model gives -7.69 and -14.31 dBm, with
 | cells | One SPICE subcircuit a block. rxfe.spice is the top level |
 | layout | The rxcore layout script (klayout.db), run by `make layout` into build/gds; `signoff/rxcore.toml` signs the drawn core off on its own |
 | benches | ngspice testbenches and their shared fixture (source, reference current, LO phases, next-stage load) |
-| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept, the model's benches |
+| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept, the model's benches, the production-test limits |
 | model | The real-number model (rxfe_model.sv) and the extraction of its parameters from block simulations (extract.py) |
 | rtl | The test sequencer (test_seq.sv); its bench and flow script are in benches/seq_sim and benches/seq_flow |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Unit tests of the measurement code, planted faults (tests/faults) |
-| doc | Datasheet, design review, design notes, test sequencer, records of make crossings and make linearity |
+| doc | Datasheet, design review, design notes, test sequencer, sign-off cost, records of make crossings, make linearity and make test-limits |
