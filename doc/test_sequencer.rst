@@ -211,7 +211,8 @@ violations plus any nets that still break the antenna rule.
 The model turns phase k on when hold_k is high, or when tm is low and lo_static_k is
 high. A phase that is on passes the test tone to its own path at the test-mode gain of
 its hold step (``tm_gain`` and ``tm_phase`` in the parameter file) and nothing of the RF
-input. With tm high the LO levels are ignored. The model counts a sample in
+input. With tm high the LO levels are ignored. Two phases on at once give no tone,
+because on the transistors they join their paths' inputs. The model counts a sample in
 ``illegal_states`` when two or more phases would be on, when a hold is high without tm,
 or when a control that matters is unknown.
 
@@ -221,8 +222,9 @@ strobe's level instead of its edge, and ``seq_sim`` then reports failures.
 Results
 -------
 
-The figures below come from ``signoff sim`` of ``seq_flow`` and of ``seq_sim`` on the
-logic branch, each with one job. The faulted figure comes from ``benches/seq_sim/run.sh``
+The figures below come from ``signoff sim`` of ``seq_flow`` and of ``seq_sim``, each with
+one job, on the RTL as it now stands. The clean-clone CI run of 633e696 gave the same
+route violations, slack and failures. The faulted figure comes from ``benches/seq_sim/run.sh``
 on a copy of the tree with the fault patch applied.
 
 .. list-table::
