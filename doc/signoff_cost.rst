@@ -82,7 +82,8 @@ planted fault of the three configurations as they are now.
 That is about 118 CPU minutes of simulation. With the layout, DRC, LVS, extraction,
 the unit tests and the installs, the clean-clone run of ``.ci/run`` on commit 633e696
 took 17.8 minutes of wall time and 126 CPU minutes (7468 s user and 101 s system,
-``/usr/bin/time``) on 8 cores. The same run counts at the old cost per run come to
+``/usr/bin/time``) on 8 cores, and the run on a72ad5f 18.9 minutes and 133 CPU
+minutes. The same run counts at the old cost per run come to
 about 310 CPU minutes by the table (an estimate), and the clean-clone run of adffd6c
 on a loaded machine used 652.
 

@@ -99,8 +99,9 @@ rxfe printed SIGNOFF PASS. The range configuration printed SIGNOFF FAIL for one 
 only: its pending row on the skewed LO gap, open since the LO chain's sixth attempt,
 had nothing left under it, because the LNA at 55 uA (the third attempt on the
 test-mode tracking, design notes) also moved the worst mismatch sample at sf, 1.62 V,
--40 C from 4.66 to 5.40 ps. That row is now removed. The stretch noise row of 7 dB at
-typical is missed at 7.23 dB.
+-40 C from 4.66 to 5.40 ps. That row is now removed, and a second clean-clone run of
+`.ci/run` on a72ad5f, with the same figures, printed SIGNOFF PASS for all three
+configurations. The stretch noise row of 7 dB at typical is missed at 7.23 dB.
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
@@ -145,7 +146,8 @@ make test     # unit tests, then the layout and signoff run on each configuratio
 `make chain` takes about 4 minutes on 8 cores. `.ci/run` took 17.8 minutes of wall
 time and 126 CPU minutes (`/usr/bin/time`, user plus system) on 8 cores in the run
 above, against 68.5 minutes and several hundred CPU minutes before the benches were
-made cheaper. The rxfe configuration's spec check took 10.3 minutes and its four planted
+made cheaper. The second run, on a72ad5f, took 18.9 minutes and 133 CPU minutes. The
+rxfe configuration's spec check took 10.3 minutes and its four planted
 faults 20 seconds, and the range configuration 6.8 minutes. On 2 cores CI should take
 about an hour. What each bench costs:
 
