@@ -33,15 +33,18 @@ def intercept_dbm(tone_emf, im3_emf):
     return available_power_dbm(tone_emf * math.sqrt(tone_emf / im3_emf))
 
 
-def compile_model(folder, linear=False):
-    """The model and its bench; linear leaves out the third-order terms."""
-    binary = Path(folder) / ("rxfe_model_linear.vvp" if linear else "rxfe_model.vvp")
-    command = ["iverilog", "-g2012", f"-Pmodel_tb.LINEAR={int(linear)}", "-o", str(binary)]
-    command += [str(source) for source in SOURCES]
+def compile_sources(binary, sources, options=()):
+    command = ["iverilog", "-g2012", *options, "-o", str(binary)] + [str(source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise MeasurementError(f"iverilog failed: {result.stdout}{result.stderr}")
     return binary
+
+
+def compile_model(folder, linear=False):
+    """The model and its bench; linear leaves out the third-order terms."""
+    binary = Path(folder) / ("rxfe_model_linear.vvp" if linear else "rxfe_model.vvp")
+    return compile_sources(binary, SOURCES, [f"-Pmodel_tb.LINEAR={int(linear)}"])
 
 
 def run_model(binary, params, folder, name, amplitude, first, second=None):
@@ -136,11 +139,7 @@ def bench_model_irr():
 
 def run_test_steps(params, folder):
     """The production test's analog steps on the model, with the test path's parameters alone."""
-    binary = Path(folder) / "rxfe_model_test.vvp"
-    command = ["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in TEST_SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"iverilog failed: {result.stdout}{result.stderr}")
+    binary = compile_sources(Path(folder) / "rxfe_model_test.vvp", TEST_SOURCES)
     result = subprocess.run(["vvp", "-n", str(binary), f"+rxfe_params={params}"], capture_output=True, text=True)
     log = result.stdout + result.stderr
     (Path(folder) / "model_test.log").write_text(log)

@@ -26,7 +26,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from rxfe.chain import IF_FREQUENCY, conversion_of
+from rxfe.chain import conversion_of
 from rxfe.waveform import MeasurementError, db
 
 BOLTZMANN = 1.380649e-23
@@ -201,7 +201,7 @@ def signoff_environment():
 def chain_gain(folder, header, netlist):
     """Conversion gain of I and Q from the short transient, over one IF period."""
     run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
-    return conversion_of(Path(folder) / "noise_gain.dat", window=1.0 / IF_FREQUENCY)
+    return conversion_of(Path(folder) / "noise_gain.dat")
 
 
 PHASE_PATHS = {0: "i", 90: "q", 180: "i", 270: "q"}

@@ -8,7 +8,8 @@ import sys
 import textwrap
 from pathlib import Path
 
-from rxfe.chain import IF_FREQUENCY, conversion_of, read_configuration
+from rxfe.chain import conversion_of, read_configuration
+from rxfe.noise import PHASE_PATHS
 from rxfe.waveform import MeasurementError
 
 TESTER_VDD = 1.8
@@ -16,7 +17,7 @@ TESTER_TEMP = 27.0
 TEST_CONDITION = "test"
 SPECIFICATION_DB = 22.0
 UPPER_GUARD_DB = 1.0
-PHASES = (("0", "i"), ("90", "q"), ("180", "i"), ("270", "q"))
+PHASES = tuple((str(phase), path) for phase, path in PHASE_PATHS.items())
 RF_FIGURES = ("gain_i_db", "gain_q_db")
 TEST_FIGURES = tuple(f"gain{phase}_db" for phase, _ in PHASES)
 WIDTH = 92
@@ -24,7 +25,7 @@ WIDTH = 92
 
 def rf_gain(path):
     """Conversion gain of I and Q over the last IF period of a noise_gain.dat."""
-    figures = conversion_of(path, window=1.0 / IF_FREQUENCY)
+    figures = conversion_of(path)
     return {name: figures[name] for name in RF_FIGURES}
 
 
