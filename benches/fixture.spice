@@ -36,6 +36,21 @@ xloadqp outqp vground vss next_stage
 xloadqn outqn vground vss next_stage
 .ends next_stage_loads
 
+* ADC input on each IF output: a 1 pF sampling capacitor, and 40 kohm to the ADC's
+* common mode at vcm, the average load of 1 pF switched at 24 MS/s
+.subckt adc_input out vground vss
+xr out vground vss sky130_fd_pr__res_high_po w=0.69 l=85.83
+xc out vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+.ends adc_input
+
+.subckt adc_loads outip outin outqp outqn vss
+vground vground 0 {0.35*vdd}
+xadcip outip vground vss adc_input
+xadcin outin vground vss adc_input
+xadcqp outqp vground vss adc_input
+xadcqn outqn vground vss adc_input
+.ends adc_loads
+
 * one LO phase, 25% at half swing, 30 ps edges through 50 ohm
 .subckt lo_phase out delay=0
 vlo raw 0 pulse(0 {vdd} {delay} 30p 30p {lo_period/4-30p} {lo_period})
@@ -54,5 +69,22 @@ blo raw 0 v={vdd/2*(1 + tanh((cos(omega*(time - delay) - 0.785398163) - 0.707106
 rs raw out 50
 .ends lo_smooth
 
+* trim code, 0 to 63, as six CMOS levels
+.subckt trim_code t0 t1 t2 t3 t4 t5 code=32
+vt0 t0 0 {vdd*(floor(code) - 2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vt4 t4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+.ends trim_code
+
+* the IF side: trim code from the parameter ftune, and the ADC inputs
+.subckt if_side ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn vss
+xcode ft0 ft1 ft2 ft3 ft4 ft5 trim_code code={ftune}
+xadc ifip ifin ifqp ifqn vss adc_loads
+.ends if_side
+
+.param ftune=32
 .param lo_period={1/2.444e9}
 .param source_noisy=1

@@ -23,10 +23,11 @@ vinp rfp rfp_lna 0
 vinn rfn rfn_lna 0
 
 xiref iref vdd iref_source
-xbias iref ilna ibb_i ibb_q vcm vdd vss bias
+xbias iref ilna ibb_i ibb_q icf vcm vdd vss bias
 * baseband bias outputs parked
 vbbi ibb_i vss 0.9
 vbbq ibb_q vss 0.9
+vcf icf vss 0.9
 
 * ibias sense
 vilna ilna ibias 0

@@ -15,7 +15,7 @@ cbn sn rfn 10n
 vtm tm 0 {vdd}
 vhold0 hold0 0 {vdd}
 x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 xloads outip outin outqp outqn vss next_stage_loads
 
 * A pin whose input conductance stays positive at every frequency is passive,

@@ -18,7 +18,7 @@ xlo270 lo270 lo_phase delay={50p+3*lo_period/4}
 
 * tm, holds and mux selects low, normal reception
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 
 * next filter stage
 xloads outip outin outqp outqn vss next_stage_loads

@@ -11,7 +11,7 @@ xiref iref vdd iref_source
 
 vtm tm 0 {vdd}
 x1 vdd vss rfp rfn vss vss vss vss iref tm vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 xloads outip outin outqp outqn vss next_stage_loads
 
 * Test currents into the stage inputs. The gain is taken between node voltages,

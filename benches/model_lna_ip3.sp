@@ -14,7 +14,7 @@ xiref iref vdd iref_source
 
 vtm tm 0 {vdd}
 x1 vdd vss rfp rfn vss vss vss vss iref tm vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 xloads outip outin outqp outqn vss next_stage_loads
 
 .save v(emfp) v(emfn) v(x1.xcore.outp) v(x1.xcore.outn)

@@ -15,7 +15,7 @@ xlo270 lo270 lo_phase delay={3*lo_period/4}
 
 vtm tm 0 0
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref tm vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 xloads outip outin outqp outqn vss next_stage_loads
 
 * Norton currents of the LNA, pushed into outp and drawn from outn, set by the

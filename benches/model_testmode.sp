@@ -18,7 +18,7 @@ vsel0 sel0 0 0
 vsel1 sel1 0 0
 
 x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 hold90 hold180 hold270 sel0 sel1 atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 xloads outip outin outqp outqn vss next_stage_loads
 
 .control

@@ -1,4 +1,4 @@
-* noise: LNA at the LO harmonics with every switch off, baseband at the IF with phase 0 held
+* noise: LNA at the LO harmonics with every switch off, baseband and filter at the IF with phase 0 held
 .include fixture.spice
 .include ../cells/rxfe.spice
 .param source_noisy=0
@@ -11,8 +11,8 @@ vemf emfp emfn dc 0 ac 1
 xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 x1 vdd vss rfp rfn vss vss vss vss iref tm hold0 vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
-xloads outip outin outqp outqn vss next_stage_loads
++ outip outin outqp outqn ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn rxfe
+xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn vss if_side
 
 .control
 set num_threads=1
@@ -38,5 +38,9 @@ let baseband_gain = mag((v(outip) - v(outin)) / (v(x1.xcore.outp) - v(x1.xcore.o
 echo "@@ baseband_gain = $&baseband_gain"
 noise v(outip, outin) vemf lin 1 6e6 6e6 1
 print all > baseband_noise.txt
+
+* the same at the filter's I output, for the filter's own devices
+noise v(ifip, ifin) vemf lin 1 6e6 6e6 1
+print all > filter_noise.txt
 .endc
 .end

@@ -8,6 +8,6 @@ xlo180 lo180 lo_phase delay={lo_period/2}
 xlo270 lo270 lo_phase delay={3*lo_period/4}
 
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn rxfe
 
-xloads outip outin outqp outqn vss next_stage_loads
+xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn vss if_side

@@ -12,9 +12,10 @@ vemfn emfn 0 dc 0 ac -0.5
 xsource emfp emfn rfp rfn rf_source
 
 xiref iref vdd iref_source
-xbias iref ibias ibb_i ibb_q vcm vdd vss bias
+xbias iref ibias ibb_i ibb_q icf vcm vdd vss bias
 vbbi ibb_i vss 0.9
 vbbq ibb_q vss 0.9
+vcf icf vss 0.9
 
 * phase 0 held on: the final drivers invert, so d0 is low and the others high
 vd0 d0 0 0

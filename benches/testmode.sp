@@ -24,7 +24,7 @@ vlo180 lo180 0 0
 vlo270 lo270 0 0
 
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref tm hold0 hold90 hold180 hold270 sel0 sel1 atest
-+ outip outin outqp outqn rxfe
++ outip outin outqp outqn rxfe_core
 
 xloads outip outin outqp outqn vss next_stage_loads
 

@@ -1,5 +1,5 @@
 * bias: iref mirror, LNA and baseband currents, baseband common-mode reference
-.subckt bias iref ilna ibb_i ibb_q vcm vdd vss
+.subckt bias iref ilna ibb_i ibb_q icf vcm vdd vss
 * iref diode, two units of 10 uA
 xn0a iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn0b iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,6 +28,10 @@ xpi1 ibb_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xpi2 ibb_i pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpq1 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpq2 ibb_q pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* channel filter, two units, 20 uA
+xpf1 icf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpf2 icf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vcm at 0.35 vdd, about 9 uA
 * Below half supply, because with the mixer switches off the baseband inputs

@@ -1,4 +1,4 @@
-"""Conversion gain and I/Q balance of a chain run, against the source EMF."""
+"""Conversion gain, I/Q balance and image rejection of a chain run, against the source EMF."""
 
 import cmath
 import math
@@ -7,11 +7,14 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 RF_FREQUENCY = 2.450e9
 LO_FREQUENCY = 2.444e9
 IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
+IMAGE_FREQUENCY = 2.0 * LO_FREQUENCY - RF_FREQUENCY
 WINDOW = 1.0 / IF_FREQUENCY
 
 
@@ -22,17 +25,11 @@ def conversion(time, emf, out_i, out_q, window=WINDOW):
     output leads I by 90 degrees at the IF. The errors are magnitudes, since the
     rows bound them from above.
     """
-    stop = time[-1]
-    start = stop - window
-    source = abs(fourier(time, emf, RF_FREQUENCY, start, stop))
-    if source == 0.0:
-        raise MeasurementError("no source EMF at the RF")
-    phasor_i = fourier(time, out_i, IF_FREQUENCY, start, stop)
-    phasor_q = fourier(time, out_q, IF_FREQUENCY, start, stop)
+    phasor_i, phasor_q = stage_phasors(time, emf, out_i, out_q, RF_FREQUENCY, window)
     if phasor_i == 0 or phasor_q == 0:
         raise MeasurementError("no IF output")
-    gain_i = db(abs(phasor_i) / source)
-    gain_q = db(abs(phasor_q) / source)
+    gain_i = db(abs(phasor_i))
+    gain_q = db(abs(phasor_q))
     phase = math.degrees(cmath.phase(phasor_q / phasor_i))
     return {
         "gain_i_db": gain_i,
@@ -40,6 +37,70 @@ def conversion(time, emf, out_i, out_q, window=WINDOW):
         "gain_db": min(gain_i, gain_q),
         "iq_gain_error_db": abs(gain_i - gain_q),
         "iq_phase_error_deg": abs(wrap_degrees(phase - 90.0)),
+    }
+
+
+def stage_phasors(time, emf, out_i, out_q, rf_frequency, window=WINDOW):
+    """The I and Q outputs at the IF as phasors over the source EMF's own."""
+    stop = time[-1]
+    start = stop - window
+    source = fourier(time, emf, rf_frequency, start, stop)
+    if source == 0.0:
+        raise MeasurementError("no source EMF at the RF")
+    return np.array([fourier(time, out_i, IF_FREQUENCY, start, stop),
+                     fourier(time, out_q, IF_FREQUENCY, start, stop)]) / source
+
+
+def read_transfer(path):
+    """One AC point written by wrdata: the stage's two output differences and the filter's."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such data file")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2:
+        raise MeasurementError(f"{path}: expected a header and one row, found {len(lines)} lines")
+    try:
+        values = [float(field) for field in lines[1].split()]
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if len(values) != 9 or not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}: expected the frequency and four complex values")
+    if abs(values[0] - IF_FREQUENCY) > 1.0:
+        raise MeasurementError(f"{path}: written at {values[0]:.6g} Hz, not at the IF")
+    return np.array([complex(values[index], values[index + 1]) for index in range(1, 9, 2)])
+
+
+def filter_matrix(injected_i, injected_q):
+    """The filter's 2 by 2 transfer from the stage's output differences to its own.
+
+    Each argument holds the stage's I and Q differences and the filter's I and Q
+    outputs for one test current; the two make the inputs independent.
+    """
+    stage = np.column_stack([injected_i[:2], injected_q[:2]])
+    filtered = np.column_stack([injected_i[2:], injected_q[2:]])
+    if abs(np.linalg.det(stage)) < 1e-12 * np.max(np.abs(stage)) ** 2:
+        raise MeasurementError("the test currents did not drive I and Q apart")
+    return filtered @ np.linalg.inv(stage)
+
+
+def filtered_figures(wanted, image, transfer):
+    """Gain, balance and image rejection at the filter's outputs.
+
+    wanted and image are the stage's I and Q phasors over the EMF for a tone at the
+    wanted channel and at its image; the filter's outputs follow through transfer.
+    """
+    out_wanted = transfer @ wanted
+    out_image = transfer @ image
+    if np.any(out_image == 0) or np.any(out_wanted == 0):
+        raise MeasurementError("no output at the filter")
+    rejection = [db(abs(out_wanted[k]) / abs(out_image[k])) for k in range(2)]
+    phase = math.degrees(cmath.phase(out_wanted[1] / out_wanted[0]))
+    return {
+        "if_gain_i_db": db(abs(out_wanted[0])),
+        "if_gain_q_db": db(abs(out_wanted[1])),
+        "if_iq_gain_error_db": abs(db(abs(out_wanted[0]) / abs(out_wanted[1]))),
+        "if_iq_phase_error_deg": abs(wrap_degrees(phase - 90.0)),
+        "image_rejection_db": min(rejection),
     }
 
 
@@ -63,10 +124,31 @@ def read_configuration(path):
         raise MeasurementError(f"{path}: {error}") from None
 
 
+def phasors_of(path, rf_frequency, window=WINDOW):
+    data = read_wrdata(path)
+    columns = list(data)
+    if len(columns) != 4:
+        raise MeasurementError(f"{Path(path).name}: expected time, EMF, I and Q, found {columns}")
+    return stage_phasors(*(data[name] for name in columns), rf_frequency, window=window)
+
+
+def chain_figures(folder):
+    """Every figure of a chain run folder: the stage's outputs and the filter's."""
+    figures = conversion_of(folder / "chain.dat")
+    transfer = filter_matrix(read_transfer(folder / "chain_filter_i.dat"),
+                             read_transfer(folder / "chain_filter_q.dat"))
+    wanted = phasors_of(folder / "chain.dat", RF_FREQUENCY)
+    image = phasors_of(folder / "chain_image.dat", IMAGE_FREQUENCY)
+    figures["stage_image_rejection_db"] = min(
+        db(abs(wanted[k]) / abs(image[k])) for k in range(2))
+    figures.update(filtered_figures(wanted, image, transfer))
+    return figures
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = conversion_of(folder / "chain.dat")
+        figures = chain_figures(folder)
     except MeasurementError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1

@@ -158,11 +158,12 @@ def baseband_noise(values, switches=()):
     return added
 
 
-def fill_deck(path, header, netlist):
+def fill_deck(path, header, netlist, parameters=None):
     """A bench deck with the corner's header and netlist after its title line.
 
     Relative includes are made absolute against the deck's own folder, since the
-    deck runs in the run folder.
+    deck runs in the run folder. parameters are set ahead of the control block, and
+    so override the deck's own and the fixture's.
     """
     path = Path(path)
     if not path.is_file():
@@ -176,6 +177,12 @@ def fill_deck(path, header, netlist):
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {(path.parent / match.group(1)).resolve()}"
         body.append(line)
+    settings = [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    if settings:
+        ends = [index for index, line in enumerate(body) if line.strip().lower() in (".control", ".end")]
+        if not ends:
+            raise MeasurementError(f"{path}: no .control or .end to set parameters ahead of")
+        body[ends[0]:ends[0]] = settings
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -196,6 +203,46 @@ def signoff_environment():
         return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise MeasurementError(f"{error.args[0]} is not set") from None
+
+
+def filter_trim(folder, header, netlist):
+    """The filter bench's trim code and its gain at +6 MHz under quadrature drive."""
+    log = run_ngspice(fill_deck(BENCHES / "cfilter.sp", header, netlist), folder, "cfilter")
+    figures = {}
+    for name in ("trim_code", "gain_db"):
+        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasurementError(f"cfilter: {name} printed {len(found)} times")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"cfilter: unreadable {name} {found[0]!r}") from None
+    code = figures["trim_code"]
+    if code != int(code) or not 0 <= code <= 63:
+        raise MeasurementError(f"cfilter: trim code {code} out of range")
+    return int(code), 10.0 ** (figures["gain_db"] / 20.0)
+
+
+def filter_noise(values):
+    """The channel filter's own noise at its output, V^2/Hz."""
+    totals = device_totals(values)
+    own = [value ** 2 for name, value in totals.items() if "xfilt" in name.split(".")]
+    if not own:
+        raise MeasurementError("the filter output run gave no filter device noise")
+    return sum(own)
+
+
+def filter_noise_factor(factor, filter_psd, filter_gain, conversion_gain):
+    """The noise factor at the filter's output.
+
+    The filter passes one sideband of the stage's I and Q noise, so at its output the
+    stage's noise stands at half its power against the wanted signal, which I and Q
+    carry together. Referred back to the stage, the filter's own noise therefore
+    counts twice against the per-path figure's 2 G^2 of source noise.
+    """
+    if filter_gain <= 0.0 or conversion_gain <= 0.0:
+        raise MeasurementError("no gain through the filter")
+    return factor + filter_psd / (filter_gain ** 2 * conversion_gain ** 2 * source_psd())
 
 
 def chain_gain(folder, header, netlist):
@@ -231,7 +278,8 @@ def tracking_offsets(held, gains):
 def main():
     try:
         folder, header, netlist = signoff_environment()
-        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist), folder, "noise")
+        code, filter_gain = filter_trim(folder, header, netlist)
+        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist, {"ftune": code}), folder, "noise")
         values = parse_values(log, "@@ ")
         harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
         switches = switch_instances(Path(netlist).read_text())
@@ -239,6 +287,8 @@ def main():
         gains = chain_gain(folder, header, netlist)
         conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
         factor = noise_factor(harmonics, added, conversion_gain)
+        filter_psd = filter_noise(parse_values((folder / "filter_noise.txt").read_text(), ""))
+        filter_factor = filter_noise_factor(factor, filter_psd, filter_gain, conversion_gain)
         held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist), folder, "testmode"))
         offsets = tracking_offsets(held, gains)
     except (MeasurementError, KeyError, OSError) as error:
@@ -247,6 +297,11 @@ def main():
     lna_gain = db(harmonics[0][1])
     baseband_gain = db(values["baseband_gain"])
     print(f"nf_db = {10 * math.log10(factor):.3f}")
+    print(f"nf_if_db = {10 * math.log10(filter_factor):.3f}")
+    print(f"filter_added_db = {10 * math.log10(filter_factor / factor):.3f}")
+    print(f"filter_noise_nv = {math.sqrt(filter_psd) / filter_gain * 1e9:.2f}")
+    print(f"filter_gain_db = {db(filter_gain):.3f}")
+    print(f"trim_code = {code}")
     print(f"lna_gain_db = {lna_gain:.3f}")
     print(f"baseband_gain_db = {baseband_gain:.3f}")
     print(f"gain_i_db = {gains['gain_i_db']:.3f}")

@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 
 from rxfe import chain
-from rxfe.chain import IF_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, conversion
+from rxfe.chain import (IF_FREQUENCY, IMAGE_FREQUENCY, LO_FREQUENCY, RF_FREQUENCY, conversion, filter_matrix,
+                        filtered_figures, read_transfer)
 from rxfe.waveform import MeasurementError
 
 LO_PERIOD = 1.0 / LO_FREQUENCY
 
 
-def ideal_mixer(amplitude, stop=600e-9, step=2e-12):
+def ideal_mixer(amplitude, stop=600e-9, step=2e-12, rf=RF_FREQUENCY):
     """A 25% voltage-mode mixer into ideal hold capacitors.
 
     Each capacitor holds, for one LO cycle, the mean of the RF across its two
@@ -18,7 +19,7 @@ def ideal_mixer(amplitude, stop=600e-9, step=2e-12):
     which is what an ideal high-impedance baseband sees.
     """
     time = np.arange(0.0, stop, step)
-    emf = amplitude * np.cos(2 * math.pi * RF_FREQUENCY * time + 0.3)
+    emf = amplitude * np.cos(2 * math.pi * rf * time + 0.3)
     cycles = int(stop / LO_PERIOD)
     outputs = []
     for first in (0, 1):
@@ -91,14 +92,70 @@ def test_no_output_fails():
         conversion(time, emf, np.zeros_like(time), np.zeros_like(time))
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    time, emf, out_i, out_q = ideal_mixer(1e-3)
+# A complex filter that passes Q leading I and stops Q lagging I: out = G (I - j Q) / 2 on
+# both outputs, with Q's output a quarter cycle ahead.
+POLYPHASE = 4.0 * np.array([[0.5, -0.5j], [0.5j, 0.5]])
+
+
+def write_transfer(path, stage_i, stage_q, if_i, if_q, frequency=IF_FREQUENCY):
+    values = " ".join(f"{value.real:.9e} {value.imag:.9e}" for value in (stage_i, stage_q, if_i, if_q))
+    path.write_text(" frequency a a b b c c d d\n" + f" {frequency:.8e} {values}\n")
+
+
+def write_run(path, amplitude, rf):
+    time, emf, out_i, out_q = ideal_mixer(amplitude, rf=rf)
     rows = "\n".join(f"{t:.6e} {a:.9e} {b:.9e} {c:.9e}" for t, a, b, c in zip(time[::2], emf[::2], out_i[::2], out_q[::2]))
-    (tmp_path / "chain.dat").write_text(" time v(emf) v(i) v(q)\n" + rows + "\n")
+    path.write_text(" time v(emf) v(i) v(q)\n" + rows + "\n")
+
+
+def test_filter_matrix_is_recovered_from_two_test_currents():
+    stage = np.array([[1.0 + 0.1j, 0.02], [0.03j, 0.9 - 0.2j]])
+    filtered = POLYPHASE @ stage
+    found = filter_matrix(np.concatenate([stage[:, 0], filtered[:, 0]]),
+                          np.concatenate([stage[:, 1], filtered[:, 1]]))
+    assert np.allclose(found, POLYPHASE)
+
+
+def test_test_currents_that_drive_one_path_only_fail():
+    one = np.array([1.0, 0.0, 2.0, 0.0])
+    with pytest.raises(MeasurementError):
+        filter_matrix(one, 2 * one)
+
+
+def test_polyphase_passes_the_wanted_and_stops_the_image():
+    wanted = np.array([1.0, 1.0j])
+    image = np.array([1.0, -1.0j])
+    image_leak = image + np.array([0.0, 0.01])
+    perfect = filtered_figures(wanted, image_leak, POLYPHASE)
+    assert perfect["if_gain_i_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-9)
+    assert perfect["if_iq_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
+    assert perfect["image_rejection_db"] == pytest.approx(20 * math.log10(2.0 / 0.01), abs=1e-6)
+
+
+def test_transfer_file_at_the_wrong_frequency_fails(tmp_path):
+    write_transfer(tmp_path / "t.dat", 1, 1j, 2, 2j, frequency=1e6)
+    with pytest.raises(MeasurementError):
+        read_transfer(tmp_path / "t.dat")
+
+
+def test_transfer_file_with_a_missing_value_fails(tmp_path):
+    (tmp_path / "t.dat").write_text(" frequency a a\n 6e6 1 2 3\n")
+    with pytest.raises(MeasurementError):
+        read_transfer(tmp_path / "t.dat")
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_run(tmp_path / "chain_image.dat", 1e-3, IMAGE_FREQUENCY)
+    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
+    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_db"]) == pytest.approx(-0.91, abs=0.05)
+    # the ideal mixer's Q samples a quarter LO period late, so the image leaks a little
+    assert float(printed["image_rejection_db"]) > 40.0
+    assert float(printed["if_gain_i_db"]) == pytest.approx(-0.91 + 20 * math.log10(4.0), abs=0.1)
 
 
 def test_main_fails_without_data(tmp_path, monkeypatch):
