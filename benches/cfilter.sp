@@ -12,84 +12,29 @@ xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140
 * First-stage outputs, held at 0.35 vdd by their own CMFB. The stage's closed-loop
 * output impedance, tens of ohms at 6 MHz, is left out against the 20 kohm inputs.
 vstage stage 0 {0.35*vdd}
-vip ip stage dc 0 ac 0.5
-vin in stage dc 0 ac 0.5 180
-vqp qp stage dc 0 ac 0.5 90
-vqn qn stage dc 0 ac 0.5 270
+vip outip stage dc 0 ac 0.5
+vin outin stage dc 0 ac 0.5 180
+vqp outqp stage dc 0 ac 0.5 90
+vqn outqn stage dc 0 ac 0.5 270
 
-* trim code
-xcode t0 t1 t2 t3 t4 t5 trim_code code={ftune}
-
-xf ip in qp qn oip oin oqp oqn vcm ib t0 t1 t2 t3 t4 t5 vdd 0 cfilter
-xadc oip oin oqp oqn 0 adc_loads
+xf outip outin outqp outqn ifip ifin ifqp ifqn vcm ib ft0 ft1 ft2 ft3 ft4 ft5 vdd 0 cfilter
+xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn 0 if_side
 
 .control
 set num_threads=1
-save oip oin oqp oqn vdd i(vdd)
+save outip outin outqp outqn ifip ifin ifqp ifqn vdd i(vdd)
 op
 let idd_filter_ma = -i(vdd)*1e3
 echo "idd_filter_ma = $&idd_filter_ma"
 let supply = v(vdd)
 set supply = "$&supply"
 
-* Trim: bisection on the code, whose centre falls as the capacitance grows, then the
-* nearer of the two codes either side of 6 MHz.
-set low = 0
-set high = 63
-set final = 0
-while $final < 3
-  if $final = 0
-    let middle = floor(($low + $high)/2)
-    set code = "$&middle"
-  end
-  if $final = 1
-    set code = $low
-  end
-  if $final = 2
-    set code = $high
-  end
-  alterparam ftune = $code
-  reset
-  ac lin 521 1e6 14e6
-  let mag = abs(v(oip) - v(oin))
-  meas ac centre_gain find mag at=6e6
-  let edge = centre_gain/sqrt(2)
-  meas ac f_low when mag=edge rise=1
-  meas ac f_high when mag=edge fall=last
-  let centre = (f_low + f_high)/2
-  let error = abs(centre - 6e6)
-  if $final = 1
-    set low_error = "$&error"
-  end
-  if $final = 2
-    set high_error = "$&error"
-  end
-  if $final = 0
-    if centre > 6e6
-      set low = $code
-    else
-      set high = $code
-    end
-    if $high - $low < 2
-      set final = 1
-    end
-  else
-    let next = $final + 1
-    set final = "$&next"
-  end
-end
-set best = $low
-if $high_error < $low_error
-  set best = $high
-end
-echo "trim_code = $best"
+.include trim.control
 
 * response at the trimmed code
-alterparam ftune = $best
-reset
 ac lin 1401 3e6 10e6
-let mag = abs(v(oip) - v(oin))
-let magq = abs(v(oqp) - v(oqn))
+let mag = abs(v(ifip) - v(ifin))
+let magq = abs(v(ifqp) - v(ifqn))
 meas ac centre_gain find mag at=6e6
 meas ac centre_gain_q find magq at=6e6
 let edge = centre_gain/sqrt(2)
@@ -109,7 +54,7 @@ echo "band_high_mhz = $&band_high_mhz"
 
 * adjacent and alternate channels above, positive drive
 ac lin 4 1e6 16e6
-let mag = abs(v(oip) - v(oin))
+let mag = abs(v(ifip) - v(ifin))
 meas ac at1 find mag at=1e6
 meas ac at11 find mag at=11e6
 meas ac at16 find mag at=16e6
@@ -124,7 +69,7 @@ echo "alternate_high_db = $&alternate_high_db"
 alter @vqp[acphase] = -90
 alter @vqn[acphase] = 90
 ac lin 3 4e6 6e6
-let mag = abs(v(oip) - v(oin))
+let mag = abs(v(ifip) - v(ifin))
 meas ac at4 find mag at=4e6
 meas ac at6 find mag at=6e6
 let alternate_low_db = db($centre_gain/at4)

@@ -12,7 +12,7 @@ iinjqp 0 outqp dc 0 ac 0
 iinjqn 0 outqn dc 0 ac 0
 
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-+ i(vdd) v(x1.vcm)
++ v(vdd) i(vdd) v(x1.vcm)
 
 .control
 set wr_singlescale
@@ -24,23 +24,34 @@ let if_offset_i_mv = (v(ifip) - v(ifin))*1e3
 let if_offset_q_mv = (v(ifqp) - v(ifqn))*1e3
 let if_cm_i_v = (v(ifip) + v(ifin))/2
 let if_cm_q_v = (v(ifqp) + v(ifqn))/2
-let vcm_v = v(x1.vcm)
+let supply = v(vdd)
+set supply = "$&supply"
 echo "if_offset_i_mv = $&if_offset_i_mv"
 echo "if_offset_q_mv = $&if_offset_q_mv"
 echo "if_cm_i_v = $&if_cm_i_v"
 echo "if_cm_q_v = $&if_cm_q_v"
 
-* The filter's 2 by 2 transfer at 6 MHz, from the first stage's output differences
-* to its own, one test current at a time. The filter is linear and settles in some
-* microseconds, so its outputs are worked out from the stage's in post.
+* trim, with the test currents in quadrature
 alter @iinjip[acmag] = 1
 alter @iinjin[acmag] = 1
 alter @iinjin[acphase] = 180
+alter @iinjqp[acmag] = 1
+alter @iinjqp[acphase] = 90
+alter @iinjqn[acmag] = 1
+alter @iinjqn[acphase] = 270
+.include trim.control
+alter @iinjqp[acmag] = 0
+alter @iinjqn[acmag] = 0
+
+* The filter's 2 by 2 transfer at 6 MHz, from the first stage's output differences
+* to its own, one test current at a time. The filter is linear and settles in some
+* microseconds, so its outputs are worked out from the stage's in post.
 ac lin 1 6e6 6e6
 wrdata chain_filter_i.dat v(outip)-v(outin) v(outqp)-v(outqn) v(ifip)-v(ifin) v(ifqp)-v(ifqn)
 alter @iinjip[acmag] = 0
 alter @iinjin[acmag] = 0
 alter @iinjqp[acmag] = 1
+alter @iinjqp[acphase] = 0
 alter @iinjqn[acmag] = 1
 alter @iinjqn[acphase] = 180
 ac lin 1 6e6 6e6

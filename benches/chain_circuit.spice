@@ -1,4 +1,4 @@
-* whole rxfe receiving one tone: 200 ohm source, four LO phases, next-stage loads
+* whole rxfe receiving one tone: 200 ohm source, four LO phases, ADC loads
 .param rf_freq=2.450e9
 .param emf_amplitude=2m
 

@@ -1,8 +1,16 @@
 * noise_gain: conversion gain of the transistor chain for the noise estimate
 .include fixture.spice
 .include ../cells/rxfe.spice
-.include chain_circuit.spice
 .options klu
+
+* The receiver without its filter, which only loads the first stage here and would
+* double the run. The filter's input stand-in loads the stage instead.
+.param rf_freq=2.450e9
+.param emf_amplitude=2m
+vdd vdd 0 {vdd}
+vss vss 0 0
+vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
+.include receiving_core.spice
 
 * 50 ns to settle, then one IF period, as in the chain bench
 .tran 2p 220n 48n 10p

@@ -18,9 +18,9 @@ xlo180 lo180 lo_smooth delay={lo_period/2}
 xlo270 lo270 lo_smooth delay={3*lo_period/4}
 
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
-+ outip outin outqp outqn ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn rxfe
++ outip outin outqp outqn rxfe_core
 
-xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn vss if_side
+xloads outip outin outqp outqn vss next_stage_loads
 
 .ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}
 .save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(x1.vcm)

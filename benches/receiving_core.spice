@@ -1,0 +1,14 @@
+* rxfe without its channel filter behind a differential EMF: source impedance, LO phases,
+* and the filter's input stand-in as the first stage's load
+xsource emfp emfn rfp rfn rf_source
+xiref iref vdd iref_source
+
+xlo0 lo0 lo_phase delay=0
+xlo90 lo90 lo_phase delay={lo_period/4}
+xlo180 lo180 lo_phase delay={lo_period/2}
+xlo270 lo270 lo_phase delay={3*lo_period/4}
+
+x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
++ outip outin outqp outqn rxfe_core
+
+xloads outip outin outqp outqn vss next_stage_loads
