@@ -2,15 +2,15 @@
 
 * 200 ohm differential source, off-chip 10 nF blocks, 200 fF pad per pin
 * The 1 Gohm legs only give the floating EMF a DC reference and are kept silent.
-.subckt rf_source emfp emfn rfp rfn
+.subckt rf_source emfp emfn rfp rfn pad={rf_pad_capacitance}
 rgp emfp 0 1e9 noisy=0
 rgn emfn 0 1e9 noisy=0
 rsp emfp sp 100 noisy={source_noisy}
 rsn emfn sn 100 noisy={source_noisy}
 cbp sp rfp 10n
 cbn sn rfn 10n
-cpadp rfp 0 200f
-cpadn rfn 0 200f
+cpadp rfp 0 {pad}
+cpadn rfn 0 {pad}
 .ends rf_source
 
 * 20 uA as a bandgap voltage over res_high_po, so it follows the resistor corner
@@ -37,8 +37,10 @@ xloadqn outqn vground vss next_stage
 .ends next_stage_loads
 
 * one LO phase, 25% at half swing, 30 ps edges through 50 ohm
-.subckt lo_phase out delay=0
-vlo raw 0 pulse(0 {vdd} {delay} 30p 30p {lo_period/4-30p} {lo_period})
+* Duty is taken at half swing and edge is the whole linear ramp. extra delays this
+* phase alone, for skew against the others.
+.subckt lo_phase out delay=0 duty={lo_duty} edge={lo_edge} extra=0
+vlo raw 0 pulse(0 {vdd} {delay+extra} {edge} {edge} {duty*lo_period-edge} {lo_period})
 rs raw out 50
 .ends lo_phase
 
@@ -56,3 +58,7 @@ rs raw out 50
 
 .param lo_period={1/2.444e9}
 .param source_noisy=1
+
+* LO and RF pin conditions, swept by make lo-inputs and make pad-capacitance
+.param lo_duty=0.25 lo_edge=30p lo_skew90=0
+.param rf_pad_capacitance=200f

@@ -12,7 +12,7 @@ xiref iref vdd iref_source
 
 * phases with a start offset so that the first edges are clean
 xlo0 lo0 lo_phase delay=50p
-xlo90 lo90 lo_phase delay={50p+lo_period/4}
+xlo90 lo90 lo_phase delay={50p+lo_period/4} extra={lo_skew90}
 xlo180 lo180 lo_phase delay={50p+lo_period/2}
 xlo270 lo270 lo_phase delay={50p+3*lo_period/4}
 

@@ -158,7 +158,23 @@ def baseband_noise(values, switches=()):
     return added
 
 
-def fill_deck(path, header, netlist):
+def corner_parameters(header):
+    """The .param lines that a signoff header sets after its .temp line, vdd aside.
+
+    These are the corner's own parameters and any set by --at.
+    """
+    path = Path(header)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such header")
+    lines = path.read_text().splitlines()
+    temperatures = [index for index, line in enumerate(lines) if re.match(r"\.temp\s", line, re.IGNORECASE)]
+    if len(temperatures) != 1:
+        raise MeasurementError(f"{path}: {len(temperatures)} .temp lines, expected one")
+    return [line.strip() for line in lines[temperatures[0] + 1:]
+            if re.match(r"\.param\s", line, re.IGNORECASE) and not re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE)]
+
+
+def fill_deck(path, header, netlist, parameters=()):
     """A bench deck with the corner's header and netlist after its title line.
 
     Relative includes are made absolute against the deck's own folder, since the
@@ -176,6 +192,14 @@ def fill_deck(path, header, netlist):
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {(path.parent / match.group(1)).resolve()}"
         body.append(line)
+
+    # The fixture's own .param defaults come after the header, and the last .param
+    # wins, so the corner's parameters are set again just before .end.
+    if parameters:
+        ends = [index for index, line in enumerate(body) if re.fullmatch(r"\.end\s*", line, re.IGNORECASE)]
+        if not ends:
+            raise MeasurementError(f"{path}: no .end line")
+        body[ends[-1]:ends[-1]] = list(parameters)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -198,9 +222,9 @@ def signoff_environment():
         raise MeasurementError(f"{error.args[0]} is not set") from None
 
 
-def chain_gain(folder, header, netlist):
+def chain_gain(folder, header, netlist, parameters=()):
     """Conversion gain of I and Q from the short transient, over one IF period."""
-    run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
+    run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist, parameters), folder, "noise_gain")
     return conversion_of(Path(folder) / "noise_gain.dat")
 
 
@@ -231,15 +255,17 @@ def tracking_offsets(held, gains):
 def main():
     try:
         folder, header, netlist = signoff_environment()
-        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist), folder, "noise")
+        parameters = corner_parameters(header)
+        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist, parameters), folder, "noise")
         values = parse_values(log, "@@ ")
         harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
         switches = switch_instances(Path(netlist).read_text())
         added = baseband_noise(parse_values((folder / "baseband_noise.txt").read_text(), ""), switches)
-        gains = chain_gain(folder, header, netlist)
+        gains = chain_gain(folder, header, netlist, parameters)
         conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
         factor = noise_factor(harmonics, added, conversion_gain)
-        held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist), folder, "testmode"))
+        held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist, parameters),
+                                      folder, "testmode"))
         offsets = tracking_offsets(held, gains)
     except (MeasurementError, KeyError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)

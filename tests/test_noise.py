@@ -3,8 +3,8 @@ import math
 import pytest
 
 from rxfe import noise
-from rxfe.noise import (MeasurementError, device_totals, fill_deck, mixer_conversion, noise_factor,
-                        parse_values, run_ngspice, source_psd)
+from rxfe.noise import (MeasurementError, corner_parameters, device_totals, fill_deck, mixer_conversion,
+                        noise_factor, parse_values, run_ngspice, source_psd)
 
 
 def test_mixer_conversion_of_the_odd_harmonics():
@@ -148,6 +148,55 @@ def test_fill_deck_fails_without_a_deck(tmp_path):
     (tmp_path / "empty.sp").write_text("")
     with pytest.raises(MeasurementError):
         fill_deck(tmp_path / "empty.sp", "h", "n")
+
+
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.include /pdk/models.spice
+.option seed=1
+.temp 85
+.param vdd=1.62
+.param rf_pad_capacitance=300f
+"""
+
+
+def test_corner_parameters_leave_out_vdd_and_the_models(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    assert corner_parameters(tmp_path / "header.spice") == [".param rf_pad_capacitance=300f"]
+    (tmp_path / "plain.spice").write_text(HEADER.replace(".param rf_pad_capacitance=300f\n", ""))
+    assert corner_parameters(tmp_path / "plain.spice") == []
+    with pytest.raises(MeasurementError):
+        corner_parameters(tmp_path / "absent.spice")
+    (tmp_path / "bare.spice").write_text(HEADER.replace(".temp 85\n", ""))
+    with pytest.raises(MeasurementError):
+        corner_parameters(tmp_path / "bare.spice")
+
+
+def test_fill_deck_sets_the_corner_parameters_again_before_end(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\nr1 a 0 1k\n.end\n")
+    lines = fill_deck(deck, "h", "n", [".param x=2"]).splitlines()
+    assert lines[3:] == ["r1 a 0 1k", ".param x=2", ".end"]
+    assert fill_deck(deck, "h", "n", []) == fill_deck(deck, "h", "n")
+    deck.write_text("* title\nr1 a 0 1k\n")
+    with pytest.raises(MeasurementError):
+        fill_deck(deck, "h", "n", [".param x=2"])
+
+
+def test_header_parameter_wins_over_the_fixture_default(tmp_path):
+    # ngspice must be present: a missing simulator fails this test rather than skipping it
+    (tmp_path / "fixture.spice").write_text(".param rf_pad_capacitance=200f\n")
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=1.8\n.param rf_pad_capacitance=300f\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* pad capacitor charged by 1 A for 1 ns\n.include fixture.spice\n"
+                    "i1 0 a pulse(0 1 0 1p 1p 1n 10n)\nc1 a 0 {rf_pad_capacitance}\n"
+                    ".control\ntran 1p 1n\nlet slope = v(a)[length(v(a)) - 1] / 1e-9\n"
+                    'echo "@@ capacitance = $&slope"\n.endc\n.end\n')
+    text = fill_deck(deck, tmp_path / "header.spice", tmp_path / "empty.spice",
+                     corner_parameters(tmp_path / "header.spice"))
+    (tmp_path / "empty.spice").write_text("")
+    slope = parse_values(run_ngspice(text, tmp_path, "pad"), "@@ ")["capacitance"]
+    assert 1.0 / slope == pytest.approx(300e-15, rel=0.02)
 
 
 # test-mode offsets
