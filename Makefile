@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings figures linearity test-limits layout FORCE
+.PHONY: all chain test pytest signoff setup lock crossings figures linearity test-limits lo-inputs pad-capacitance layout FORCE
 
 all: chain
 
@@ -105,6 +105,46 @@ test-limits: setup layout
 	$(MAKE) -j $(TEST_LIMIT_JOBS) $(TEST_LIMIT_RUNS:%=build/test_limits/%.txt)
 	$(PYTHON) -m rxfe.test_limits record --config benches/test_limits.toml --parts $(TEST_PARTS) \
 	  --conditions $(TEST_CONDITIONS) --output doc/test_limits.txt
+
+# design-review sweeps of the LO inputs and the RF pad capacitance, outside CI
+REVIEW_CONFIG := benches/review_cases.toml
+REVIEW_JOBS ?= 2
+LO_INPUT_CORNERS := tt slow sf_cold
+LO_INPUT_POINTS := nominal duty24 duty26 edge60 edge100 late3 early3
+LO_INPUT_RUNS := $(foreach bench,lo chain,$(foreach corner,$(LO_INPUT_CORNERS),$(LO_INPUT_POINTS:%=$(bench)-$(corner)-%)))
+PAD_CORNER := ff_hot_low
+PAD_POINTS := nominal pad300 pad400
+PAD_RUNS := $(foreach bench,noise chain,$(PAD_POINTS:%=$(bench)-$(PAD_CORNER)-%))
+
+# one factor moved from the fixture's 25% duty, 30 ps edges, no skew and 200 fF pads
+review_at_nominal :=
+review_at_duty24 := --at lo_duty=0.24
+review_at_duty26 := --at lo_duty=0.26
+review_at_edge60 := --at lo_edge=60p
+review_at_edge100 := --at lo_edge=100p
+review_at_late3 := --at lo_skew90=3p
+review_at_early3 := --at lo_skew90=-3p
+review_at_pad300 := --at rf_pad_capacitance=300f
+review_at_pad400 := --at rf_pad_capacitance=400f
+review_sim = signoff sim $(REVIEW_CONFIG) $(word 1,$(subst -, ,$1)) --corner $(word 2,$(subst -, ,$1)) \
+  --samples 0 -j 1 $(review_at_$(word 3,$(subst -, ,$1))) --out build/signoff/review-$1
+
+# one bench at one corner and one setting, in its own run folder
+build/review_cases/%.txt: FORCE
+	@mkdir -p build/review_cases
+	@echo '$$ $(call review_sim,$*)' > $@
+	@/usr/bin/time -f 'run time %e s elapsed, %U s CPU' -a -o $@ $(call review_sim,$*) >> $@ 2>&1 \
+	  || echo "exit status $$?" >> $@
+
+lo-inputs: setup layout
+	$(MAKE) -j $(REVIEW_JOBS) $(LO_INPUT_RUNS:%=build/review_cases/%.txt)
+	$(PYTHON) -m rxfe.review_cases lo-inputs --corners $(LO_INPUT_CORNERS) --points $(LO_INPUT_POINTS) \
+	  --output doc/lo_inputs.txt
+
+pad-capacitance: setup layout
+	$(MAKE) -j $(REVIEW_JOBS) $(PAD_RUNS:%=build/review_cases/%.txt)
+	$(PYTHON) -m rxfe.review_cases pad-capacitance --corner $(PAD_CORNER) --points $(PAD_POINTS) \
+	  --output doc/pad_capacitance.txt
 
 # rxcore layout, drawn with klayout.db
 layout:
