@@ -312,6 +312,9 @@ def factor_limits(runs, corners, points, defaults, bars):
             outward = sorted([(value, point) for value, point in settings if sign * (value - defaults[name]) > 0],
                              key=lambda pair: sign * pair[0])
             best = None
+            if not outward:
+                sides[sign] = None
+                continue
             for row, figure, low, high, where in bars:
                 bench = "lo" if figure in LO_FIGURES else "chain"
                 for corner in corners:

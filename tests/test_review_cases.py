@@ -274,6 +274,20 @@ def test_limits_take_the_tightest_corner_and_row(project):
     assert "phase 90 skew (ps) greatest 1.50 iq_phase_error_nominal at tt" in words
 
 
+def test_side_with_no_setting_is_left_out(project):
+    runs = project / "build" / "review_cases"
+    lo = {"gap_ps": 9.0, "pulse_min_ps": 92.0, "gate_peak_pct": 105.0}
+    chain = {"gain_db": 24.0, "iq_gain_error_db": 0.01, "iq_phase_error_deg": 0.2, "idd_ma": 15.0}
+    for point, at, gap in (("nominal", "", 9.0), ("edge60", "lo_edge=60p", 7.0)):
+        write_run(runs, "lo", "tt", point, at, lo | {"gap_ps": gap})
+        write_run(runs, "chain", "tt", point, at, chain)
+    text = lo_record(project / "review.toml", ["tt"], ["nominal", "edge60"], project / "build",
+                     project / "fixture.spice")
+    words = " ".join(text.split())
+    assert "edge (ps) greatest 60.00 end of sweep, every bar kept" in words
+    assert "edge (ps) least" not in words
+
+
 def test_pad_record_gives_the_allowed_pad(project):
     runs = project / "build" / "review_cases"
     for point, at, nf, gain in (("nominal", "", 9.0, 23.0), ("pad300", "rf_pad_capacitance=300f", 9.6, 22.5),
