@@ -158,12 +158,27 @@ def baseband_noise(values, switches=()):
     return added
 
 
-def fill_deck(path, header, netlist, parameters=None):
+def corner_parameters(header):
+    """The .param lines that a signoff header sets after its .temp line, vdd aside.
+
+    These are the corner's own parameters and any set by --at.
+    """
+    path = Path(header)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such header")
+    lines = path.read_text().splitlines()
+    temperatures = [index for index, line in enumerate(lines) if re.match(r"\.temp\s", line, re.IGNORECASE)]
+    if len(temperatures) != 1:
+        raise MeasurementError(f"{path}: {len(temperatures)} .temp lines, expected one")
+    return [line.strip() for line in lines[temperatures[0] + 1:]
+            if re.match(r"\.param\s", line, re.IGNORECASE) and not re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE)]
+
+
+def fill_deck(path, header, netlist, parameters=()):
     """A bench deck with the corner's header and netlist after its title line.
 
     Relative includes are made absolute against the deck's own folder, since the
-    deck runs in the run folder. parameters are set ahead of the control block, and
-    so override the deck's own and the fixture's.
+    deck runs in the run folder. parameters are .param lines set again at the end.
     """
     path = Path(path)
     if not path.is_file():
@@ -177,12 +192,14 @@ def fill_deck(path, header, netlist, parameters=None):
         if match and not Path(match.group(1)).is_absolute():
             line = f".include {(path.parent / match.group(1)).resolve()}"
         body.append(line)
-    settings = [f".param {name}={value}" for name, value in (parameters or {}).items()]
-    if settings:
-        ends = [index for index, line in enumerate(body) if line.strip().lower() in (".control", ".end")]
+
+    # The fixture's own .param defaults come after the header, and the last .param
+    # wins, so the corner's parameters are set again just before .end.
+    if parameters:
+        ends = [index for index, line in enumerate(body) if re.fullmatch(r"\.end\s*", line, re.IGNORECASE)]
         if not ends:
-            raise MeasurementError(f"{path}: no .control or .end to set parameters ahead of")
-        body[ends[0]:ends[0]] = settings
+            raise MeasurementError(f"{path}: no .end line")
+        body[ends[-1]:ends[-1]] = list(parameters)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
@@ -205,9 +222,9 @@ def signoff_environment():
         raise MeasurementError(f"{error.args[0]} is not set") from None
 
 
-def filter_trim(folder, header, netlist):
+def filter_trim(folder, header, netlist, parameters=()):
     """The filter bench's trim code and its gain at +6 MHz under quadrature drive."""
-    log = run_ngspice(fill_deck(BENCHES / "cfilter.sp", header, netlist), folder, "cfilter")
+    log = run_ngspice(fill_deck(BENCHES / "cfilter.sp", header, netlist, parameters), folder, "cfilter")
     figures = {}
     for name in ("trim_code", "gain_db"):
         found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
@@ -245,9 +262,9 @@ def filter_noise_factor(factor, filter_psd, filter_gain, conversion_gain):
     return factor + filter_psd / (filter_gain ** 2 * conversion_gain ** 2 * source_psd())
 
 
-def chain_gain(folder, header, netlist):
+def chain_gain(folder, header, netlist, parameters=()):
     """Conversion gain of I and Q from the short transient, over one IF period."""
-    run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist), folder, "noise_gain")
+    run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist, parameters), folder, "noise_gain")
     return conversion_of(Path(folder) / "noise_gain.dat")
 
 
@@ -278,18 +295,21 @@ def tracking_offsets(held, gains):
 def main():
     try:
         folder, header, netlist = signoff_environment()
-        code, filter_gain = filter_trim(folder, header, netlist)
-        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist, {"ftune": code}), folder, "noise")
+        parameters = corner_parameters(header)
+        code, filter_gain = filter_trim(folder, header, netlist, parameters)
+        log = run_ngspice(fill_deck(BENCHES / "noise.sp", header, netlist, parameters + [f".param ftune={code}"]),
+                          folder, "noise")
         values = parse_values(log, "@@ ")
         harmonics = [(k, values[f"gain_k{k}"], values[f"input_k{k}"] ** 2) for k in HARMONICS]
         switches = switch_instances(Path(netlist).read_text())
         added = baseband_noise(parse_values((folder / "baseband_noise.txt").read_text(), ""), switches)
-        gains = chain_gain(folder, header, netlist)
+        gains = chain_gain(folder, header, netlist, parameters)
         conversion_gain = 10.0 ** (gains["gain_i_db"] / 20.0)
         factor = noise_factor(harmonics, added, conversion_gain)
         filter_psd = filter_noise(parse_values((folder / "filter_noise.txt").read_text(), ""))
         filter_factor = filter_noise_factor(factor, filter_psd, filter_gain, conversion_gain)
-        held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist), folder, "testmode"))
+        held = held_gains(run_ngspice(fill_deck(BENCHES / "testmode.sp", header, netlist, parameters),
+                                      folder, "testmode"))
         offsets = tracking_offsets(held, gains)
     except (MeasurementError, KeyError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
