@@ -11,8 +11,11 @@ iinjin 0 outin dc 0 ac 0
 iinjqp 0 outqp dc 0 ac 0
 iinjqn 0 outqn dc 0 ac 0
 
+* The image run is made only in mismatch samples, where its row is judged.
+vmismatch mismatch 0 {mc_mm_switch}
+
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-+ v(vdd) i(vdd) v(x1.vcm)
++ v(vdd) i(vdd) v(x1.vcm) v(mismatch)
 
 .control
 set wr_singlescale
@@ -26,6 +29,8 @@ let if_cm_i_v = (v(ifip) + v(ifin))/2
 let if_cm_q_v = (v(ifqp) + v(ifqn))/2
 let supply = v(vdd)
 set supply = "$&supply"
+let sample = v(mismatch)
+set sample = "$&sample"
 echo "if_offset_i_mv = $&if_offset_i_mv"
 echo "if_offset_q_mv = $&if_offset_q_mv"
 echo "if_cm_i_v = $&if_cm_i_v"
@@ -84,9 +89,13 @@ echo "vcm_v = $&dc_vcm"
 wrdata chain.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
 
 * image, LO - 6 MHz, at the same EMF
-meas tran emf_peak max v(emfp)-v(emfn) from=53.333n to=220n
-alter @vemf[sin] = [ 0 $&emf_peak 2.438e9 ]
-tran 2p 220n 48n 10p
-wrdata chain_image.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
+if $sample > 0.5
+  let emf = v(emfp) - v(emfn)
+  meas tran emf_peak max emf from=53.333n to=220n
+  alter @vemf[sin] = [ 0 $&emf_peak 2.438e9 ]
+  tran 2p 220n 48n 10p
+  wrdata chain_image.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
+end
+echo "image_run = $sample"
 .endc
 .end
