@@ -37,9 +37,11 @@ let mag = abs(v(ifip) - v(ifin))
 let magq = abs(v(ifqp) - v(ifqn))
 meas ac centre_gain find mag at=6e6
 meas ac centre_gain_q find magq at=6e6
-let edge = centre_gain/sqrt(2)
-meas ac f_low when mag=edge rise=1
-meas ac f_high when mag=edge fall=last
+* Band edges as the outermost points at or above the -3 dB level, on a 5 kHz grid.
+* These always exist, so a filter whose pass band has moved still gives its figures.
+let within = mag >= centre_gain/sqrt(2)
+let f_low = vecmin(frequency*within + 1e12*(1 - within))
+let f_high = vecmax(frequency*within)
 let centre_mhz = (f_low + f_high)/2e6
 let band_low_mhz = f_low/1e6
 let band_high_mhz = f_high/1e6
