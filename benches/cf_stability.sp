@@ -12,7 +12,8 @@ xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140
 
 * first-stage outputs at rest, trim code at the top of its range for the heaviest load
 vstage stage 0 {0.35*vdd}
-xcode t0 t1 t2 t3 t4 t5 trim_code code=63
+xcode t0 t1 t2 t3 t4 t5 trim_code code={stability_code}
+.param stability_code=63
 
 * Networks, wired as in cfilter. Op-amp k drives ypk and ynk through the probes;
 * 1 to 3 are the I path's, 4 to 6 the Q path's.

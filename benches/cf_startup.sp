@@ -24,29 +24,58 @@ xf outip outin outqp outqn ifip ifin ifqp ifqn vcm ib ft0 ft1 ft2 ft3 ft4 ft5 vd
 xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn 0 if_side
 
 .ic v(ifip)={vdd} v(ifin)={vdd} v(ifqp)={vdd} v(ifqn)={vdd}
-.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vcm)
+.save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vcm) v(vdd)
 
 .control
 set num_threads=1
-tran 1n 6u 0 5n uic
+op
+let supply = v(vdd)
+set supply = "$&supply"
 
-* each output within 20 mV of its mean over the last 500 ns
-let settle = 0
-foreach node ifip ifin ifqp ifqn
-  meas tran final avg v($node) from=5.5u to=6u
-  let deviation = abs(v($node) - final)
-  meas tran last when deviation=0.02 cross=last
-  if last > settle
-    let settle = last
+* At both ends of the trim code and in the middle: each output within 20 mV of its
+* mean over the last 500 ns, and the outputs' difference still in the last
+* microsecond, which a slowly growing oscillation of the complex poles would not be.
+set settle = 0
+set cm_error = 0
+set ripple = 0
+foreach code 0 32 63
+  let rest = $code
+  foreach bit 0 1 2 3 4 5
+    let level = (rest - 2*floor(rest/2))*$supply
+    let rest = floor(rest/2)
+    alter @v.xif.xcode.vt{$bit}[dc] = $&level
   end
-  let final_{$node} = final
+  tran 1n 10u 0 5n uic
+  foreach node ifip ifin ifqp ifqn
+    meas tran final avg v($node) from=9.5u to=10u
+    let deviation = abs(v($node) - final)
+    meas tran last when deviation=0.02 cross=last
+    let elapsed = (last - 50n)*1e6
+    if elapsed > $settle
+      set settle = "$&elapsed"
+    end
+    let final_{$node} = final
+  end
+  meas tran reference avg v(vcm) from=9.5u to=10u
+  let cm_i = (final_ifip + final_ifin)/2
+  let cm_q = (final_ifqp + final_ifqn)/2
+  let error = max(abs(cm_i - reference), abs(cm_q - reference))*1e3
+  if error > $cm_error
+    set cm_error = "$&error"
+  end
+  let difference_i = v(ifip) - v(ifin)
+  let difference_q = v(ifqp) - v(ifqn)
+  meas tran high_i max difference_i from=9u to=10u
+  meas tran low_i min difference_i from=9u to=10u
+  meas tran high_q max difference_q from=9u to=10u
+  meas tran low_q min difference_q from=9u to=10u
+  let swing = max(high_i - low_i, high_q - low_q)*1e3
+  if swing > $ripple
+    set ripple = "$&swing"
+  end
 end
-meas tran reference avg v(vcm) from=5.5u to=6u
-let settle_us = (settle - 50n) * 1e6
-let cm_i = (final_ifip + final_ifin)/2
-let cm_q = (final_ifqp + final_ifqn)/2
-let cm_error_mv = max(abs(cm_i - reference), abs(cm_q - reference)) * 1e3
-echo "settle_us = $&settle_us"
-echo "cm_error_mv = $&cm_error_mv"
+echo "settle_us = $settle"
+echo "cm_error_mv = $cm_error"
+echo "last_swing_mv = $ripple"
 .endc
 .end

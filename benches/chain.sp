@@ -27,6 +27,7 @@ let if_offset_i_mv = (v(ifip) - v(ifin))*1e3
 let if_offset_q_mv = (v(ifqp) - v(ifqn))*1e3
 let if_cm_i_v = (v(ifip) + v(ifin))/2
 let if_cm_q_v = (v(ifqp) + v(ifqn))/2
+let vcm_v = v(x1.vcm)
 let supply = v(vdd)
 set supply = "$&supply"
 let sample = v(mismatch)
@@ -35,6 +36,10 @@ echo "if_offset_i_mv = $&if_offset_i_mv"
 echo "if_offset_q_mv = $&if_offset_q_mv"
 echo "if_cm_i_v = $&if_cm_i_v"
 echo "if_cm_q_v = $&if_cm_q_v"
+let if_offset_mv = max(abs(if_offset_i_mv), abs(if_offset_q_mv))
+let if_cm_error_mv = max(abs(if_cm_i_v - vcm_v), abs(if_cm_q_v - vcm_v))*1e3
+echo "if_offset_mv = $&if_offset_mv"
+echo "if_cm_error_mv = $&if_cm_error_mv"
 
 * trim, with the test currents in quadrature
 alter @iinjip[acmag] = 1
@@ -86,6 +91,10 @@ echo "bb_offset_q_mv = $&bb_offset_q_mv"
 echo "bb_cm_i_v = $&bb_cm_i_v"
 echo "bb_cm_q_v = $&bb_cm_q_v"
 echo "vcm_v = $&dc_vcm"
+let bb_offset_mv = max(abs(bb_offset_i_mv), abs(bb_offset_q_mv))
+let bb_cm_error_mv = max(abs(bb_cm_i_v - dc_vcm), abs(bb_cm_q_v - dc_vcm))*1e3
+echo "bb_offset_mv = $&bb_offset_mv"
+echo "bb_cm_error_mv = $&bb_cm_error_mv"
 wrdata chain.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
 
 * image, LO - 6 MHz, at the same EMF

@@ -22,32 +22,32 @@ xs4 b4 t4 vground vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xs5 b5 t5 vground vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=32 mult=32
 .ends cf_cap
 
-* Passives of one path: three integrators of a leapfrog ladder. Node 1 sits at 240
-* kohm, where the 20 kohm input sets a 12 times gain, and nodes 2 and 3 at 120 kohm,
-* which halves their noise against the input. Every node swings alike, 6 times the
-* input in the pass band (15.6 dB). sN are the summing nodes, xN the integrator
-* outputs, cN the other path's outputs for the shift of each pole by 6 MHz, wired
-* with the sign that the path needs.
+* Passives of one path: three integrators of a leapfrog ladder. Node 1 sits at 480
+* kohm and swings twice as far as the others, which halves the noise of its loss and
+* shift resistors and of its op-amp against the 20 kohm input. Nodes 2 and 3 sit at
+* 120 kohm, and the output swings 6 times the input in the pass band (15.6 dB). sN
+* are the summing nodes, xN the integrator outputs, cN the other path's outputs for
+* the shift of each pole by 6 MHz, wired with the sign that the path needs.
 .subckt cf_network inp inn s1p s1n s2p s2n s3p s3n x1p x1n x2p x2n x3p x3n
 + c1p c1n c2p c2n c3p c3n t0 t1 t2 t3 t4 t5 vss
 
 * node 1: input, loss, feedback from node 2, shift
 xrinp inp s1p vss sky130_fd_pr__res_high_po w=0.69 l=42.34
 xrinn inn s1n vss sky130_fd_pr__res_high_po w=0.69 l=42.34
-xr1p x1n s1p vss sky130_fd_pr__res_high_po w=0.35 l=246.02
-xr1n x1p s1n vss sky130_fd_pr__res_high_po w=0.35 l=246.02
+xr1p x1n s1p vss sky130_fd_pr__res_high_po w=0.35 l=493.03
+xr1n x1p s1n vss sky130_fd_pr__res_high_po w=0.35 l=493.03
 xr12p x2n s1p vss sky130_fd_pr__res_high_po w=0.35 l=246.02
 xr12n x2p s1n vss sky130_fd_pr__res_high_po w=0.35 l=246.02
-* 31.6 kohm, 1/(2 pi 6 MHz C1)
-xrx1p c1p s1p vss sky130_fd_pr__res_high_po w=0.69 l=67.63
-xrx1n c1n s1n vss sky130_fd_pr__res_high_po w=0.69 l=67.63
-* C1 0.839 pF, g1/(2 pi 1.6 MHz 240 kohm)
-xc1p s1p x1n t0 t1 t2 t3 t4 t5 vss cf_cap fixed=14.745 unit=2.272
-xc1n s1n x1p t0 t1 t2 t3 t4 t5 vss cf_cap fixed=14.745 unit=2.272
+* 63.3 kohm, 1/(2 pi 6 MHz C1)
+xrx1p c1p s1p vss sky130_fd_pr__res_high_po w=0.69 l=136.4
+xrx1n c1n s1n vss sky130_fd_pr__res_high_po w=0.69 l=136.4
+* C1 0.419 pF, g1/(2 pi 1.6 MHz 480 kohm)
+xc1p s1p x1n t0 t1 t2 t3 t4 t5 vss cf_cap fixed=10.38 unit=1.563
+xc1n s1n x1p t0 t1 t2 t3 t4 t5 vss cf_cap fixed=10.38 unit=1.563
 
 * node 2: from node 1, feedback from node 3, shift
-xr21p x1p s2p vss sky130_fd_pr__res_high_po w=0.35 l=122.52
-xr21n x1n s2n vss sky130_fd_pr__res_high_po w=0.35 l=122.52
+xr21p x1p s2p vss sky130_fd_pr__res_high_po w=0.35 l=246.02
+xr21n x1n s2n vss sky130_fd_pr__res_high_po w=0.35 l=246.02
 xr23p x3n s2p vss sky130_fd_pr__res_high_po w=0.35 l=122.52
 xr23n x3p s2n vss sky130_fd_pr__res_high_po w=0.35 l=122.52
 * 32.2 kohm

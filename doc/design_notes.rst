@@ -416,6 +416,66 @@ Receiver off at ss, 1.62 V, 85 C
   overlap. Of the two misses this was the smaller. The faster chain of the sixth
   attempt mends both: gates at 98% of the supply at ss, 1.62 V, 85 C.
 
+Channel filter
+--------------
+
+The filter's centre moved with the RC corner
+  A fixed RC filter moves its whole response with the product of res_high_po and
+  cap_mim_m3_1, which spans 0.75 to 1.31 of typical over the corners (each about 12.5%
+  either way, and the resistor 3% over temperature). The centre would then sit anywhere
+  from 4.6 to 8 MHz against a 0.5 MHz window, and the -3 dB band could not cover 4.5 to
+  7.5 MHz. Every integrating capacitor now has a 6-bit binary bank (code 0 to 63, 0.53
+  to 1.42 of nominal), and the benches find the code at each corner. A first bank of
+  five bits over 0.72 to 1.40 ran out at both ends: the op-amps' finite bandwidth lowers
+  every pole by about 10%, so tt wanted code 8 of 31 and the low-RC corners wanted more
+  than 31 (``cfilter`` at ss_passives_low, sf_hot, fs_hot). The codes found now run from 10
+  (ff_passives_high) to 59 (ss_passives_low).
+
+Butterworth left no margin at the adjacent channels
+  By analysis, a third-order Butterworth of 3 MHz total bandwidth gives 31.4 dB at 5 MHz from the
+  centre, against the 30 dB row, and the trim's half step and the op-amps' tilt of the
+  pass band take most of that. A 0.5 dB Chebyshev with its ripple edge at 1.45 MHz gave
+  32.5 dB worst but a band edge only 54 kHz past 7.5 MHz at ff_hot_low. The
+  filter is now a 1 dB Chebyshev with its ripple edge at 1.6 MHz: 33.6 dB worst at the
+  adjacent channels and the band edges at least 137 kHz outside 4.5 to 7.5 MHz over the
+  thirteen corners (``cfilter``).
+
+The filter bench loaded its own vcm
+  The first bench hung the filter's inputs on the vcm divider, whose 185 kohm source then
+  carried the input resistors' current, so vcm rose to 0.74 V at slow. The op-amp tails
+  went into triode, the filter drew 0.3 mA instead of 0.7 mA and its gain fell to 8 dB.
+  The inputs now sit on a source at 0.35 vdd, as the first stage's own CMFB holds them.
+
+The quarter-scale CMFB sat 50 mV over vcm
+  Scaling every device of the baseband op-amp to a quarter kept the bias points, but the
+  CMFB's degeneration at four times the resistance left a common-mode loop gain of 2 to 5,
+  and the outputs sat 84 mV over vcm at tt (``cf_startup``). The degeneration keeps the
+  baseband's resistor, which brought that to 50 to 56 mV, and the mirror is 2.5x
+  instead of 3.125x, which centres the outputs within 19 mV of vcm at every corner. The
+  scaled sense capacitors had put the CMFB zero four times higher, and the CM loop's
+  margin fell to 40 degrees at ss_passives_low. They keep the baseband's size, and the
+  zero resistor of the Miller compensation is doubled, which brought the least
+  differential margin from 45.6 to 49.9 degrees and the CM margin to 61.6 degrees
+  (``cf_stability``).
+
+The chain with the filter took twice as long
+  Six op-amps and 72 trim switches add about 190 transistors to a circuit of about 330,
+  and a chain transient took 1.9 times as long (410 against 216 s of CPU for the same
+  220 ns at tt on a loaded machine). Only the chain keeps the whole rxfe. The LO, test
+  mode and start-up benches, the model's block decks and the noise command's gain run use
+  ``rxfe_core`` with the filter's input stand-in, whose 20 kohm to a virtual ground is the
+  filter's own input. The test-mode gain with the real filter reads 31.363 dB against
+  31.356 dB with the stand-in at tt (``testmode``). The image run is made only in the
+  mismatch samples, where its row is judged.
+
+A trim search on the band edges cost more than the transient
+  Bisection with a 261-point sweep for the band edges at each code cost about 200 s in
+  the chain, where every AC point solves the whole receiver. The search now compares the
+  response at 4.45 and 7.65 MHz, on the steep flanks of the pass band, which is one AC
+  run of three points a code. The pair sits 50 kHz above a symmetric one, because the
+  op-amps tilt the pass band, and the codes it finds centre the band within 90 kHz of 6
+  MHz at every corner.
+
 Layout
 ------
 

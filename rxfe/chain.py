@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -87,21 +88,26 @@ def filtered_figures(wanted, image, transfer):
     """Gain, balance and image rejection at the filter's outputs.
 
     wanted and image are the stage's I and Q phasors over the EMF for a tone at the
-    wanted channel and at its image; the filter's outputs follow through transfer.
+    wanted channel and at its image (None where no image run was made); the filter's
+    outputs follow through transfer.
     """
     out_wanted = transfer @ wanted
-    out_image = transfer @ image
-    if np.any(out_image == 0) or np.any(out_wanted == 0):
+    if np.any(out_wanted == 0):
         raise MeasurementError("no output at the filter")
-    rejection = [db(abs(out_wanted[k]) / abs(out_image[k])) for k in range(2)]
     phase = math.degrees(cmath.phase(out_wanted[1] / out_wanted[0]))
-    return {
+    figures = {
         "if_gain_i_db": db(abs(out_wanted[0])),
         "if_gain_q_db": db(abs(out_wanted[1])),
+        "if_gain_db": db(min(abs(out_wanted[0]), abs(out_wanted[1]))),
         "if_iq_gain_error_db": abs(db(abs(out_wanted[0]) / abs(out_wanted[1]))),
         "if_iq_phase_error_deg": abs(wrap_degrees(phase - 90.0)),
-        "image_rejection_db": min(rejection),
     }
+    if image is not None:
+        out_image = transfer @ image
+        if np.any(out_image == 0):
+            raise MeasurementError("no image output at the filter")
+        figures["image_rejection_db"] = min(db(abs(out_wanted[k]) / abs(out_image[k])) for k in range(2))
+    return figures
 
 
 def conversion_of(path, window=WINDOW):
@@ -132,16 +138,34 @@ def phasors_of(path, rf_frequency, window=WINDOW):
     return stage_phasors(*(data[name] for name in columns), rf_frequency, window=window)
 
 
+def image_run(log):
+    """Whether the deck ran the image transient, from its own line in the run's log."""
+    found = re.findall(r"^image_run = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise MeasurementError(f"the run's log says image_run {len(found)} times, or not as 0 or 1")
+    return found[0] == "1"
+
+
 def chain_figures(folder):
-    """Every figure of a chain run folder: the stage's outputs and the filter's."""
+    """Every figure of a chain run folder: the stage's outputs and the filter's.
+
+    The image figures come only from runs that made the image transient, the
+    mismatch samples.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such log")
     figures = conversion_of(folder / "chain.dat")
     transfer = filter_matrix(read_transfer(folder / "chain_filter_i.dat"),
                              read_transfer(folder / "chain_filter_q.dat"))
     wanted = phasors_of(folder / "chain.dat", RF_FREQUENCY)
-    image = phasors_of(folder / "chain_image.dat", IMAGE_FREQUENCY)
-    figures["stage_image_rejection_db"] = min(
-        db(abs(wanted[k]) / abs(image[k])) for k in range(2))
-    figures.update(filtered_figures(wanted, image, transfer))
+    filtered = filtered_figures(wanted, None, transfer)
+    if image_run(log.read_text()):
+        image = phasors_of(folder / "chain_image.dat", IMAGE_FREQUENCY)
+        figures["stage_image_rejection_db"] = min(
+            db(abs(wanted[k]) / abs(image[k])) for k in range(2))
+        filtered = filtered_figures(wanted, image, transfer)
+    figures.update(filtered)
     return figures
 
 

@@ -127,6 +127,7 @@ def test_polyphase_passes_the_wanted_and_stops_the_image():
     image = np.array([1.0, -1.0j])
     image_leak = image + np.array([0.0, 0.01])
     perfect = filtered_figures(wanted, image_leak, POLYPHASE)
+    assert "image_rejection_db" not in filtered_figures(wanted, None, POLYPHASE)
     assert perfect["if_gain_i_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-9)
     assert perfect["if_iq_phase_error_deg"] == pytest.approx(0.0, abs=1e-9)
     assert perfect["image_rejection_db"] == pytest.approx(20 * math.log10(2.0 / 0.01), abs=1e-6)
@@ -149,6 +150,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "chain_image.dat", 1e-3, IMAGE_FREQUENCY)
     write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
     write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
+    (tmp_path / "run.log").write_text("idd_ma = 14.2\nimage_run = 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -156,6 +158,26 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     # the ideal mixer's Q samples a quarter LO period late, so the image leaks a little
     assert float(printed["image_rejection_db"]) > 40.0
     assert float(printed["if_gain_i_db"]) == pytest.approx(-0.91 + 20 * math.log10(4.0), abs=0.1)
+
+
+def test_a_corner_run_prints_no_image_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
+    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
+    (tmp_path / "run.log").write_text("image_run = 0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "image_rejection_db" not in printed and "if_gain_db" in printed
+
+
+def test_a_sample_without_its_image_data_fails(tmp_path, monkeypatch):
+    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
+    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
+    (tmp_path / "run.log").write_text("image_run = 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert chain.main() == 1
 
 
 def test_main_fails_without_data(tmp_path, monkeypatch):
