@@ -4,7 +4,7 @@ xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 
 xlo0 lo0 lo_phase delay=0
-xlo90 lo90 lo_phase delay={lo_period/4}
+xlo90 lo90 lo_phase delay={lo_period/4} extra={lo_skew90}
 xlo180 lo180 lo_phase delay={lo_period/2}
 xlo270 lo270 lo_phase delay={3*lo_period/4}
 

@@ -476,6 +476,18 @@ A trim search on the band edges cost more than the transient
   op-amps tilt the pass band, and the codes it finds centre the band within 90 kHz of 6
   MHz at every corner.
 
+The filter took the noise figure past 10 dB at two crossings
+  At a gain of 6 with node 1 at 240 kohm, the filter added 0.68 dB at tt and 0.77 to
+  0.90 dB at ss_hot_high and ff_hot_low, where the estimate at the IF outputs read 10.11
+  and 10.15 dB (``noise``, attempt 1). Of the filter's own noise, the first integrators'
+  op-amps gave 22%, the 20 kohm input resistors 27% and the shift resistors of node 1
+  17%. Node 1 now sits at 480 kohm and swings twice as far as the other nodes, which
+  halves its loss and shift resistors' noise and lowers the gain at which its op-amp's
+  noise reaches the input from 1.94 to 1.48 (attempt 2). The estimate reads 9.98 dB at
+  ss_hot_high and 10.004 dB at ff_hot_low, which stays open. A first integrator at twice
+  the current, the next step, was first tried as an ``m=2`` instance, which the kit's
+  resistor models do not take.
+
 Layout
 ------
 

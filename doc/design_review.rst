@@ -383,3 +383,85 @@ the reviewer.
      - none shown
      - None. The deck holds the step to 20 ps, under a twentieth of the LO period.
      - ``startup`` deck.
+
+Review of the channel filter
+----------------------------
+
+The changed plan (the complex filter, its trim, the new ports, and the benches that run
+without it) went to one reviewer who saw only the requirements and that plan. Cases 1 to
+3 were open from the previous turn; the rest are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The LO input requirements were unstated. At sf, 1.62 V, -40 C with high passives
+       the gap is 6.56 ps. Phase 90 late or early by 3 ps takes it to 4.16 and 4.04 ps,
+       60 ps edges to 4.18 ps, 26% duty to 1.58 ps, and 100 ps edges overlap two phases
+       by 0.21 ps.
+     - serious
+     - LO input limits in the datasheet: duty 24.0 to 25.1%, edges at most 36 ps (0 to
+       100%), skew within 0.6 ps, all at once. Under mismatch only 0.4 ps of the gap is
+       left for the LO inputs at that corner, which the datasheet states.
+     - ``make lo-inputs`` (``doc/lo_inputs.txt``): lo and chain at tt, slow and sf_cold,
+       one factor at a time. No run moves two factors at once or adds mismatch.
+   * - The outputs' DC offset was never characterised, and the filter amplifies what
+       reaches it.
+     - moderate
+     - The chain prints the first stage's offset and common mode with the LO running,
+       and the filter's with the LO static. The filter's DC gain from its inputs is about
+       40 dB under its pass band, so its own op-amps set its offset.
+     - Rows ``bb_offset``, ``bb_cm``, ``if_offset`` and ``if_cm`` (chain, 10 samples).
+   * - The RF pin capacitance had no budget. At ff, 1.62 V, 85 C with low passives, 400 fF
+       per pin gives 10.36 dB against the 10 dB row.
+     - serious
+     - 300 fF per pin outside the IP (the 200 fF pad of the testbenches and 100 fF for
+       ESD and package). The estimate reaches 10 dB at 339 fF. At the IF outputs the
+       same corner has no margin left (below).
+     - ``make pad-capacitance`` (``doc/pad_capacitance.txt``), noise and chain at
+       ff_hot_low with 200, 300 and 400 fF. ss_hot_high was not swept.
+   * - By a hand model with single-pole op-amps, the ladder goes unstable below about
+       140 MHz of op-amp bandwidth at code 32, and the stability bench looked only at
+       code 63.
+     - serious
+     - On transistors the least margin is 49.6 degrees at code 63 and higher at code 0
+       (55.9 against 53.1 at tt). The start-up bench now runs at codes 0, 32 and 63 for
+       10 us and prints how far the outputs still move in the last microsecond, which a
+       slowly growing oscillation of the complex poles would show.
+     - ``cf_stability`` (code 63, all 13 corners; code 0 at tt, slow and fast outside
+       CI), ``cf_startup`` at the three codes, every corner.
+   * - AC benches give a finite answer for an unstable filter, and the 220 ns chain run
+       cannot show a pole growing over microseconds.
+     - serious
+     - As above: the 10 us start-up runs at three codes.
+     - ``cf_startup`` rows at every corner.
+   * - The IF outputs compress near -45 dBm of input, 41 dB of gain after the source, and
+       node 2 peaks at 8.8 times the input at 5 MHz. No bench checks the filter's
+       compression.
+     - serious
+     - Not fixed. A filter gain of 1 would cost about 0.7 dB more noise figure, which the
+       worst corners cannot take. The datasheet states the estimate.
+     - Pending ``filter-compression``.
+   * - No gated row judged the IF outputs.
+     - serious
+     - Rows on the IF outputs at every corner: response, gain, noise.
+     - ``cf_*`` rows, ``if_gain``, ``nf_if`` and ``nf_if_range`` (the last pending at
+       ff_hot_low), ``image_rejection_chain``, and the planted fault
+       ``cfilter_cross_phase``. A swapped Q pair was already caught by
+       ``iq_phase_error``, which is worked from the signed phase.
+   * - The production test does not reach the filter (the 100 kHz tone is 51 dB down at
+       the IF outputs), and nothing says how a tester sets the trim code.
+     - moderate
+     - Not built. The same flank comparison can run on a tester with a held phase and a
+       tone at the two flank frequencies.
+     - Pending ``filter-trim-test``.
+   * - The flank frequencies 4.45 and 7.65 MHz average to 6.05 MHz, so by the ideal
+       response the search centres 50 kHz high.
+     - minor
+     - Kept: on transistors a symmetric pair centred 40 kHz low, and the op-amps tilt
+       the pass band. The trimmed centre is within 80 kHz of 6 MHz at every corner.
+     - ``cf_centre`` at every corner.
