@@ -3,7 +3,7 @@
 CONFIG := signoff/rxfe.toml
 PYTHON ?= python3
 
-.PHONY: all chain test pytest signoff setup lock crossings figures linearity test-limits layout FORCE
+.PHONY: all chain test pytest signoff setup lock crossings figures linearity linearity-model test-limits layout FORCE
 
 all: chain
 
@@ -85,6 +85,11 @@ linearity: setup layout
 	$(MAKE) -j 4 $(LINEARITY_RUNS:%=build/linearity/%.txt) $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
 	$(PYTHON) -m rxfe.linearity record --corners $(LINEARITY_CORNERS) --levels $(LINEARITY_LEVELS) \
 	  --output doc/linearity.txt
+
+# the model's runs of make linearity alone, which renew the record's out-of-band section
+linearity-model: setup layout
+	$(MAKE) -j 2 $(LINEARITY_CORNERS:%=build/linearity/model-%.txt)
+	$(PYTHON) -m rxfe.linearity out-of-band --corners $(LINEARITY_CORNERS) --output doc/linearity.txt
 
 # test-mode gain at the tester's condition and RF gain at the crossings, per process part, outside CI
 TEST_PARTS := tt ss_high ff_low sf_high sf_low fs_high fs_low

@@ -5,7 +5,7 @@ module model_tb #(parameter bit LINEAR = 0);
 
   localparam real PI = 3.14159265358979;
 
-  real rf_i, rf_q, test_emf, out_i, out_q, atest;
+  real rf_i, rf_q, test_emf, out_i, out_q, if_i, if_q, atest;
   logic atest_on;
   int illegal_states;
 
@@ -18,7 +18,7 @@ module model_tb #(parameter bit LINEAR = 0);
     .tm(1'b0), .hold0(1'b0), .hold90(1'b0), .hold180(1'b0), .hold270(1'b0),
     .lo_static0(1'b0), .lo_static90(1'b0), .lo_static180(1'b0), .lo_static270(1'b0),
     .sel0(1'b0), .sel1(1'b0),
-    .out_i(out_i), .out_q(out_q), .atest(atest), .atest_on(atest_on),
+    .out_i(out_i), .out_q(out_q), .if_i(if_i), .if_q(if_q), .atest(atest), .atest_on(atest_on),
     .illegal_states(illegal_states)
   );
 
@@ -32,11 +32,11 @@ module model_tb #(parameter bit LINEAR = 0);
     if (!$value$plusargs("window=%f", window_ns)) window_ns = 500.0;
     fd = $fopen(output_file, "w");
     if (fd == 0) $fatal(1, "model_tb: cannot write %s", output_file);
-    $fdisplay(fd, "time out_i out_q");
+    $fdisplay(fd, "time out_i out_q if_i if_q");
 
     #(settle_ns + 0.0625);
     while ($realtime <= settle_ns + window_ns + 0.25) begin
-      $fdisplay(fd, "%.6e %.9e %.9e", $realtime * 1.0e-9, out_i, out_q);
+      $fdisplay(fd, "%.6e %.9e %.9e %.9e %.9e", $realtime * 1.0e-9, out_i, out_q, if_i, if_q);
       #(0.25);
     end
     if (illegal_states != 0) $fatal(1, "model_tb: %0d illegal states", illegal_states);

@@ -527,6 +527,18 @@ The model first left out the switches
   intercept is 1.09, 4.66 and 6.43 V at slow, tt and fast, and the model gives
   -14.31 and -7.69 dBm at slow and tt against the chain's -14.81 and -8.31 dBm.
 
+The channel filter's fit in the model
+  The model takes the trimmed filter as three complex poles, a complex gain and a
+  small direct term, fitted on the log of its response from -20 to +20 MHz
+  (``benches/model_cfilter.sp``). Fitted with every point weighted alike, the fit was
+  0.98 dB off in the pass band at tt, because the transistor filter peaks about 1.8 dB
+  above its centre gain near 7.1 MHz, more than the 1 dB design ripple, and three poles
+  follow that only in part. The -3 dB band is now weighted ten times, which gives
+  0.10 dB in the pass band and 0.48 dB at worst at the blocker offsets (+16 MHz) at tt,
+  inside the 0.2 and 1 dB that the extraction holds the fit to. The direct term is
+  about 83 dB below the centre gain, but without it the same weighted fit is 0.35 dB
+  off in the pass band.
+
 Time step of the LNA two-tone
   With a 10 ps step the LNA's product at 2.46 GHz read 15% below its value at 4 ps,
   which moved that side's intercept by 8% (model_lna_ip3, tt). At 5 ps the products

@@ -5,9 +5,10 @@ import math
 import sys
 from pathlib import Path
 
+from model import channel_filter
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, fill_deck, noise_factor,
-                        parse_values, run_ngspice, signoff_environment, switch_instances)
+from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, fill_deck, filter_trim,
+                        noise_factor, parse_values, run_ngspice, signoff_environment, switch_instances)
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
@@ -18,7 +19,7 @@ PARAMETERS = (
     "tm_gain0", "tm_phase0_deg", "tm_gain90", "tm_phase90_deg",
     "tm_gain180", "tm_phase180_deg", "tm_gain270", "tm_phase270_deg",
     "atest_bias_v", "atest_cm_v", "idd_ma",
-)
+) + channel_filter.PARAMETERS
 
 # the linear model reads neither intercepts nor the noise figure
 LINEAR_PARAMETERS = tuple(name for name in PARAMETERS
@@ -259,6 +260,23 @@ def test_mode(folder, header, netlist):
     return params
 
 
+def cfilter(folder, header, netlist, figures=None):
+    """The trimmed channel filter's fit, from its own trim search and a sweep at that code."""
+    code, _ = filter_trim(folder, header, netlist)
+    run_ngspice(fill_deck(BENCHES / "model_cfilter.sp", header, netlist, {"ftune": code}), folder,
+                "model_cfilter")
+    frequency, values = channel_filter.quadrature_response(
+        channel_filter.read_sweep(Path(folder) / "model_cfilter_positive.dat"),
+        channel_filter.read_sweep(Path(folder) / "model_cfilter_negative.dat"))
+    fit = channel_filter.fit_filter(frequency, values)
+    band, spots = channel_filter.check_fit(fit, frequency, values)
+    if figures is not None:
+        figures["cf_trim_code"] = code
+        figures["cf_fit_band_db"] = band
+        figures["cf_fit_spot_db"] = max(abs(error) for error in spots.values())
+    return channel_filter.as_params(fit)
+
+
 def noise_figure(folder, header, netlist, conversion_gain):
     """The noise estimate of rxfe.noise, through the gain composed from the blocks."""
     values = run_deck(folder, header, netlist, "noise")
@@ -307,6 +325,7 @@ def extract_linear(folder, header, netlist):
     """The small-signal parameters that the linear model reads, as for a mismatch sample."""
     params = extract_iq(folder, header, netlist)
     params.update(test_mode(folder, header, netlist))
+    params.update(cfilter(folder, header, netlist))
     missing = [name for name in LINEAR_PARAMETERS if name not in params]
     if missing:
         raise MeasurementError(f"no {', '.join(missing)}")
@@ -319,6 +338,7 @@ def extract(folder, header, netlist, figures=None):
     params.update(mixer_linearity(folder, header, netlist, zout_of(params)))
     params.update(baseband(folder, header, netlist))
     params.update(test_mode(folder, header, netlist))
+    params.update(cfilter(folder, header, netlist, figures))
 
     params["lna_iip3_v"], lna_figures = lna_linearity(folder, header, netlist)
     params["bb_oip3_v"], bb_figures = baseband_linearity(folder, header, netlist)

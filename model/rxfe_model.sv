@@ -4,24 +4,29 @@
 // envelope passes the LNA (gain and a third-order term on the envelope), the 25% mixer (the
 // switches' third-order term on the envelope, then each path's own complex conversion, so I/Q
 // imbalance is a parameter) and the baseband stage (gain, one pole and a third-order term on each
-// real output), with an input-referred noise source set by the noise figure. In test mode the
+// real output), with an input-referred noise source set by the noise figure. The channel filter
+// takes the stage's outputs as one complex signal, I - jQ so that the wanted channel sits at
+// +6 MHz, through three complex poles fitted to the transistor filter. In test mode the
 // held phase passes the tester's low-frequency tone to its own path, and so does a phase whose
 // LO pin is held high with tm low. The mux gives the LNA's bias and output common mode. One
 // parameter file a corner. LINEAR drops the third-order terms, and with NOISE off as well only
-// the small-signal parameters are read. RECEIVE off reads only the test path's parameters.
+// the small-signal parameters are read. RECEIVE off reads only the test path's parameters, and
+// RECEIVE or FILTER off leaves the filter's outputs at zero.
 module rxfe_model #(
   parameter string PARAMS = "model_params.txt",
   parameter real   STEP   = 1.0,
   parameter int    SEED   = 1,
   parameter bit    NOISE  = 1,
   parameter bit    LINEAR = 0,
-  parameter bit    RECEIVE = 1
+  parameter bit    RECEIVE = 1,
+  parameter bit    FILTER = 1
 ) (
   input  real  rf_i, rf_q,
   input  real  test_emf,
   input  logic tm, hold0, hold90, hold180, hold270, sel0, sel1,
   input  logic lo_static0, lo_static90, lo_static180, lo_static270,
   output real  out_i, out_q,
+  output real  if_i, if_q,
   output real  atest,
   output logic atest_on,
   output int   illegal_states
@@ -40,12 +45,16 @@ module rxfe_model #(
   real nf_db;
   real tm_gain[4];
   real atest_bias, atest_cm;
+  real filter_pole_re[3], filter_pole_im[3];
+  real filter_gain_re, filter_gain_im, filter_direct_re, filter_direct_im;
 
   // state
   real pole_i, pole_q;
   real alpha_i, alpha_q;
   real noise_sigma;
   int  seed;
+  real filter_a_re[3], filter_a_im[3], filter_b_re[3], filter_b_im[3];
+  real filter_re[3], filter_im[3];
 
   string path;
 
@@ -92,6 +101,44 @@ module rxfe_model #(
     return value - (4.0 / 3.0) * value * value * value / (intercept * intercept);
   endfunction
 
+  // complex products and quotients on (re, im) pairs
+  task automatic complex_multiply(input real a_re, a_im, b_re, b_im, output real re, im);
+    re = a_re * b_re - a_im * b_im;
+    im = a_re * b_im + a_im * b_re;
+  endtask
+
+  task automatic complex_divide(input real a_re, a_im, b_re, b_im, output real re, im);
+    real norm;
+    norm = b_re * b_re + b_im * b_im;
+    if (norm == 0.0) $fatal(1, "rxfe_model: two channel-filter poles coincide");
+    re = (a_re * b_re + a_im * b_im) / norm;
+    im = (a_im * b_re - a_re * b_im) / norm;
+  endtask
+
+  // Partial fractions of gain / prod(s - p), each section discretised exactly for an
+  // input held over one step: x <- a x + b u, a = exp(2 pi p T), b = r (a - 1) / p.
+  task automatic filter_sections();
+    real step_s, re, im, residue_re, residue_im, decay, b_re, b_im;
+    step_s = STEP * 1.0e-9;
+    for (int k = 0; k < 3; k++) begin
+      residue_re = filter_gain_re;
+      residue_im = filter_gain_im;
+      for (int j = 0; j < 3; j++)
+        if (j != k)
+          complex_divide(residue_re, residue_im, filter_pole_re[k] - filter_pole_re[j],
+                         filter_pole_im[k] - filter_pole_im[j], residue_re, residue_im);
+      decay = $exp(2.0 * PI * filter_pole_re[k] * step_s);
+      filter_a_re[k] = decay * $cos(2.0 * PI * filter_pole_im[k] * step_s);
+      filter_a_im[k] = decay * $sin(2.0 * PI * filter_pole_im[k] * step_s);
+      complex_divide(filter_a_re[k] - 1.0, filter_a_im[k], filter_pole_re[k], filter_pole_im[k], re, im);
+      complex_multiply(residue_re, residue_im, re, im, b_re, b_im);
+      filter_b_re[k] = b_re;
+      filter_b_im[k] = b_im;
+      filter_re[k] = 0.0;
+      filter_im[k] = 0.0;
+    end
+  endtask
+
   function automatic real gaussian();
     return $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
@@ -113,6 +160,17 @@ module rxfe_model #(
       bb_pole_i   = lookup("bb_pole_i_hz");
       bb_gain_q   = lookup("bb_gain_q");
       bb_pole_q   = lookup("bb_pole_q_hz");
+    end
+    if (RECEIVE && FILTER) begin
+      for (int k = 0; k < 3; k++) begin
+        filter_pole_re[k] = lookup($sformatf("cf_pole%0d_re_hz", k + 1));
+        filter_pole_im[k] = lookup($sformatf("cf_pole%0d_im_hz", k + 1));
+      end
+      filter_gain_re   = lookup("cf_gain_re");
+      filter_gain_im   = lookup("cf_gain_im");
+      filter_direct_re = lookup("cf_direct_re");
+      filter_direct_im = lookup("cf_direct_im");
+      filter_sections();
     end
     if (RECEIVE && !LINEAR) begin
       lna_iip3 = lookup("lna_iip3_v");
@@ -141,13 +199,15 @@ module rxfe_model #(
     pole_q = 0.0;
     out_i = 0.0;
     out_q = 0.0;
+    if_i = 0.0;
+    if_q = 0.0;
     atest = 0.0;
     atest_on = 1'b0;
     illegal_states = 0;
   end
 
   always #(STEP) begin : sample
-    real x_re, x_im, scale, y_re, y_im, mix_i, mix_q, tone;
+    real x_re, x_im, scale, y_re, y_im, mix_i, mix_q, tone, sum_re, sum_im, re, im;
     logic [3:0] holds, statics, phases;
     int on;
 
@@ -216,6 +276,24 @@ module rxfe_model #(
       pole_q = pole_q + alpha_q * (bb_gain_q * mix_q - pole_q);
       out_i = LINEAR ? pole_i : cubic(pole_i, bb_oip3);
       out_q = LINEAR ? pole_q : cubic(pole_q, bb_oip3);
+    end
+
+    // channel filter on I - jQ, out to I = Re and Q = -Im
+    if (RECEIVE && FILTER) begin
+      sum_re = filter_direct_re * out_i + filter_direct_im * out_q;
+      sum_im = filter_direct_im * out_i - filter_direct_re * out_q;
+      for (int k = 0; k < 3; k++) begin
+        re = filter_a_re[k] * filter_re[k] - filter_a_im[k] * filter_im[k]
+             + filter_b_re[k] * out_i + filter_b_im[k] * out_q;
+        im = filter_a_re[k] * filter_im[k] + filter_a_im[k] * filter_re[k]
+             + filter_b_im[k] * out_i - filter_b_re[k] * out_q;
+        filter_re[k] = re;
+        filter_im[k] = im;
+        sum_re = sum_re + re;
+        sum_im = sum_im + im;
+      end
+      if_i = sum_re;
+      if_q = -sum_im;
     end
   end
 

@@ -1,4 +1,4 @@
-"""Benches of the real-number model: in-band IIP3, agreement with the transistors, image rejection."""
+"""Benches of the real-number model: IIP3, agreement with the transistors, the filter's figures, image rejection."""
 
 import math
 import subprocess
@@ -21,6 +21,16 @@ WINDOW = 500e-9
 SMALL_SIGNAL = 2e-3
 TWO_TONE = 5e-3
 TONES = (8e6, 10e6)
+
+# The filter's slowest pole decays in about 0.6 us, so IF runs settle 6 us before a
+# 1 us window, which holds whole cycles of every offset below.
+IF_SETTLE = 6e-6
+IF_WINDOW = 1e-6
+IF_OUTPUTS = ("if_i", "if_q")
+IMAGE = -IF_FREQUENCY
+BLOCKERS = {"if_adjacent_low_db": 1e6, "if_adjacent_high_db": 11e6,
+            "if_alternate_low_db": -4e6, "if_alternate_high_db": 16e6}
+OUT_OF_BAND_TONES = (11e6, 16e6)
 
 
 def intercept_dbm(tone_emf, im3_emf):
@@ -47,11 +57,13 @@ def compile_model(folder, linear=False):
     return compile_sources(binary, SOURCES, [f"-Pmodel_tb.LINEAR={int(linear)}"])
 
 
-def run_model(binary, params, folder, name, amplitude, first, second=None):
+def run_model(binary, params, folder, name, amplitude, first, second=None, settle=None, window=WINDOW):
     """Outputs of one model run with one or two envelope tones of equal EMF."""
     output = Path(folder) / f"{name}.dat"
     command = ["vvp", "-n", str(binary), f"+rxfe_params={params}", f"+out={output}",
-               f"+amplitude={amplitude:.9g}", f"+first={first:.9g}", f"+window={WINDOW * 1e9:.6g}"]
+               f"+amplitude={amplitude:.9g}", f"+first={first:.9g}", f"+window={window * 1e9:.6g}"]
+    if settle is not None:
+        command.append(f"+settle={settle * 1e9:.6g}")
     if second is not None:
         command.append(f"+second={second:.9g}")
     result = subprocess.run(command, capture_output=True, text=True)
@@ -61,10 +73,59 @@ def run_model(binary, params, folder, name, amplitude, first, second=None):
     return read_wrdata(output)
 
 
-def phasors(data, frequency):
+def phasors(data, frequency, names=("out_i", "out_q"), window=WINDOW):
     time = data["time"]
     start = time[0]
-    return tuple(fourier(time, data[name], frequency, start, start + WINDOW) for name in ("out_i", "out_q"))
+    return tuple(fourier(time, data[name], frequency, start, start + window) for name in names)
+
+
+def run_if(binary, params, folder, name, amplitude, first, second=None):
+    """One model run read at the filter's outputs."""
+    return run_model(binary, params, folder, name, amplitude, first, second, settle=IF_SETTLE, window=IF_WINDOW)
+
+
+def if_phasors(data, frequency):
+    """Phasors of the IF outputs at a signed envelope frequency, which lands at its magnitude."""
+    return phasors(data, abs(frequency), IF_OUTPUTS, IF_WINDOW)
+
+
+def if_gains(binary, params, folder, frequency, name):
+    """Gain of both IF outputs from the EMF for an envelope tone at frequency."""
+    data = run_if(binary, params, folder, name, SMALL_SIGNAL, frequency)
+    return [abs(phasor) / SMALL_SIGNAL for phasor in if_phasors(data, frequency)]
+
+
+def blocker_attenuations(binary, params, folder, wanted):
+    """Each blocker's gain against the wanted channel's at the IF outputs, the lesser of I and Q, in dB."""
+    if min(wanted) == 0.0:
+        raise MeasurementError("no IF output for the wanted channel")
+    figures = {}
+    for name, offset in BLOCKERS.items():
+        gains = if_gains(binary, params, folder, offset, f"blocker_{offset / 1e6:+.0f}mhz")
+        if min(gains) == 0.0:
+            raise MeasurementError(f"no IF output for a blocker at {offset / 1e6:+.0f} MHz")
+        figures[name] = min(db(w / g) for w, g in zip(wanted, gains))
+    return figures
+
+
+def out_of_band_iip3(binary, params, folder, wanted):
+    """Tones at +11 and +16 MHz, whose 2 f1 - f2 falls on the channel; the worse of the IF outputs."""
+    if min(wanted) == 0.0:
+        raise MeasurementError("no IF output for the wanted channel")
+    data = run_if(binary, params, folder, "two_tone_out_of_band", TWO_TONE, *OUT_OF_BAND_TONES)
+    products = if_phasors(data, 2 * OUT_OF_BAND_TONES[0] - OUT_OF_BAND_TONES[1])
+    return min(intercept_dbm(TWO_TONE, abs(product) / gain) for product, gain in zip(products, wanted))
+
+
+def if_image_rejection(binary, params, folder):
+    """The wanted channel against its image at each IF output, separate tones, the lesser of I and Q."""
+    wanted = if_gains(binary, params, folder, IF_FREQUENCY, "if_wanted")
+    image = if_gains(binary, params, folder, IMAGE, "if_image")
+    if min(wanted) == 0.0:
+        raise MeasurementError("no IF output for the wanted channel")
+    if min(image) == 0.0:
+        return math.inf
+    return min(db(w / i) for w, i in zip(wanted, image))
 
 
 def model_gains(binary, params, folder):
@@ -106,6 +167,9 @@ def bench_model():
     binary = compile_model(folder)
     gains = model_gains(binary, params, folder)
     iip3 = model_iip3(binary, params, folder, gains)
+    wanted = if_gains(binary, params, folder, IF_FREQUENCY, "if_single_tone")
+    blockers = blocker_attenuations(binary, params, folder, wanted)
+    out_of_band = out_of_band_iip3(binary, params, folder, wanted)
     chain = chain_gain(folder, header, netlist)
     model_db = [db(gain) for gain in gains]
     chain_db = [chain["gain_i_db"], chain["gain_q_db"]]
@@ -117,6 +181,10 @@ def bench_model():
         "model_gain_q_db": model_db[1],
         "chain_gain_i_db": chain_db[0],
         "chain_gain_q_db": chain_db[1],
+        "if_gain_db": db(wanted[0]),
+        "if_gain_q_db": db(wanted[1]),
+        **blockers,
+        "oob_iip3_dbm": out_of_band,
     }
 
 
@@ -134,6 +202,7 @@ def bench_model_irr():
         "irr_db": image_rejection(out_i, out_q),
         "iq_gain_error_db": abs(db(abs(out_q) / abs(out_i))),
         "iq_phase_error_deg": abs(abs(math.degrees(np.angle(out_q / out_i))) - 90.0),
+        "if_image_rejection_db": if_image_rejection(binary, params, folder),
     }
 
 

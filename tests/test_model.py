@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rxfe import model
@@ -163,3 +164,85 @@ def test_step_readings_fail_on_garbled_log():
                 good.replace("illegal_states = 0", "illegal_states = 2")):
         with pytest.raises(MeasurementError):
             model.step_readings(bad)
+
+
+# channel filter at the IF outputs
+
+def filter_gain(frequency):
+    from model.channel_filter import from_params, response
+    from model.extract import read_params
+    fit = from_params(read_params(KNOWN, ()))
+    return abs(response(fit, [frequency])[0])
+
+
+@pytest.mark.parametrize("frequency", [IF_FREQUENCY, model.IMAGE, 1e6, -4e6, 16e6])
+def test_if_gain_is_the_stage_through_the_filter(binary, tmp_path, frequency):
+    gains = model.if_gains(binary, KNOWN, tmp_path, frequency, "if_tone")
+    for gain in gains:
+        assert db(gain) == pytest.approx(db(20 * filter_gain(frequency)), abs=0.02)
+
+
+def test_if_outputs_keep_q_leading(binary, tmp_path):
+    data = model.run_if(binary, KNOWN, tmp_path, "if_tone", 2e-3, IF_FREQUENCY)
+    out_i, out_q = model.phasors(data, IF_FREQUENCY)
+    if_i, if_q = model.if_phasors(data, IF_FREQUENCY)
+    assert math.degrees(np.angle(if_q / if_i)) == pytest.approx(90.0, abs=0.1)
+    assert abs(out_i) == pytest.approx(20 * 2e-3, rel=1e-3)
+
+
+def test_blocker_attenuations(binary, tmp_path):
+    wanted = model.if_gains(binary, KNOWN, tmp_path, IF_FREQUENCY, "if_tone")
+    figures = model.blocker_attenuations(binary, KNOWN, tmp_path, wanted)
+    for name, offset in model.BLOCKERS.items():
+        assert figures[name] == pytest.approx(db(filter_gain(IF_FREQUENCY) / filter_gain(offset)), abs=0.05)
+
+
+def test_unbalanced_stage_leaks_blockers_past_the_filter(binary, tmp_path):
+    params = params_with(tmp_path, mix_gain_q=0.25)
+    wanted = model.if_gains(binary, params, tmp_path, IF_FREQUENCY, "if_tone")
+    figures = model.blocker_attenuations(binary, params, tmp_path, wanted)
+    # an unbalanced stage leaks the image of each blocker, which lowers the attenuation
+    assert figures["if_alternate_low_db"] < db(filter_gain(IF_FREQUENCY) / filter_gain(-4e6)) - 1.0
+
+
+def test_out_of_band_iip3_of_the_lna(binary, tmp_path):
+    # the filter is linear, so the LNA's intercept holds out of band too
+    wanted = model.if_gains(binary, KNOWN, tmp_path, IF_FREQUENCY, "if_tone")
+    assert model.out_of_band_iip3(binary, KNOWN, tmp_path, wanted) == pytest.approx(-16.02, abs=0.1)
+
+
+def test_out_of_band_iip3_of_the_baseband(binary, tmp_path):
+    # 1 V at the stage's output is 50 mV of EMF, as in band
+    params = params_with(tmp_path, lna_iip3_v=1e6, bb_oip3_v=1.0)
+    wanted = model.if_gains(binary, params, tmp_path, IF_FREQUENCY, "if_tone")
+    assert model.out_of_band_iip3(binary, params, tmp_path, wanted) == pytest.approx(
+        model.available_power_dbm(0.05), abs=0.1)
+
+
+def test_if_image_rejection_is_the_filter_for_a_balanced_stage(tmp_path):
+    binary = model.compile_model(tmp_path, linear=True)
+    expected = db(filter_gain(IF_FREQUENCY) / filter_gain(model.IMAGE))
+    assert model.if_image_rejection(binary, KNOWN, tmp_path) == pytest.approx(expected, abs=0.05)
+
+
+def test_if_image_rejection_falls_with_a_gain_error(tmp_path):
+    binary = model.compile_model(tmp_path, linear=True)
+    params = params_with(tmp_path, mix_gain_q=0.5 * 10 ** (1 / 20))
+    balanced = db(filter_gain(IF_FREQUENCY) / filter_gain(model.IMAGE))
+    # 1 dB of gain error leaks the image at -24.8 dB into the pass band
+    assert model.if_image_rejection(binary, params, tmp_path) < 26.0 < balanced
+
+
+def test_missing_filter_parameter_fails(binary, tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("".join(line + "\n" for line in KNOWN.read_text().splitlines()
+                              if not line.startswith("cf_pole2_im_hz")))
+    with pytest.raises(MeasurementError):
+        model.model_gains(binary, params, tmp_path)
+
+
+def test_no_wanted_output_fails(binary, tmp_path):
+    with pytest.raises(MeasurementError, match="wanted channel"):
+        model.blocker_attenuations(binary, KNOWN, tmp_path, [0.0, 1.0])
+    with pytest.raises(MeasurementError, match="wanted channel"):
+        model.out_of_band_iip3(binary, KNOWN, tmp_path, [1.0, 0.0])

@@ -55,7 +55,9 @@ module test_seq_tb;
     .lo_static270(lo_static270), .sel0(sel0), .sel1(sel1), .step(step)
   );
 
-  rxfe_model #(.PARAMS(`PARAMS_FILE), .STEP(1.0), .SEED(1), .NOISE(0)) model (
+  // The sequencer reads only the first stage, so the filter is left out to keep the
+  // bench's run time.
+  rxfe_model #(.PARAMS(`PARAMS_FILE), .STEP(1.0), .SEED(1), .NOISE(0), .FILTER(0)) model (
     .rf_i(rf_i), .rf_q(rf_q), .test_emf(test_emf),
     .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
     .lo_static0(lo_static0), .lo_static90(lo_static90), .lo_static180(lo_static180),
