@@ -201,6 +201,13 @@ of the product at the hold nodes, which pointed at the switches. The LNA at 55 u
 gives them more overdrive, and the record now puts most of the product after the hold
 nodes at both corners.
 
+The model bench also drives two blockers at +11 and +16 MHz (2.455 and 2.460 GHz),
+whose product falls on the channel, and reads it at the filter's outputs. The model
+gives an out-of-band IIP3 of -7.93 dBm at tt and -11.93 dBm at slow, within 0.25 dB of
+its in-band figure, because the fitted filter is linear and the product arises ahead
+of it. `make linearity-model` reruns only the two model runs and rewrites the record's
+out-of-band section, leaving the chain runs as last recorded.
+
 ## Layout of the repository
 
 | Folder | Contents |
