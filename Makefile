@@ -53,6 +53,8 @@ crossings: setup
 figures: setup
 	signoff sim benches/figures.toml waveforms --corner tt --samples 0
 	PYTHONPATH=. $(PYTHON) doc/figures/plot_waveforms.py build/signoff/figures.sim.waveforms/spec/waveforms/tt/waveforms.dat
+	signoff sim benches/figures.toml cfilter_curve --corner tt --samples 0
+	PYTHONPATH=. $(PYTHON) doc/figures/plot_cfilter.py build/signoff/figures.sim.cfilter_curve/spec/cfilter_curve/tt
 
 # two-tone test of the transistor chain, outside CI
 LINEARITY_CORNERS := tt slow

@@ -6,7 +6,8 @@ differential output of an off-chip balun and delivers quadrature outputs at a 6 
 low IF, with at least 22 dB of voltage conversion gain from the source EMF. An
 inductorless, unmatched common-source LNA drives one shared node into a voltage-mode
 passive mixer with 25% duty-cycle LO phases, and each path has an active-RC baseband
-stage. A test mode lets a tester with no RF source measure the gain of every LO phase
+stage, followed by a complex channel filter centred on the wanted channel at +6 MHz.
+A test mode lets a tester with no RF source measure the gain of every LO phase
 with a 100 kHz tone, and an analog mux brings out the LNA bias and output common mode.
 
 Block diagram
@@ -18,15 +19,19 @@ Block diagram
                 |                      |                          |
               bias ---------------- lo_predriver x4 <-------------+
                 |                      |
-    rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin
-                |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn
-                +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest
+    rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin --+
+                |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn --+
+                +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest                         |
+                                                      ftune0..5 --> cfilter (I, Q) <------+
+                                                                       |
+                                                                       +--> ifip ifin ifqp ifqn
 
     strobe, clk, rst_n --> test_seq --> tm, hold0..hold270, lo_static0..lo_static270,
                                         sel0, sel1, step[3:0]
 
 The LNA, the eight switches and the four final LO drivers are drawn as one core
-(rxcore, 70 by 82 um). The other blocks are schematics with estimated wire loads, and
+(rxcore, 70 by 82 um). The other blocks, the channel filter among them, are schematics
+with estimated wire loads, and
 the test sequencer is a synthesised sky130hd block.
 
 Ports
@@ -61,7 +66,13 @@ Ports
      - Analog mux output, high impedance when off
    * - outip, outin, outqp, outqn
      - out
-     - I and Q outputs, common mode at 0.35 vdd, for a next stage of 20 kohm to a virtual ground at that level and 0.5 pF per output
+     - First-stage I and Q outputs, common mode at 0.35 vdd, loaded on chip by the channel filter's 20 kohm inputs. They carry the production test, and may take a probe of 0.5 pF per output
+   * - ifip, ifin, ifqp, ifqn
+     - out
+     - IF outputs, the channel filter's, common mode at 0.35 vdd, for an ADC input of 1 pF per output and 40 kohm or more to its common mode
+   * - ftune0 to ftune5
+     - in
+     - Channel filter trim code, static CMOS, ftune5 the most significant bit. Each step adds 1.41% of nominal to every integrating capacitor, from 0.53 (code 0) to 1.42 (code 63)
    * - clk, rst_n, strobe
      - in
      - Test sequencer clock (20 MHz), reset (active low) and tester strobe
@@ -106,6 +117,44 @@ Operating conditions
      -
      - 20
      -
+
+LO inputs
+~~~~~~~~~
+
+The LO gap between phases at the switch gates is the design's smallest margin, and it
+is least on sf transistors at 1.62 V and -40 C with high passives (6.56 ps nominal,
+5.40 ps worst of ten mismatch samples, against 5 ps). The LO source must keep all of
+the following at once. They hold the gap above 5 ps before mismatch (``make
+lo-inputs``, one factor moved at a time at tt, slow and sf_cold, record
+``doc/lo_inputs.txt``). Under mismatch only about 0.4 ps of the gap is left at that
+corner, so the LO source should be held well inside them. Skew was swept on phase 90
+only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO input
+     - Min
+     - Max
+   * - Duty cycle at half swing (%)
+     - 24.0
+     - 25.1
+   * - Edge time, 0 to 100% (ps)
+     -
+     - 36
+   * - Skew of one phase against the other three (ps)
+     - -0.6
+     - 0.6
+
+RF pins
+~~~~~~~
+
+The testbenches carry 200 fF per RF pin for the pad. The IP allows 300 fF per pin in
+all outside it, so 100 fF for ESD, package and board. At ff, 1.62 V, 85 C with low
+passives the first-stage noise estimate reads 9.22 dB at 200 fF, 9.78 dB at 300 fF and
+10.36 dB at 400 fF, and reaches 10 dB at 339 fF (``make pad-capacitance``, record
+``doc/pad_capacitance.txt``). Note that at the IF outputs that corner has no margin
+left at 200 fF (below).
 
 Electrical characteristics
 --------------------------
@@ -332,6 +381,75 @@ switches set the intercept, because their overdrive is least there.
 
 The drawn core, with the LNA pair and its neutralising capacitors at the bottom, the
 eight switches in a common-centroid array, and the four final LO drivers around it.
+
+Channel filter
+--------------
+
+The channel filter takes the first stage's I and Q outputs and passes the wanted
+channel at +6 MHz, where Q leads I by a quarter cycle, while it stops the image at
+-6 MHz and the neighbouring IEEE 802.15.4 channels. It is a third-order 1 dB Chebyshev
+low-pass with its ripple edge at 1.6 MHz, built as a three-integrator leapfrog ladder
+in each path, and every integrator's pole is shifted to +6 MHz by resistors from the
+other path. Six op-amps, the baseband op-amp's design at a quarter of its current, draw
+0.7 to 1.7 mA together. The inputs are 20 kohm to a virtual ground at vcm, the load
+that the first stage was designed for, and the pass-band gain is about 15 dB.
+
+The filter's frequencies move with the product of the resistors and capacitors, which
+spans about 0.75 to 1.31 of typical over the corners, so each integrating capacitor
+has a 6-bit bank set by ``ftune``. The trim code must be found once for each part.
+The benches search for the code whose response stands equally high at 4.45 and
+7.65 MHz, on the flanks of the pass band, under quadrature drive, and the codes found
+run from 10 to 60 over the thirteen corners (29 at tt). No tester procedure for the
+search exists yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter figure, trimmed, 13 corners
+     - Limit
+     - Worst
+     - Typ (tt)
+   * - Centre of the -3 dB band (MHz)
+     - 5.5 to 6.5
+     - 5.92
+     - 5.96
+   * - Lower and upper -3 dB edge (MHz)
+     - at most 4.5, at least 7.5
+     - 4.38, 7.66
+     - 4.24, 7.69
+   * - Attenuation at +1 and +11 MHz, adjacent channels (dB)
+     - at least 30
+     - 33.5
+     - 34.2, 35.8
+   * - Attenuation at -4 and +16 MHz, alternate channels (dB)
+     - at least 45
+     - 52.2
+     - 53.2, 53.7
+   * - Attenuation at -6 MHz, the image (dB)
+     - at least 50
+     - 57.1
+     - 58.0
+   * - Least phase margin, differential and common-mode loops (degrees)
+     - at least 45
+     - 49.6, 60.4
+     - 52.8, 99.0
+   * - Output common mode after start-up, against vcm (mV)
+     - at most 50
+     - 18.6
+     - 4.6
+
+The pass band is not flat. The op-amps' phase lag raises its upper ripple peak, and
+the response stands about 3 dB over the +6 MHz gain near 7.2 MHz at tt.
+
+.. image:: figures/cfilter_response.png
+
+The trimmed filter's response at tt over positive and negative IF, each point against
+the gain at +6 MHz (``make figures``).
+
+The filter adds noise. At tt the estimate at the IF outputs reads 0.68 dB over the
+first stage's, and at ff, 1.62 V, 85 C with low passives it reads 10.004 dB against
+10 dB, which stands open. By estimate the IF outputs clip near -45 dBm of input in the
+pass band, because 41 dB of gain lie before them; no bench measures this yet.
 
 The real-number model
 ---------------------

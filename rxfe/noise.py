@@ -222,18 +222,24 @@ def signoff_environment():
         raise MeasurementError(f"{error.args[0]} is not set") from None
 
 
+def printed_once(log, name, bench):
+    """A finite figure that a bench's log prints exactly once as 'name = value'."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"{bench}: {name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"{bench}: unreadable {name} {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{bench}: {name} is not finite")
+    return value
+
+
 def filter_trim(folder, header, netlist, parameters=()):
     """The filter bench's trim code and its gain at +6 MHz under quadrature drive."""
     log = run_ngspice(fill_deck(BENCHES / "cfilter.sp", header, netlist, parameters), folder, "cfilter")
-    figures = {}
-    for name in ("trim_code", "gain_db"):
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"cfilter: {name} printed {len(found)} times")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"cfilter: unreadable {name} {found[0]!r}") from None
+    figures = {name: printed_once(log, name, "cfilter") for name in ("trim_code", "gain_db")}
     code = figures["trim_code"]
     if code != int(code) or not 0 <= code <= 63:
         raise MeasurementError(f"cfilter: trim code {code} out of range")
@@ -273,18 +279,7 @@ PHASE_PATHS = {0: "i", 90: "q", 180: "i", 270: "q"}
 
 def held_gains(log):
     """The four held 100 kHz gains of a testmode run, each printed once."""
-    gains = {}
-    for phase in PHASE_PATHS:
-        found = re.findall(rf"^gain{phase}_db = (\S+)\s*$", log, re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"testmode: gain{phase}_db printed {len(found)} times")
-        try:
-            gains[phase] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"testmode: unreadable gain{phase}_db {found[0]!r}") from None
-        if not math.isfinite(gains[phase]):
-            raise MeasurementError(f"testmode: gain{phase}_db is not finite")
-    return gains
+    return {phase: printed_once(log, f"gain{phase}_db", "testmode") for phase in PHASE_PATHS}
 
 
 def tracking_offsets(held, gains):

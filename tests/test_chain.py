@@ -108,6 +108,14 @@ def write_run(path, amplitude, rf):
     path.write_text(" time v(emf) v(i) v(q)\n" + rows + "\n")
 
 
+def write_folder(folder, image_run):
+    """A chain run's folder: the wanted run, the filter's transfer and the log's flag."""
+    write_run(folder / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_transfer(folder / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
+    write_transfer(folder / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
+    (folder / "run.log").write_text(f"idd_ma = 14.2\nimage_run = {int(image_run)}\n")
+
+
 def test_filter_matrix_is_recovered_from_two_test_currents():
     stage = np.array([[1.0 + 0.1j, 0.02], [0.03j, 0.9 - 0.2j]])
     filtered = POLYPHASE @ stage
@@ -146,11 +154,8 @@ def test_transfer_file_with_a_missing_value_fails(tmp_path):
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_folder(tmp_path, image_run=True)
     write_run(tmp_path / "chain_image.dat", 1e-3, IMAGE_FREQUENCY)
-    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
-    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
-    (tmp_path / "run.log").write_text("idd_ma = 14.2\nimage_run = 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -161,10 +166,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_a_corner_run_prints_no_image_figures(tmp_path, monkeypatch, capsys):
-    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
-    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
-    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
-    (tmp_path / "run.log").write_text("image_run = 0\n")
+    write_folder(tmp_path, image_run=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -172,10 +174,7 @@ def test_a_corner_run_prints_no_image_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_a_sample_without_its_image_data_fails(tmp_path, monkeypatch):
-    write_run(tmp_path / "chain.dat", 1e-3, RF_FREQUENCY)
-    write_transfer(tmp_path / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
-    write_transfer(tmp_path / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
-    (tmp_path / "run.log").write_text("image_run = 1\n")
+    write_folder(tmp_path, image_run=True)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert chain.main() == 1
 

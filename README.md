@@ -9,7 +9,8 @@ Its two outputs are one shared node pair that feeds all eight switches of a
 voltage-mode passive mixer. The mixer is driven by four 25% duty-cycle LO phases, so I
 and Q never load the shared node at the same time and are connected to it directly.
 Each path then has an active-RC amplifier on a two-stage Miller op-amp, DC-coupled to
-the mixer. A test mode holds one LO phase on, so that a tester with no RF source can
+the mixer, and a complex active-RC channel filter after both paths passes the wanted
+channel at +6 MHz and stops its image at -6 MHz. A test mode holds one LO phase on, so that a tester with no RF source can
 measure the gain with a 100 kHz tone, and an analog mux brings out the LNA bias and
 output common mode.
 
@@ -18,9 +19,11 @@ output common mode.
             |                      |                          |
           bias ---------------- lo_predriver x4 <-------------+
             |                      |
-rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin
-            |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn
-            +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest
+rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip outin --+
+            |     shared node     gates <- lo_final x4  \-> bb_stage Q --> outqp outqn --+
+            +-- vbias, vcm_lna --> amux (sel0 sel1) --> atest                         |
+                                                  ftune0..5 --> cfilter (I, Q) <------+
+                                                                   +--> ifip ifin ifqp ifqn
             \___ rxcore, drawn: lna + mixer + four lo_final (70 x 82 um) ___/
 ```
 
@@ -129,7 +132,9 @@ wiring.
 | tm, hold0 to hold270 | in | Test mode, static CMOS. tm = 1 with one hold high keeps that phase on |
 | sel0, sel1 | in | Analog mux select: 01 LNA bias, 10 LNA output common mode, 00 and 11 off |
 | atest | out | Analog mux output, high impedance when off |
-| outip, outin, outqp, outqn | out | I and Q outputs, common mode at vcm = 0.35 vdd, for a next stage of 20 kohm to a virtual ground at vcm and 0.5 pF per output |
+| outip, outin, outqp, outqn | out | First-stage I and Q outputs, common mode at vcm = 0.35 vdd, loaded on chip by the channel filter; they carry the production test |
+| ifip, ifin, ifqp, ifqn | out | IF outputs of the channel filter, common mode at vcm, for an ADC input of 1 pF and 40 kohm or more per output |
+| ftune0 to ftune5 | in | Channel filter trim code, static CMOS, found once per part |
 
 ## Using it
 
