@@ -192,3 +192,21 @@ used to average the last 50 ns of an 800 ns run.
 The design then changed (the LNA at 55 uA and the CMFB mirror at 3.125x, design
 notes, test-mode tracking), which moved the figures for design reasons. The README
 gives them from the clean-clone CI run.
+
+The channel filter
+------------------
+
+The filter adds six op-amps and 72 trim switches, about 190 transistors, to a chain of
+about 330. Run alone on the same machine and at the same load, the 220 ns chain
+transient took 410 s of CPU with the filter against 216 s without it, and its
+subcircuit expansion 14.8 s against 6.1 s. Only the chain bench keeps the whole rxfe,
+because its rows need the filter as the first stage's load, its supply current and
+its outputs. The other benches that run the LO (lo, testmode, startup, the model's
+block decks and the noise command's gain run) use ``rxfe_core`` with the filter's
+input stand-in, at their old cost. The image transient runs only in the ten mismatch
+samples, so a sample run costs about twice a corner run.
+
+The filter's own benches are short, because they run no LO. At tt on a loaded machine
+``cfilter`` took about 8 s, ``cf_stability`` about 8 s and ``cf_startup``, three
+10 us runs, about 27 s. The noise command runs the filter bench for its trim code and
+one more ``.noise`` point, about 10 s more a run.

@@ -7,8 +7,9 @@ from pathlib import Path
 
 from model import channel_filter
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, fill_deck, filter_trim,
-                        noise_factor, parse_values, run_ngspice, signoff_environment, switch_instances)
+from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, corner_parameters, fill_deck,
+                        filter_trim, noise_factor, parse_values, run_ngspice, signoff_environment,
+                        switch_instances)
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
@@ -262,9 +263,10 @@ def test_mode(folder, header, netlist):
 
 def cfilter(folder, header, netlist, figures=None):
     """The trimmed channel filter's fit, from its own trim search and a sweep at that code."""
-    code, _ = filter_trim(folder, header, netlist)
-    run_ngspice(fill_deck(BENCHES / "model_cfilter.sp", header, netlist, {"ftune": code}), folder,
-                "model_cfilter")
+    parameters = corner_parameters(header)
+    code, _ = filter_trim(folder, header, netlist, parameters)
+    run_ngspice(fill_deck(BENCHES / "model_cfilter.sp", header, netlist, parameters + [f".param ftune={code}"]),
+                folder, "model_cfilter")
     frequency, values = channel_filter.quadrature_response(
         channel_filter.read_sweep(Path(folder) / "model_cfilter_positive.dat"),
         channel_filter.read_sweep(Path(folder) / "model_cfilter_negative.dat"))

@@ -195,6 +195,8 @@ def fill_deck(path, header, netlist, parameters=()):
 
     # The fixture's own .param defaults come after the header, and the last .param
     # wins, so the corner's parameters are set again just before .end.
+    if any(not isinstance(line, str) or not line.lower().startswith(".param ") for line in parameters):
+        raise MeasurementError(f"{path}: parameters must be .param lines, got {list(parameters)!r}")
     if parameters:
         ends = [index for index, line in enumerate(body) if re.fullmatch(r"\.end\s*", line, re.IGNORECASE)]
         if not ends:

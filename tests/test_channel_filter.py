@@ -172,10 +172,12 @@ def test_read_sweep_refuses_falling_frequency(tmp_path):
 
 def test_extraction_fails_on_a_missing_sweep(tmp_path, monkeypatch):
     from model import extract
-    monkeypatch.setattr(extract, "filter_trim", lambda folder, header, netlist: (29, 5.5))
+    header = tmp_path / "header.spice"
+    header.write_text("* run at tt\n.temp 27\n")
+    monkeypatch.setattr(extract, "filter_trim", lambda folder, header, netlist, parameters: (29, 5.5))
     monkeypatch.setattr(extract, "run_ngspice", lambda deck, folder, name: "")
     with pytest.raises(MeasurementError, match="no such data file"):
-        extract.cfilter(tmp_path, "header.spice", "netlist.spice")
+        extract.cfilter(tmp_path, str(header), "netlist.spice")
 
 
 def test_prototype_band_edge():

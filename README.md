@@ -192,7 +192,15 @@ On the design above the chain gives 23.70 to 28.00 dB and 12.8 to 13.1 mA there,
 every locked row that one corner can judge is met. The stretch noise row of 7 dB is
 missed at the two fast crossings (9.22 and 8.96 dB).
 
-`make figures` reruns the bench behind the hold-node plot in `doc/figures`.
+`make figures` reruns the benches behind the hold-node plot and the channel filter's
+response in `doc/figures`.
+
+`make lo-inputs` moves the LO's duty cycle (24 and 26%), edges (60 and 100 ps) and the
+skew of phase 90 (3 ps either way), one at a time, at tt, slow and sf at 1.62 V and
+-40 C, and rewrites `doc/lo_inputs.txt` (42 runs). The sf corner sets the LO input
+limits in the datasheet. `make pad-capacitance` runs the noise command and the chain
+at ff, 1.62 V, 85 C with low passives with 200, 300 and 400 fF on each RF pin, and
+rewrites `doc/pad_capacitance.txt`.
 
 `make linearity` drives the chain with two tones of equal EMF at 2.452 and 2.454 GHz,
 so that the product 2 f1 - f2 falls on the 6 MHz channel, at tt and slow with 5, 10
