@@ -29,82 +29,43 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit 633e696
-(`signoff run` on `signoff/rxcore.toml`, `signoff/rxfe.toml` and
-`signoff/rxfe_range.toml`). The commits after it remove one pending row that the run
-showed met and change only documents and records. rxcore (LNA, mixer switches, final LO
-drivers) is drawn and every row simulates its capacitance extraction; the other blocks
-are schematics with estimated wire loads. The mismatch rows are the worst of ten
-fixed-seed samples at the typical corner. The noise figure is an estimate from `.noise`
-combined through the chain's own conversion gain and the 25% mixer's harmonic folding,
-with the source noise at 290 K.
+The channel filter is built and judged on transistors, but the project is not signed
+off on it yet. One run of `.ci/run` on a clean clone of e753afe (`signoff/rxcore.toml`,
+then `signoff/rxfe.toml`) printed SIGNOFF PASS for rxcore and SIGNOFF FAIL for rxfe,
+so the range configuration did not run. rxfe failed only on the model: a merge left
+the model's filter sweep passing its trim code in a form that the deck helper no
+longer took, so the model bench failed at every corner, and with it the rows `iip3`
+and `model_agreement` and the three goals on the model's IF gain. That slip is fixed
+in the commit after it (the helper now refuses anything but `.param` lines), but CI
+has not been run again. The run took 56 minutes of wall time and 411 CPU minutes on
+this machine, against the 30 minutes that CI must keep (sign-off cost, below).
+
+Every other row of the rxfe configuration was met in that run. Figures from it, with
+the filter trimmed at each corner (the mismatch rows are the worst of ten fixed-seed
+samples at tt):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz, lesser of I and Q (dB) | at least 22 | 26.22 | 27.00 | 24.71 |
-| Supply current, LO running (mA) | at most 20 | 13.03 | | |
-| I/Q gain error, worst of 10 samples (dB) | at most 0.5 | 0.079 | | |
-| I/Q phase error, worst of 10 samples (degrees) | at most 3 | 0.68 | | |
-| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.23 | 6.12 | 8.48 |
-| Least gap between LO phases at the switch gates (ps) | at least 0 | 9.27 | 13.03 | 9.86 |
-| Least LO gap, worst of 10 samples (ps) | at least 5 | 8.29 | | |
-| Least switch-gate pulse at half supply (ps) | at least 80 at slow | 92.4 | 88.4 | 91.9 |
-| Baseband differential loop phase margin (degrees) | at least 45 | 107.4 | 105.6 | 107.4 |
-| Baseband CMFB loop phase margin (degrees) | at least 45 | 78.0 | 75.3 | 76.5 |
+| Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.25 | 27.01 | 24.76 |
+| Conversion gain to the IF outputs, lesser of I and Q (dB) | at least 36 | 40.83 | 42.26 | 38.41 |
+| Supply current, LO running, filter included (mA) | at most 20 | 14.17 | 11.21 | 17.28 |
+| I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.073, 0.47 | | |
+| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 37.7 | | |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.24 | 6.13 | 8.51 |
+| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.81 | 6.66 | 9.19 |
+| Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 5.96, 4.24 to 7.69 | | |
+| Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 33.7, 52.5, 57.4 | | |
+| Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 52.8, 89.1 | | |
+| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 26.9, 40.8, 6.4, 47.1 | | |
+| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 292 | | |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
-| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.58 | -0.61 |
-| Test-mode LO steps against the held gain (dB) | at most 0.1 | 0.00004 | 0.00005 | 0.00005 |
-| Test-mode isolation of the silent output (dB) | at least 30 | 113.6 | 113.0 | 114.4 |
-| Start-up settling after the supply ramp (ns) | at most 500 | 263 | 292 | 211 |
-| Output common mode after start-up (mV) | at most 50 | 4.6 | 21.4 | 25.9 |
-| Least input conductance at the RF pins, 10 MHz to 30 GHz (uS) | at least 0 | 47.6 | 44.6 | 52.1 |
-| rxcore alone: LNA gain into a held switch (dB) | at least 9 | 10.45 | 11.16 | 9.35 |
-| In-band IIP3 at the 200 ohm port, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
-| Model against the transistors, conversion gain (dB) | at most 1 | 0.009 | 0.042 | 0.002 |
-| Model's test gain at 1.8 V and 27 C (dB) | 29.4 to 33.1 | 31.36 | 32.13 | 29.47 |
-| Model's mux readings at 1.8 V and 27 C, bias and common mode (V) | 0.81 to 0.99, 0.37 to 0.71 | 0.895, 0.529 | 0.916, 0.509 | 0.864, 0.573 |
-| Image rejection, model, worst of 10 samples (dB) | stretch 35 | 43.3 | | |
-| Sequencer bench failures, unknown outputs after reset | 0 | 0, 0 | | |
-| Sequencer routed: violations, setup and hold slack (ns) | 0, at least 0 | 0, 37.51, 0.111 | | |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.59 | -0.63 |
 
-Corners: tt is typical at 1.8 V and 27 C. slow is ss at 1.62 V and -40 C with high
-resistors and capacitors. fast is ff at 1.98 V and 85 C with low resistors and
-capacitors. The IIP3 and image-rejection rows are the real-number model's, with its
-parameters from block simulations at each corner, and the model's conversion gain is
-held against a chain transient of the command's own. The model's test readings are
-taken at the tester's 1.8 V and 27 C with each corner's process and passives. The
-[datasheet](doc/datasheet.rst) gives the minimum, typical and maximum of each figure
-with its source, the main curves and the production test procedure.
-
-The range configuration runs the short benches at the crossings of supply and
-temperature, the passives against the transistors, ss at 85 C and 1.62 V with nominal
-and with high passives, and sf and fs at both ends, on the extracted core, and holds
-the test-mode tracking there against a tt corner of its own. Its worst cases from the
-same run:
-
-| Row | Limit | Worst case | Where |
-|---|---|---|---|
-| Noise figure, estimate (dB) | at most 10 | 9.33 | ss, 1.62 V, 85 C, high passives |
-| Conversion gain from the noise command's transient, lesser of I and Q (dB) | at least 22 | 23.70 | ff, 1.62 V, 85 C, low passives |
-| Test-mode tracking against tt (dB) | within 1 | 0.72 | ss, 1.62 V, 85 C, high passives |
-| Least LO gap (ps) | at least 5 | 6.56 | sf, 1.62 V, -40 C, high passives |
-| Least LO gap, 10 samples at each skewed corner (ps) | at least 5 | 5.40 | sf, 1.62 V, -40 C, high passives |
-| Least switch-gate peak (% of supply) | at least 95 | 97.9 | ss, 1.62 V, 85 C |
-| Baseband differential loop phase margin (degrees) | at least 45 | 100.3 | ss, 1.62 V, -40 C, low passives |
-| Baseband CMFB loop phase margin (degrees) | at least 45 | 61.6 | ss, 1.62 V, -40 C, low passives |
-| Start-up settling (ns) | at most 500 | 374 | ff, 1.98 V, 85 C, high passives |
-| Output common mode after start-up (mV) | at most 50 | 31.5 | fs, 1.98 V, 85 C, low passives |
-| Least input conductance at the RF pins (uS) | at least 0 | 39.3 | ff, 1.98 V, 85 C, high passives |
-| Test-mode LO steps (dB), isolation (dB) | at most 0.1, at least 30 | 0.00005, 112.0 | |
-
-In that run every row of the specification and of the project was met. rxcore and
-rxfe printed SIGNOFF PASS. The range configuration printed SIGNOFF FAIL for one reason
-only: its pending row on the skewed LO gap, open since the LO chain's sixth attempt,
-had nothing left under it, because the LNA at 55 uA (the third attempt on the
-test-mode tracking, design notes) also moved the worst mismatch sample at sf, 1.62 V,
--40 C from 4.66 to 5.40 ps. That row is now removed, and a second clean-clone run of
-`.ci/run` on a72ad5f, with the same figures, printed SIGNOFF PASS for all three
-configurations. The stretch noise row of 7 dB at typical is missed at 7.23 dB.
+Where one value stands in the table it is the worst of the three corners. The
+filter's own rows hold over the thirteen corners of both configurations in the runs
+of `signoff sim` recorded in the datasheet, and the range configuration's noise
+estimate at the IF outputs reads 10.004 dB at ff, 1.62 V, 85 C with low passives,
+which stands open in `signoff/pending`.
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
