@@ -36,8 +36,10 @@ so the range configuration did not run. rxfe failed only on the model: a merge l
 the model's filter sweep passing its trim code in a form that the deck helper no
 longer took, so the model bench failed at every corner, and with it the rows `iip3`
 and `model_agreement` and the three goals on the model's IF gain. That slip is fixed
-in the commit after it (the helper now refuses anything but `.param` lines), but CI
-has not been run again. The run took 56 minutes of wall time and 411 CPU minutes on
+in the commit after it (the helper now refuses anything but `.param` lines), and
+`signoff sim` of the model bench at tt then gives an IIP3 of -8.16 dBm, 0.009 dB of
+gain error against the chain and an IF gain of 40.88 dB against the chain's 40.83 dB.
+CI has not been run again. The run took 56 minutes of wall time and 411 CPU minutes on
 this machine, against the 30 minutes that CI must keep (sign-off cost, below).
 
 Every other row of the rxfe configuration was met in that run. Figures from it, with
