@@ -26,7 +26,12 @@ def conversion(time, emf, out_i, out_q, window=WINDOW):
     output leads I by 90 degrees at the IF. The errors are magnitudes, since the
     rows bound them from above.
     """
-    phasor_i, phasor_q = stage_phasors(time, emf, out_i, out_q, RF_FREQUENCY, window)
+    return phasor_figures(stage_phasors(time, emf, out_i, out_q, RF_FREQUENCY, window))
+
+
+def phasor_figures(phasors):
+    """Gains and I/Q errors from the I and Q phasors over the EMF."""
+    phasor_i, phasor_q = phasors
     if phasor_i == 0 or phasor_q == 0:
         raise MeasurementError("no IF output")
     gain_i = db(abs(phasor_i))
@@ -112,11 +117,7 @@ def filtered_figures(wanted, image, transfer):
 
 def conversion_of(path, window=WINDOW):
     """Figures of a data file holding time, the EMF and the I and Q outputs."""
-    data = read_wrdata(path)
-    columns = list(data)
-    if len(columns) != 4:
-        raise MeasurementError(f"{Path(path).name}: expected time, EMF, I and Q, found {columns}")
-    return conversion(*(data[name] for name in columns), window=window)
+    return phasor_figures(phasors_of(path, RF_FREQUENCY, window))
 
 
 def read_configuration(path):
@@ -131,6 +132,7 @@ def read_configuration(path):
 
 
 def phasors_of(path, rf_frequency, window=WINDOW):
+    """The I and Q phasors over the EMF of a data file holding time, the EMF, I and Q."""
     data = read_wrdata(path)
     columns = list(data)
     if len(columns) != 4:
@@ -155,17 +157,16 @@ def chain_figures(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no such log")
-    figures = conversion_of(folder / "chain.dat")
+    wanted = phasors_of(folder / "chain.dat", RF_FREQUENCY)
+    figures = phasor_figures(wanted)
     transfer = filter_matrix(read_transfer(folder / "chain_filter_i.dat"),
                              read_transfer(folder / "chain_filter_q.dat"))
-    wanted = phasors_of(folder / "chain.dat", RF_FREQUENCY)
-    filtered = filtered_figures(wanted, None, transfer)
+    image = None
     if image_run(log.read_text()):
         image = phasors_of(folder / "chain_image.dat", IMAGE_FREQUENCY)
         figures["stage_image_rejection_db"] = min(
             db(abs(wanted[k]) / abs(image[k])) for k in range(2))
-        filtered = filtered_figures(wanted, image, transfer)
-    figures.update(filtered)
+    figures.update(filtered_figures(wanted, image, transfer))
     return figures
 
 
