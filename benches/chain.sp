@@ -1,108 +1,67 @@
-* chain: 2.45 GHz RF to 6 MHz IF, I and Q, image, filter transfer, offsets, supply current
+* chain: 2.45 GHz RF to 6 MHz IF at the first stage's outputs, wanted and image
 .include fixture.spice
 .include ../cells/rxfe.spice
-.include chain_circuit.spice
 .options klu
 
-* Differential test currents into the first stage's outputs, for the filter's own
-* transfer. They carry no current in the transient.
-iinjip 0 outip dc 0 ac 0
-iinjin 0 outin dc 0 ac 0
-iinjqp 0 outqp dc 0 ac 0
-iinjqn 0 outqn dc 0 ac 0
+* The receiver without its channel filter, which is linear and only loads the first
+* stage at the IF: its input resistors into virtual grounds at vcm stand in for it
+* here, and its own transfer comes from the whole rxfe at the same corner and draw
+* (chain_filter.sp). With the filter's devices in it, this run took 1.9 times as long.
+* The rest as in receiving.spice.
+.param rf_freq=2.450e9
+.param emf_amplitude=2m
+vdd vdd 0 {vdd}
+vss vss 0 0
+vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
+xsource emfp emfn rfp rfn rf_source
+xiref iref vdd iref_source
+xlo0 lo0 lo_phase delay=0
+xlo90 lo90 lo_phase delay={lo_period/4} extra={lo_skew90}
+xlo180 lo180 lo_phase delay={lo_period/2}
+xlo270 lo270 lo_phase delay={3*lo_period/4}
+x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
++ outip outin outqp outqn rxfe_core
+xfin outip outin outqp outqn x1.vcm vss filter_inputs
 
 * The image run is made only in mismatch samples, where its row is judged.
 vmismatch mismatch 0 {mc_mm_switch}
 
-.save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) v(ifip) v(ifin) v(ifqp) v(ifqn)
-+ v(vdd) i(vdd) v(x1.vcm) v(mismatch)
+.save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn) v(vdd) i(vdd) v(x1.vcm) v(mismatch)
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* filter outputs at rest
+* at rest, as in chain_filter.sp
 op
-let if_offset_i_mv = (v(ifip) - v(ifin))*1e3
-let if_offset_q_mv = (v(ifqp) - v(ifqn))*1e3
-let if_cm_i_v = (v(ifip) + v(ifin))/2
-let if_cm_q_v = (v(ifqp) + v(ifqn))/2
-let vcm_v = v(x1.vcm)
-let supply = v(vdd)
-set supply = "$&supply"
+let rest_i_mv = (v(outip) - v(outin))*1e3
+let rest_q_mv = (v(outqp) - v(outqn))*1e3
+let rest_idd_ma = -i(vdd)*1e3
+echo "rest_i_mv = $&rest_i_mv"
+echo "rest_q_mv = $&rest_q_mv"
+echo "rest_idd_ma = $&rest_idd_ma"
 let sample = v(mismatch)
 set sample = "$&sample"
-echo "if_offset_i_mv = $&if_offset_i_mv"
-echo "if_offset_q_mv = $&if_offset_q_mv"
-echo "if_cm_i_v = $&if_cm_i_v"
-echo "if_cm_q_v = $&if_cm_q_v"
-let if_offset_mv = max(abs(if_offset_i_mv), abs(if_offset_q_mv))
-let if_cm_error_mv = max(abs(if_cm_i_v - vcm_v), abs(if_cm_q_v - vcm_v))*1e3
-echo "if_offset_mv = $&if_offset_mv"
-echo "if_cm_error_mv = $&if_cm_error_mv"
 
-* trim, with the test currents in quadrature
-alter @iinjip[acmag] = 1
-alter @iinjin[acmag] = 1
-alter @iinjin[acphase] = 180
-alter @iinjqp[acmag] = 1
-alter @iinjqp[acphase] = 90
-alter @iinjqn[acmag] = 1
-alter @iinjqn[acphase] = 270
-.include trim.control
-alter @iinjqp[acmag] = 0
-alter @iinjqn[acmag] = 0
-
-* The filter's 2 by 2 transfer at 6 MHz, from the first stage's output differences
-* to its own, one test current at a time. The filter is linear and settles in some
-* microseconds, so its outputs are worked out from the stage's in post.
-ac lin 1 6e6 6e6
-wrdata chain_filter_i.dat v(outip)-v(outin) v(outqp)-v(outqn) v(ifip)-v(ifin) v(ifqp)-v(ifqn)
-alter @iinjip[acmag] = 0
-alter @iinjin[acmag] = 0
-alter @iinjqp[acmag] = 1
-alter @iinjqp[acphase] = 0
-alter @iinjqn[acmag] = 1
-alter @iinjqn[acphase] = 180
-ac lin 1 6e6 6e6
-wrdata chain_filter_q.dat v(outip)-v(outin) v(outqp)-v(outqn) v(ifip)-v(ifin) v(ifqp)-v(ifqn)
-alter @iinjqp[acmag] = 0
-alter @iinjqn[acmag] = 0
-
-* Wanted channel: 50 ns to settle, then one IF period (166.7 ns). The window holds
-* whole cycles of the IF and its harmonics but not of the LO, whose remainder at the
-* outputs is too small to matter: against a 500 ns window the gains moved by 0.002 dB
-* at tt. Saving starts a little early so that the window lies inside the data.
-tran 2p 220n 48n 10p
-meas tran idd avg i(vdd) from=53.333n to=220n
-let idd_ma = -idd*1e3
-echo "idd_ma = $&idd_ma"
-meas tran dc_ip avg v(outip) from=53.333n to=220n
-meas tran dc_in avg v(outin) from=53.333n to=220n
-meas tran dc_qp avg v(outqp) from=53.333n to=220n
-meas tran dc_qn avg v(outqn) from=53.333n to=220n
-meas tran dc_vcm avg v(x1.vcm) from=53.333n to=220n
-let bb_offset_i_mv = (dc_ip - dc_in)*1e3
-let bb_offset_q_mv = (dc_qp - dc_qn)*1e3
-let bb_cm_i_v = (dc_ip + dc_in)/2
-let bb_cm_q_v = (dc_qp + dc_qn)/2
-echo "bb_offset_i_mv = $&bb_offset_i_mv"
-echo "bb_offset_q_mv = $&bb_offset_q_mv"
-echo "bb_cm_i_v = $&bb_cm_i_v"
-echo "bb_cm_q_v = $&bb_cm_q_v"
-echo "vcm_v = $&dc_vcm"
-let bb_offset_mv = max(abs(bb_offset_i_mv), abs(bb_offset_q_mv))
-let bb_cm_error_mv = max(abs(bb_cm_i_v - dc_vcm), abs(bb_cm_q_v - dc_vcm))*1e3
-echo "bb_offset_mv = $&bb_offset_mv"
-echo "bb_cm_error_mv = $&bb_cm_error_mv"
+* Wanted channel: 50 ns to settle from the operating point, then a 50 ns window, in
+* which the command fits a constant and the IF to each output. Against a Fourier sum
+* over one whole IF period ending at 260 ns (400 ns at tt), the fit read the gains
+* within 0.005 dB and the I/Q phase within 0.013 degrees at tt, slow and fast (design
+* notes, Sign-off cost). Saving starts a little early so that the window lies inside
+* the data.
+tran 2p 100n 48n 10p
+meas tran idd avg i(vdd) from=50n to=100n
+let idd_core_ma = -idd*1e3
+echo "idd_core_ma = $&idd_core_ma"
 wrdata chain.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
+wrdata chain_dc.dat v(outip) v(outin) v(outqp) v(outqn) v(x1.vcm)
 
 * image, LO - 6 MHz, at the same EMF
 if $sample > 0.5
   let emf = v(emfp) - v(emfn)
-  meas tran emf_peak max emf from=53.333n to=220n
+  meas tran emf_peak max emf from=50n to=100n
   alter @vemf[sin] = [ 0 $&emf_peak 2.438e9 ]
-  tran 2p 220n 48n 10p
+  tran 2p 100n 48n 10p
   wrdata chain_image.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
 end
 echo "image_run = $sample"

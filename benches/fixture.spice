@@ -36,6 +36,18 @@ xloadqp outqp vground vss next_stage
 xloadqn outqn vground vss next_stage
 .ends next_stage_loads
 
+* The channel filter's inputs as the first stage sees them, for benches of rxfe_core
+* that stand in for the filter: its 20 kohm input resistors (the devices of
+* cfilter.spice) into virtual grounds held at the IP's vcm, which the filter's
+* op-amps hold there.
+.subckt filter_inputs outip outin outqp outqn vcm vss
+evground vground 0 vcm 0 1
+xrip outip vground vss sky130_fd_pr__res_high_po w=0.69 l=42.34
+xrin outin vground vss sky130_fd_pr__res_high_po w=0.69 l=42.34
+xrqp outqp vground vss sky130_fd_pr__res_high_po w=0.69 l=42.34
+xrqn outqn vground vss sky130_fd_pr__res_high_po w=0.69 l=42.34
+.ends filter_inputs
+
 * ADC input on each IF output: a 1 pF sampling capacitor, and 40 kohm to the ADC's
 * common mode at vcm, the average load of 1 pF switched at 24 MS/s
 .subckt adc_input out vground vss

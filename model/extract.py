@@ -7,10 +7,11 @@ from pathlib import Path
 
 from model import channel_filter
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import (BENCHES, HARMONICS, available_power_dbm, baseband_noise, corner_parameters, fill_deck,
-                        filter_trim, noise_factor, parse_values, run_ngspice, signoff_environment,
+from rxfe.chain import WINDOW as CHAIN_WINDOW
+from rxfe.decks import BENCHES, corner_parameters, fill_deck, run_ngspice, signoff_environment
+from rxfe.noise import (HARMONICS, available_power_dbm, baseband_noise, filter_trim, noise_factor, parse_values,
                         switch_instances)
-from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
+from rxfe.waveform import MeasurementError, db, fit_tones, fourier, read_wrdata, wrap_degrees
 
 PARAMETERS = (
     "lna_gain", "lna_phase_deg", "lna_zout_re", "lna_zout_im", "lna_iip3_v",
@@ -177,10 +178,16 @@ def norton_drive(folder, header, netlist, name, zout):
     return open_circuit, idd
 
 
-def conversion(time, paths, open_circuit, start, stop):
+def conversion(time, paths, open_circuit, start, stop, fitted=False):
+    """Each path's IF phasor over the open-circuit voltage: a Fourier sum over whole
+    periods, or with fitted, a constant and the IF fitted over the window."""
     params = {}
     for name, path in zip(("i", "q"), paths):
-        gain, phase = polar(fourier(time, path, IF_FREQUENCY, start, stop) / open_circuit)
+        if fitted:
+            phasor = fit_tones(time, path, [IF_FREQUENCY], start, stop)[1][0]
+        else:
+            phasor = fourier(time, path, IF_FREQUENCY, start, stop)
+        gain, phase = polar(phasor / open_circuit)
         params[f"mix_gain_{name}"] = gain
         params[f"mix_phase_{name}_deg"] = phase
     return params
@@ -190,7 +197,7 @@ def mixer(folder, header, netlist, zout):
     """Conversion from the LNA's open-circuit voltage to the hold-capacitor nodes, one tone."""
     open_circuit, idd = norton_drive(folder, header, netlist, "model_mixer", zout)
     time, *paths = columns(Path(folder) / "model_mixer.dat", 3)
-    params = conversion(time, paths, open_circuit, *last_window(time, 1.0 / IF_FREQUENCY))
+    params = conversion(time, paths, open_circuit, *last_window(time, CHAIN_WINDOW), fitted=True)
     params["idd_ma"] = idd
     return params
 

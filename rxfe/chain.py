@@ -1,8 +1,20 @@
-"""Conversion gain, I/Q balance and image rejection of a chain run, against the source EMF."""
+"""The chain bench: conversion gain, I/Q balance, image rejection, offsets and supply current.
+
+A command bench of two ngspice runs at the corner and mismatch draw that signoff gives:
+
+* benches/chain_filter.sp, the whole rxfe at rest: the filter's outputs at rest, its
+  trim, and its 2 by 2 transfer at 6 MHz from the first stage's outputs to its own;
+* benches/chain.sp, the receiver without its filter, whose input resistors stand in
+  for it: the wanted transient, and in mismatch samples the image transient.
+
+The filter's outputs are the first stage's phasors through the filter's transfer. The
+two runs share the header and seed, and the filter comes last in rxfe, so the devices
+that they share draw the same mismatch: the command checks that by the first stage's
+outputs at rest, which both runs print, and fails if they differ.
+"""
 
 import cmath
 import math
-import os
 import re
 import sys
 import tomllib
@@ -10,13 +22,18 @@ from pathlib import Path
 
 import numpy as np
 
-from rxfe.waveform import MeasurementError, db, fourier, read_wrdata, wrap_degrees
+from rxfe.decks import BENCHES, corner_parameters, fill_deck, printed_once, run_ngspice, signoff_environment
+from rxfe.waveform import MeasurementError, db, fit_tones, read_wrdata, wrap_degrees
 
 RF_FREQUENCY = 2.450e9
 LO_FREQUENCY = 2.444e9
 IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
 IMAGE_FREQUENCY = 2.0 * LO_FREQUENCY - RF_FREQUENCY
-WINDOW = 1.0 / IF_FREQUENCY
+# The transients settle for 50 ns and fit the last 50 ns (design notes, Sign-off cost).
+WINDOW = 50e-9
+# The first stage's outputs at rest, in the two runs: the filter's load moves them by
+# microvolts, a different mismatch draw by millivolts.
+REST_TOLERANCE_MV = 0.05
 
 
 def conversion(time, emf, out_i, out_q, window=WINDOW):
@@ -47,14 +64,17 @@ def phasor_figures(phasors):
 
 
 def stage_phasors(time, emf, out_i, out_q, rf_frequency, window=WINDOW):
-    """The I and Q outputs at the IF as phasors over the source EMF's own."""
+    """The I and Q outputs at the IF as phasors over the source EMF's own.
+
+    Each is fitted over the data's last window as a constant and a tone: the EMF at
+    the RF, each output at the IF.
+    """
     stop = time[-1]
     start = stop - window
-    source = fourier(time, emf, rf_frequency, start, stop)
+    _, (source,) = fit_tones(time, emf, [rf_frequency], start, stop)
     if source == 0.0:
         raise MeasurementError("no source EMF at the RF")
-    return np.array([fourier(time, out_i, IF_FREQUENCY, start, stop),
-                     fourier(time, out_q, IF_FREQUENCY, start, stop)]) / source
+    return np.array([fit_tones(time, out, [IF_FREQUENCY], start, stop)[1][0] for out in (out_i, out_q)]) / source
 
 
 def read_transfer(path):
@@ -148,21 +168,62 @@ def image_run(log):
     return found[0] == "1"
 
 
-def chain_figures(folder):
-    """Every figure of a chain run folder: the stage's outputs and the filter's.
+def rest_check(filter_log, chain_log):
+    """The first stage's outputs at rest in both runs, which must agree (one draw)."""
+    for name in ("rest_i_mv", "rest_q_mv"):
+        whole = printed_once(filter_log, name, "chain_filter")
+        core = printed_once(chain_log, name, "chain")
+        if abs(whole - core) > REST_TOLERANCE_MV:
+            raise MeasurementError(f"{name}: {whole:.4f} mV with the filter, {core:.4f} mV without it; "
+                                   "the two runs did not draw the same mismatch")
+
+
+def stage_dc(path, window=WINDOW):
+    """Offsets and common mode of the first stage's outputs, from the fitted constants.
+
+    The data hold outip, outin, outqp, outqn and vcm against time; each output's
+    constant is fitted with the IF tone over the last window, and vcm is averaged.
+    """
+    data = read_wrdata(path)
+    columns = list(data)
+    if len(columns) != 6:
+        raise MeasurementError(f"{Path(path).name}: expected time, four outputs and vcm, found {columns}")
+    time = data[columns[0]]
+    start, stop = time[-1] - window, time[-1]
+    ip, in_, qp, qn = (fit_tones(time, data[name], [IF_FREQUENCY], start, stop)[0] for name in columns[1:5])
+    vcm = fit_tones(time, data[columns[5]], [], start, stop)[0]
+    offset_i, offset_q = (ip - in_) * 1e3, (qp - qn) * 1e3
+    cm_i, cm_q = (ip + in_) / 2.0, (qp + qn) / 2.0
+    return {
+        "bb_offset_i_mv": offset_i,
+        "bb_offset_q_mv": offset_q,
+        "bb_cm_i_v": cm_i,
+        "bb_cm_q_v": cm_q,
+        "vcm_v": vcm,
+        "bb_offset_mv": max(abs(offset_i), abs(offset_q)),
+        "bb_cm_error_mv": max(abs(cm_i - vcm), abs(cm_q - vcm)) * 1e3,
+    }
+
+
+def chain_figures(folder, filter_log, chain_log):
+    """Every figure of the two runs in folder: the stage's outputs and the filter's.
 
     The image figures come only from runs that made the image transient, the
     mismatch samples.
     """
-    log = folder / "run.log"
-    if not log.is_file():
-        raise MeasurementError(f"{log}: no such log")
+    rest_check(filter_log, chain_log)
     wanted = phasors_of(folder / "chain.dat", RF_FREQUENCY)
     figures = phasor_figures(wanted)
+    core = printed_once(chain_log, "idd_core_ma", "chain")
+    added = printed_once(filter_log, "rest_idd_ma", "chain_filter") - printed_once(chain_log, "rest_idd_ma", "chain")
+    figures.update(idd_core_ma=core, idd_filter_ma=added, idd_ma=core + added)
+    figures.update(stage_dc(folder / "chain_dc.dat"))
+    for name in ("if_offset_mv", "if_cm_error_mv", "trim_code"):
+        figures[name] = printed_once(filter_log, name, "chain_filter")
     transfer = filter_matrix(read_transfer(folder / "chain_filter_i.dat"),
                              read_transfer(folder / "chain_filter_q.dat"))
     image = None
-    if image_run(log.read_text()):
+    if image_run(chain_log):
         image = phasors_of(folder / "chain_image.dat", IMAGE_FREQUENCY)
         figures["stage_image_rejection_db"] = min(
             db(abs(wanted[k]) / abs(image[k])) for k in range(2))
@@ -171,9 +232,13 @@ def chain_figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = chain_figures(folder)
+        folder, header, netlist = signoff_environment()
+        parameters = corner_parameters(header)
+        filter_log = run_ngspice(fill_deck(BENCHES / "chain_filter.sp", header, netlist, parameters),
+                                 folder, "chain_filter")
+        chain_log = run_ngspice(fill_deck(BENCHES / "chain.sp", header, netlist, parameters), folder, "chain")
+        figures = chain_figures(Path(folder), filter_log, chain_log)
     except MeasurementError as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1

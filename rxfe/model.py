@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from rxfe.chain import IF_FREQUENCY
-from rxfe.noise import available_power_dbm, chain_gain, signoff_environment
+from rxfe.decks import signoff_environment
+from rxfe.noise import available_power_dbm, chain_gain
 from rxfe.waveform import MeasurementError, db, fourier, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent

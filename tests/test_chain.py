@@ -72,7 +72,8 @@ def test_worst_path_in_both_orders():
     for figures, low in ((low_i, "gain_i_db"), (low_q, "gain_q_db")):
         assert figures["gain_db"] == figures[low]
         assert figures["iq_gain_error_db"] == pytest.approx(6.02, abs=0.01)
-    assert low_i["gain_db"] == pytest.approx(low_q["gain_db"], abs=1e-3)
+    # the fit over a third of an IF period leaves 0.003 dB of the held steps' ripple
+    assert low_i["gain_db"] == pytest.approx(low_q["gain_db"], abs=5e-3)
 
 
 def test_phase_error_sign_in_both_orders():
@@ -108,12 +109,29 @@ def write_run(path, amplitude, rf):
     path.write_text(" time v(emf) v(i) v(q)\n" + rows + "\n")
 
 
-def write_folder(folder, image_run):
-    """A chain run's folder: the wanted run, the filter's transfer and the log's flag."""
+FILTER_LOG = "if_offset_mv = 1.5\nif_cm_error_mv = 4.0\nrest_i_mv = 0.18\nrest_q_mv = -1.03\nrest_idd_ma = 10.5\ntrim_code = 29\n"
+
+
+def chain_log(image_run, rest_i=0.18):
+    return (f"rest_i_mv = {rest_i}\nrest_q_mv = -1.03\nrest_idd_ma = 9.5\nidd_core_ma = 13.0\n"
+            f"image_run = {int(image_run)}\n")
+
+
+def write_dc(path, offset=2e-3, vcm=0.63, stop=600e-9, step=1e-9):
+    """The four outputs at vcm, with an offset on I and an IF tone on all of them."""
+    time = np.arange(0.0, stop, step)
+    tone = 0.01 * np.cos(2 * math.pi * IF_FREQUENCY * time)
+    columns = [vcm + offset / 2 + tone, vcm - offset / 2 - tone, vcm + tone, vcm - tone, np.full_like(time, vcm)]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(time, *columns))
+    path.write_text(" time a b c d e\n" + rows + "\n")
+
+
+def write_folder(folder):
+    """A chain run's folder: the wanted run, the outputs' DC and the filter's transfer."""
     write_run(folder / "chain.dat", 1e-3, RF_FREQUENCY)
+    write_dc(folder / "chain_dc.dat")
     write_transfer(folder / "chain_filter_i.dat", 1, 0, *POLYPHASE[:, 0])
     write_transfer(folder / "chain_filter_q.dat", 0, 1, *POLYPHASE[:, 1])
-    (folder / "run.log").write_text(f"idd_ma = 14.2\nimage_run = {int(image_run)}\n")
 
 
 def test_filter_matrix_is_recovered_from_two_test_currents():
@@ -153,32 +171,52 @@ def test_transfer_file_with_a_missing_value_fails(tmp_path):
         read_transfer(tmp_path / "t.dat")
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_folder(tmp_path, image_run=True)
+def test_figures_of_a_sample(tmp_path):
+    write_folder(tmp_path)
     write_run(tmp_path / "chain_image.dat", 1e-3, IMAGE_FREQUENCY)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert chain.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["gain_db"]) == pytest.approx(-0.91, abs=0.05)
+    figures = chain.chain_figures(tmp_path, FILTER_LOG, chain_log(image_run=True))
+    assert figures["gain_db"] == pytest.approx(-0.91, abs=0.05)
     # the ideal mixer's Q samples a quarter LO period late, so the image leaks a little
-    assert float(printed["image_rejection_db"]) > 40.0
-    assert float(printed["if_gain_i_db"]) == pytest.approx(-0.91 + 20 * math.log10(4.0), abs=0.1)
+    assert figures["image_rejection_db"] > 40.0
+    assert figures["if_gain_i_db"] == pytest.approx(-0.91 + 20 * math.log10(4.0), abs=0.1)
+    # the filter's current is the difference of the two runs at rest
+    assert figures["idd_filter_ma"] == pytest.approx(1.0)
+    assert figures["idd_ma"] == pytest.approx(14.0)
+    assert figures["trim_code"] == 29
 
 
-def test_a_corner_run_prints_no_image_figures(tmp_path, monkeypatch, capsys):
-    write_folder(tmp_path, image_run=False)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert chain.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert "image_rejection_db" not in printed and "if_gain_db" in printed
+def test_offsets_and_common_mode_come_from_the_fitted_constants(tmp_path):
+    write_folder(tmp_path)
+    figures = chain.chain_figures(tmp_path, FILTER_LOG, chain_log(image_run=False))
+    assert figures["bb_offset_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["bb_cm_error_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_a_sample_without_its_image_data_fails(tmp_path, monkeypatch):
-    write_folder(tmp_path, image_run=True)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert chain.main() == 1
+def test_a_corner_run_prints_no_image_figures(tmp_path):
+    write_folder(tmp_path)
+    figures = chain.chain_figures(tmp_path, FILTER_LOG, chain_log(image_run=False))
+    assert "image_rejection_db" not in figures and "if_gain_db" in figures
 
 
-def test_main_fails_without_data(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_a_sample_without_its_image_data_fails(tmp_path):
+    write_folder(tmp_path)
+    with pytest.raises(MeasurementError):
+        chain.chain_figures(tmp_path, FILTER_LOG, chain_log(image_run=True))
+
+
+def test_runs_that_drew_different_mismatch_fail(tmp_path):
+    write_folder(tmp_path)
+    with pytest.raises(MeasurementError, match="same mismatch"):
+        chain.chain_figures(tmp_path, FILTER_LOG, chain_log(image_run=False, rest_i=1.18))
+
+
+def test_a_figure_missing_from_a_log_fails(tmp_path):
+    write_folder(tmp_path)
+    with pytest.raises(MeasurementError):
+        chain.chain_figures(tmp_path, FILTER_LOG.replace("trim_code = 29\n", ""), chain_log(image_run=False))
+
+
+def test_main_fails_outside_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
     assert chain.main() == 1

@@ -3,8 +3,8 @@ import math
 import pytest
 
 from rxfe import noise
-from rxfe.noise import (MeasurementError, corner_parameters, device_totals, fill_deck, mixer_conversion,
-                        noise_factor, parse_values, run_ngspice, source_psd)
+from rxfe.decks import corner_parameters, fill_deck, run_ngspice
+from rxfe.noise import MeasurementError, device_totals, mixer_conversion, noise_factor, parse_values, source_psd
 
 
 def test_mixer_conversion_of_the_odd_harmonics():

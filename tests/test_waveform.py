@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from rxfe.waveform import MeasurementError, fourier, read_wrdata, wrap_degrees
+from rxfe.waveform import MeasurementError, fit_tones, fourier, read_wrdata, wrap_degrees
 
 
 def uneven_grid(stop, step, seed=3):
@@ -20,6 +20,31 @@ def test_fourier_amplitude_and_phase_on_uneven_steps():
     phasor = fourier(time, signal, frequency, 0.2e-6, 0.8e-6)
     assert abs(phasor) == pytest.approx(0.3, rel=2e-3)
     assert math.degrees(np.angle(phasor)) == pytest.approx(math.degrees(0.4), abs=0.2)
+
+
+def test_fit_over_part_of_a_period_on_uneven_steps():
+    time = uneven_grid(200e-9, 10e-12)
+    frequency = 6e6
+    signal = 0.3 * np.cos(2 * math.pi * frequency * time + 0.4) + 0.7
+    constant, (phasor,) = fit_tones(time, signal, [frequency], 100e-9, 150e-9)
+    assert constant == pytest.approx(0.7, abs=1e-9)
+    assert abs(phasor) == pytest.approx(0.3, rel=1e-9)
+    assert np.angle(phasor) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_fit_agrees_with_fourier_over_whole_periods():
+    time = uneven_grid(1e-6, 1e-9)
+    signal = 0.3 * np.sin(2 * math.pi * 5e6 * time) - 0.1
+    _, (phasor,) = fit_tones(time, signal, [5e6], 0.2e-6, 0.8e-6)
+    assert phasor == pytest.approx(fourier(time, signal, 5e6, 0.2e-6, 0.8e-6), abs=2e-4)
+
+
+def test_fit_of_tones_too_close_for_the_window_fails():
+    time = np.linspace(0, 1e-6, 10001)
+    with pytest.raises(MeasurementError, match="cannot tell"):
+        fit_tones(time, np.cos(2 * math.pi * 6e6 * time), [6e6, 6.5e6], 0.1e-6, 0.2e-6)
+    with pytest.raises(MeasurementError):
+        fit_tones(time, np.zeros_like(time), [6e6], 0.5e-6, 1.5e-6)
 
 
 def test_sine_lags_cosine():
