@@ -644,10 +644,47 @@ Chain window and settling
   within 40 ns. The chain, the noise command's transient and the model's agreement run
   now take 50 ns and one IF period, 220 ns in all, against 700 ns.
 
+The channel filter doubled the chain's transients
+  With the filter in rxfe, a chain transient took 1.9 times as long (410 against 216 s
+  of CPU at tt, each run alone), although the filter's outputs never settle in it: its
+  figures at the IF already came from the first stage's phasors through the filter's
+  2 by 2 transfer from an AC run. The filter's six op-amps and its trim switches are
+  evaluated at every LO step all the same. The chain bench is now a command of two
+  runs at the same corner and draw: the whole rxfe at rest (the filter's outputs, its
+  trim and its transfer), and the receiver without the filter, its 20 kohm input
+  resistors into virtual grounds at vcm standing in for it, for the transients. The
+  filter comes last in rxfe, so the shared devices draw the same mismatch in both; the
+  command checks it by the first stage's outputs at rest, which agreed within 10 uV at
+  tt sample 1 (a different draw moves them by millivolts). The supply current is the
+  transient's plus the filter's at rest (the difference of the two operating points,
+  1.13 mA at tt); it read 14.166 mA against 14.170 mA with the filter in the transient.
+
+A fitted window in place of a whole IF period
+  A whole IF period (166.7 ns) after 50 ns of settling made each transient 220 ns. A
+  least-squares fit of a constant and the IF over 30 ns, a fifth of a period, after
+  50 ns of settling reads the gains within 0.005 dB and the I/Q phase within 0.015
+  degree at tt, slow and fast (0.0047, 0.015 and 0.0033 degree), against a Fourier sum
+  over the last IF period of 400 ns (tt) and 260 ns (slow, fast) runs of the noise
+  command's transient deck outside signoff. A 50 ns window read within 0.002 dB and
+  0.009 degree. The I path settles last, from the step that the LO's start gives its
+  hold capacitors: with 40 ns of settling the 30 ns fit read 0.12 degree off at slow.
+  Fitting the IF's second and third harmonics as well made it worse (0.1 degree at
+  40 ns at tt), since they are far below the IF and only take up the last of the
+  settling. The chain, the noise command's transient and the model's single-tone mixer
+  run now take 80 ns. The mixer's two-tone run keeps its 333 ns window: tones 3 MHz
+  apart cannot be fitted apart over a shorter one (condition number 2e4 at 167 ns),
+  and the products, 80 dB under the tones, came out wrong by 38 dB.
+
 Options that did not shorten a run
   A 20 ps step ceiling, reltol of 3e-3 and trtol of 14 left the chain's run time within
   a few percent, because the LO sources' breakpoints set the step, and Gear
-  integration was slower and moved the gain by 0.006 dB. The KLU solver cut a chain run
+  integration was slower and moved the gain by 0.006 dB. With the filter in, a 20 ps
+  ceiling cut a 135 ns run by 14% and moved the gains by 0.01 dB, and reltol of 2e-3
+  changed nothing. Device bypass (``bypass=1``) cut it by 18% and moved the I gain by
+  2.1 dB, so it is not used. The start-up bench takes 30021 steps in 600 ns, its 20 ps
+  ceiling: reltol of 5e-3 or trtol of 20 gave the same steps and figures, and a 30 or
+  40 ps ceiling moved settle_ns by 1.2 to 1.4 ns and saved nothing, the local error
+  then setting the step. The KLU solver cut a chain run
   by 17% with the same figures to the last printed digit, so every transient deck uses
   it. The noise deck stays on the default solver, since KLU breaks ``.noise``.
 

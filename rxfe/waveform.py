@@ -98,7 +98,7 @@ def fit_tones(time, signal, frequencies, start, stop):
 # Above this condition number of the fit's basis, what the fit leaves out (the LO's
 # remainder, the last of the settling) may come through amplified that many times.
 # A constant and one tone over whole periods stand near 1.4; the chain's fit of a
-# constant and the IF over 50 ns, a third of its period, at 14.
+# constant and the IF over 30 ns, a fifth of its period, near 40.
 FIT_CONDITION_LIMIT = 100.0
 
 

@@ -35,9 +35,14 @@ def ideal_mixer(amplitude, stop=600e-9, step=2e-12, rf=RF_FREQUENCY):
     return time, emf, outputs[0], outputs[1]
 
 
+# The ideal mixer's held steps reach its outputs unfiltered, where the baseband stage
+# smooths the real ones, so the tests of its figures fit a whole IF period.
+WHOLE = 1.0 / IF_FREQUENCY
+
+
 @pytest.fixture(scope="module")
 def ideal():
-    return conversion(*ideal_mixer(1e-3))
+    return conversion(*ideal_mixer(1e-3), window=WHOLE)
 
 
 def test_ideal_25_percent_mixer_gives_minus_0p91_db(ideal):
@@ -55,7 +60,7 @@ def test_ideal_mixer_is_in_quadrature(ideal):
 
 
 def test_gain_does_not_move_with_source_amplitude(ideal):
-    large = conversion(*ideal_mixer(40e-3))
+    large = conversion(*ideal_mixer(40e-3), window=WHOLE)
     assert large["gain_db"] == pytest.approx(ideal["gain_db"], abs=1e-6)
 
 
@@ -67,13 +72,12 @@ def test_inverted_q_is_a_180_degree_error():
 
 def test_worst_path_in_both_orders():
     time, emf, out_i, out_q = ideal_mixer(1e-3)
-    low_i = conversion(time, emf, 0.5 * out_i, out_q)
-    low_q = conversion(time, emf, out_i, 0.5 * out_q)
+    low_i = conversion(time, emf, 0.5 * out_i, out_q, window=WHOLE)
+    low_q = conversion(time, emf, out_i, 0.5 * out_q, window=WHOLE)
     for figures, low in ((low_i, "gain_i_db"), (low_q, "gain_q_db")):
         assert figures["gain_db"] == figures[low]
         assert figures["iq_gain_error_db"] == pytest.approx(6.02, abs=0.01)
-    # the fit over a third of an IF period leaves 0.003 dB of the held steps' ripple
-    assert low_i["gain_db"] == pytest.approx(low_q["gain_db"], abs=5e-3)
+    assert low_i["gain_db"] == pytest.approx(low_q["gain_db"], abs=1e-3)
 
 
 def test_phase_error_sign_in_both_orders():
