@@ -20,12 +20,21 @@ chain: setup layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# One configuration at a time. Run side by side, the two chain configurations took
-# longer in all, and their slowest runs came within two minutes of signoff's time-out.
+# rxcore first, then the two chain configurations side by side, the cores shared in
+# the ratio of their work (about 5 to 3), so that neither waits on the other's last
+# runs. Each prints its report when both are done; either failing fails the target.
+CORES := $(shell nproc)
+MAIN_JOBS := $(shell echo $$(( ($(CORES) * 5 + 4) / 8 > 0 ? ($(CORES) * 5 + 4) / 8 : 1 )))
+RANGE_JOBS := $(shell echo $$(( $(CORES) - $(MAIN_JOBS) > 0 ? $(CORES) - $(MAIN_JOBS) : 1 )))
 signoff: layout
 	signoff run signoff/rxcore.toml
-	signoff run $(CONFIG)
-	signoff run signoff/rxfe_range.toml
+	@mkdir -p build
+	@echo "signoff run $(CONFIG) -j $(MAIN_JOBS) and signoff run signoff/rxfe_range.toml -j $(RANGE_JOBS), side by side"
+	@signoff run $(CONFIG) -j $(MAIN_JOBS) > build/signoff-main.log 2>&1 & main=$$!; \
+	signoff run signoff/rxfe_range.toml -j $(RANGE_JOBS) > build/signoff-range.log 2>&1 & range=$$!; \
+	wait $$main; main_status=$$?; wait $$range; range_status=$$?; \
+	cat build/signoff-main.log build/signoff-range.log; \
+	test $$main_status -eq 0 && test $$range_status -eq 0
 
 test: setup pytest signoff
 

@@ -675,6 +675,18 @@ A fitted window in place of a whole IF period
   apart cannot be fitted apart over a shorter one (condition number 2e4 at 167 ns),
   and the products, 80 dB under the tones, came out wrong by 38 dB.
 
+Parallel instances in the baseband op-amp
+  The baseband op-amp's core was written as 42 transistor instances, its tail, input
+  pair, loads and drivers as groups of equal devices in parallel, and every transient
+  that runs the LO evaluates each at every step. Each group is now one instance with m
+  for the current and mult for the mismatch draw, which the kit divides by the square
+  root of mult, as the average of the group's own draws would be: 12 instances, and
+  the two op-amps lose 60 of the receiver's 420. An 80 ns chain transient at tt took
+  87.7 s of CPU against 103.3 s, with the gains within 0.001 dB (the noise command's
+  transient deck outside signoff, the two runs side by side). The op-amp comes after
+  the LO drivers and the core in rxfe, so the mismatch samples keep the draws of every
+  device before it and take new ones for the op-amps and what follows.
+
 Options that did not shorten a run
   A 20 ps step ceiling, reltol of 3e-3 and trtol of 14 left the chain's run time within
   a few percent, because the LO sources' breakpoints set the step, and Gear
