@@ -20,23 +20,26 @@ chain: setup layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# rxcore first, then the two chain configurations side by side, the cores shared in
-# the ratio of their work (about 5 to 3), so that neither waits on the other's last
-# runs. Each prints its report when both are done; either failing fails the target.
+# The three configurations side by side, the two chain configurations sharing the
+# cores in about the ratio of their work (two to one), the main one taking a core
+# more so that it keeps them busy once the range's runs are done. Each prints its
+# report when all are done; any failing fails the target.
 CORES := $(shell nproc)
-MAIN_JOBS := $(shell echo $$(( ($(CORES) * 5 + 4) / 8 > 0 ? ($(CORES) * 5 + 4) / 8 : 1 )))
-RANGE_JOBS := $(shell echo $$(( $(CORES) - $(MAIN_JOBS) > 0 ? $(CORES) - $(MAIN_JOBS) : 1 )))
+MAIN_JOBS := $(shell echo $$(( ($(CORES) * 3 + 2) / 4 )))
+RANGE_JOBS := $(shell echo $$(( $(CORES) > 2 ? ($(CORES) * 3 + 4) / 8 : 1 )))
 signoff: layout
-	signoff run signoff/rxcore.toml
 	@mkdir -p build
-	@echo "signoff run $(CONFIG) -j $(MAIN_JOBS) and signoff run signoff/rxfe_range.toml -j $(RANGE_JOBS), side by side"
-	@signoff run $(CONFIG) -j $(MAIN_JOBS) > build/signoff-main.log 2>&1 & main=$$!; \
+	@echo "signoff run signoff/rxcore.toml, $(CONFIG) -j $(MAIN_JOBS) and signoff/rxfe_range.toml -j $(RANGE_JOBS), side by side"
+	@signoff run signoff/rxcore.toml > build/signoff-rxcore.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG) -j $(MAIN_JOBS) > build/signoff-main.log 2>&1 & main=$$!; \
 	signoff run signoff/rxfe_range.toml -j $(RANGE_JOBS) > build/signoff-range.log 2>&1 & range=$$!; \
-	wait $$main; main_status=$$?; wait $$range; range_status=$$?; \
-	cat build/signoff-main.log build/signoff-range.log; \
-	test $$main_status -eq 0 && test $$range_status -eq 0
+	wait $$core; core_status=$$?; wait $$main; main_status=$$?; wait $$range; range_status=$$?; \
+	cat build/signoff-rxcore.log build/signoff-main.log build/signoff-range.log; \
+	test $$core_status -eq 0 && test $$main_status -eq 0 && test $$range_status -eq 0
 
-test: setup pytest signoff
+# the unit tests beside the sign-off runs
+test: setup
+	$(MAKE) -j 2 pytest signoff
 
 # block benches at the crossings of the supply and temperature ranges, outside CI
 CROSSINGS := ss_cold_high ff_hot_low ss_passives_low ff_passives_high

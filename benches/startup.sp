@@ -2,7 +2,10 @@
 .include fixture.spice
 .include ../cells/rxfe.spice
 * A relative tolerance of 2e-3 halves the run and moves settle_ns by 0.6 ns at tt.
-.options klu reltol=2e-3
+* A 40 ps step ceiling with trtol of 20 halves the steps (15023 against 30133 in
+* 600 ns at tt) and moves settle_ns by 0.3 ns at tt and 0.8 ns at slow, and the CM
+* error by 0.6 and -0.4 mV (design notes, Sign-off cost).
+.options klu reltol=2e-3 trtol=20
 
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
@@ -36,7 +39,7 @@ set block = "$&block"
 alter @c.xsource.cbp[ic] = $block
 alter @c.xsource.cbn[ic] = $block
 * 600 ns is the least run that can still show the 500 ns row failing.
-tran 10p 600n 0 20p uic
+tran 10p 600n 0 40p uic
 
 * The outputs close on their final value with a time constant of about 90 ns at
 * tt, so the run's last 50 ns still lie about 1.4 mV short of it. Three 50 ns

@@ -662,18 +662,31 @@ The channel filter doubled the chain's transients
 A fitted window in place of a whole IF period
   A whole IF period (166.7 ns) after 50 ns of settling made each transient 220 ns. A
   least-squares fit of a constant and the IF over 30 ns, a fifth of a period, after
-  50 ns of settling reads the gains within 0.005 dB and the I/Q phase within 0.015
-  degree at tt, slow and fast (0.0047, 0.015 and 0.0033 degree), against a Fourier sum
-  over the last IF period of 400 ns (tt) and 260 ns (slow, fast) runs of the noise
-  command's transient deck outside signoff. A 50 ns window read within 0.002 dB and
-  0.009 degree. The I path settles last, from the step that the LO's start gives its
-  hold capacitors: with 40 ns of settling the 30 ns fit read 0.12 degree off at slow.
-  Fitting the IF's second and third harmonics as well made it worse (0.1 degree at
-  40 ns at tt), since they are far below the IF and only take up the last of the
-  settling. The chain, the noise command's transient and the model's single-tone mixer
-  run now take 80 ns. The mixer's two-tone run keeps its 333 ns window: tones 3 MHz
-  apart cannot be fitted apart over a shorter one (condition number 2e4 at 167 ns),
-  and the products, 80 dB under the tones, came out wrong by 38 dB.
+  45 ns of settling reads the gains within 0.015 dB and the I/Q phase within 0.03
+  degree at tt, slow and fast (0.0017, 0.0146 and 0.0019 dB on the worse path; 0.0073,
+  0.030 and 0.0017 degree), against a Fourier sum over the last IF period of 400 ns
+  (tt) and 260 ns (slow, fast) runs of the noise command's transient deck outside
+  signoff. After 50 ns of settling it read within 0.005 dB and 0.015 degree, and a
+  50 ns window after 50 ns within 0.002 dB and 0.009 degree. The I path settles last,
+  from the step that the LO's start gives its hold capacitors: after 40 ns the 30 ns
+  fit read 0.12 degree off at slow. Fitting the IF's second and third harmonics as
+  well made it worse (0.1 degree at 40 ns at tt), since they are far below the IF and
+  only take up the last of the settling. The chain, the noise command's transient and
+  the model's single-tone mixer run now take 75 ns. The mixer's two-tone run keeps its
+  333 ns window: tones 3 MHz apart cannot be fitted apart over a shorter one
+  (condition number 2e4 at 167 ns), and the products, 80 dB under the tones, came out
+  wrong by 38 dB.
+
+Offsets and common mode over a short window
+  The first fitted window took each output's constant from its own fit of a constant
+  and the IF. The common mode still drifts by about 1 mV in the window, and a fit over
+  a fifth of a period passes such a drift into its constant: at tt sample 4 it read a
+  CM error of 31.6 mV where the settled value is 33.4 mV. The common mode carries no
+  IF, so it is now the plain mean of the two outputs, and only the offset, whose
+  difference carries the IF, comes from the fit. Against the means over the last IF
+  period of a 260 ns run of the same sample, the offsets then read within 0.005 mV and
+  the CM errors within 0.06 mV (7.062 and 15.055 against 7.062 and 15.060 mV; 33.387
+  and 2.660 against 33.435 and 2.716 mV).
 
 Parallel instances in the baseband op-amp
   The baseband op-amp's core was written as 42 transistor instances, its tail, input
@@ -693,10 +706,14 @@ Options that did not shorten a run
   integration was slower and moved the gain by 0.006 dB. With the filter in, a 20 ps
   ceiling cut a 135 ns run by 14% and moved the gains by 0.01 dB, and reltol of 2e-3
   changed nothing. Device bypass (``bypass=1``) cut it by 18% and moved the I gain by
-  2.1 dB, so it is not used. The start-up bench takes 30021 steps in 600 ns, its 20 ps
-  ceiling: reltol of 5e-3 or trtol of 20 gave the same steps and figures, and a 30 or
-  40 ps ceiling moved settle_ns by 1.2 to 1.4 ns and saved nothing, the local error
-  then setting the step. The KLU solver cut a chain run
+  2.1 dB, so it is not used. The start-up bench took 30133 steps in 600 ns, its 20 ps
+  ceiling: reltol of 5e-3 or trtol of 20 alone gave the same steps and figures, and a
+  30 or 40 ps ceiling alone moved settle_ns by 1.2 to 1.4 ns and saved nothing, the
+  local error then rejecting a fifth of the steps. A 40 ps ceiling with trtol of 20
+  took 15023 steps and 175 s of CPU against 320 s at tt (202 against 336 s at slow,
+  five runs side by side), and moved settle_ns by +0.3 ns at tt and +0.8 ns at slow
+  and the CM error by +0.6 and -0.4 mV, so the bench now runs that way. A 60 ps
+  ceiling took fewer steps but no less time. The KLU solver cut a chain run
   by 17% with the same figures to the last printed digit, so every transient deck uses
   it. The noise deck stays on the default solver, since KLU breaks ``.noise``.
 

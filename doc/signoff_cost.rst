@@ -197,14 +197,27 @@ The channel filter
 ------------------
 
 The filter adds six op-amps and 72 trim switches, about 190 transistors, to a chain of
-about 330. Run alone on the same machine and at the same load, the 220 ns chain
-transient took 410 s of CPU with the filter against 216 s without it, and its
-subcircuit expansion 14.8 s against 6.1 s. Only the chain bench keeps the whole rxfe,
-because its rows need the filter as the first stage's load, its supply current and
-its outputs. The other benches that run the LO (lo, testmode, startup, the model's
-block decks and the noise command's gain run) use ``rxfe_core`` with the filter's
-input stand-in, at their old cost. The image transient runs only in the ten mismatch
-samples, so a sample run costs about twice a corner run.
+about 420. Run alone on the same machine and at the same load, the 220 ns chain
+transient took 410 s of CPU with the filter against 216 s without it. The first
+clean-clone CI run with the filter in the chain's transients (commit e753afe) took
+56 minutes without reaching the range configuration, and the checked-in run of
+3fb9d3a 83 minutes.
+
+What was done, each with its figures in the design notes (Sign-off cost):
+
+* The chain bench is a command of two runs at the same corner and draw: the whole
+  rxfe at rest, for the filter's outputs at rest, its trim and its 2 by 2 transfer
+  (about 10 s), and the receiver without the filter, its input resistors into virtual
+  grounds at vcm standing in for it, for the transients. The command checks that the
+  two runs drew the same mismatch.
+* Every transient that reads the IF (the chain's, the noise command's, the model's
+  single-tone mixer run) fits a constant and the IF over 30 ns after 45 ns of
+  settling, 75 ns in all against 220 ns.
+* The baseband op-amp's groups of parallel devices are one instance each (m and
+  mult), 60 fewer transistors in every run of the LO.
+* The start-up bench runs with a 40 ps step ceiling and trtol of 20, half the steps.
+* rxcore, rxfe and rxfe_range run side by side, the two chain configurations on six
+  and three of the eight cores, and the unit tests beside them.
 
 The filter's own benches are short, because they run no LO. At tt on a loaded machine
 ``cfilter`` took about 8 s, ``cf_stability`` about 8 s and ``cf_startup``, three

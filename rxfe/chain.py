@@ -29,7 +29,7 @@ RF_FREQUENCY = 2.450e9
 LO_FREQUENCY = 2.444e9
 IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
 IMAGE_FREQUENCY = 2.0 * LO_FREQUENCY - RF_FREQUENCY
-# The transients settle for 50 ns and fit the last 30 ns (design notes, Sign-off cost).
+# The transients settle for 45 ns and fit the last 30 ns (design notes, Sign-off cost).
 WINDOW = 30e-9
 # The first stage's outputs at rest, in the two runs: the filter's load moves them by
 # microvolts, a different mismatch draw by millivolts.
@@ -179,29 +179,34 @@ def rest_check(filter_log, chain_log):
 
 
 def stage_dc(path, window=WINDOW):
-    """Offsets and common mode of the first stage's outputs, from the fitted constants.
+    """Offsets and common mode of the first stage's outputs over the last window.
 
-    The data hold outip, outin, outqp, outqn and vcm against time; each output's
-    constant is fitted with the IF tone over the last window, and vcm is averaged.
+    The data hold outip, outin, outqp, outqn and vcm against time. Each offset is the
+    constant fitted with the IF tone to its path's difference; each common mode, which
+    carries no IF, is the plain mean of its two outputs, as is vcm's.
     """
     data = read_wrdata(path)
     columns = list(data)
     if len(columns) != 6:
         raise MeasurementError(f"{Path(path).name}: expected time, four outputs and vcm, found {columns}")
     time = data[columns[0]]
+    ip, in_, qp, qn, vcm = (data[name] for name in columns[1:])
     start, stop = time[-1] - window, time[-1]
-    ip, in_, qp, qn = (fit_tones(time, data[name], [IF_FREQUENCY], start, stop)[0] for name in columns[1:5])
-    vcm = fit_tones(time, data[columns[5]], [], start, stop)[0]
-    offset_i, offset_q = (ip - in_) * 1e3, (qp - qn) * 1e3
-    cm_i, cm_q = (ip + in_) / 2.0, (qp + qn) / 2.0
+
+    def mean(values):
+        return fit_tones(time, values, [], start, stop)[0]
+
+    offset_i = fit_tones(time, ip - in_, [IF_FREQUENCY], start, stop)[0] * 1e3
+    offset_q = fit_tones(time, qp - qn, [IF_FREQUENCY], start, stop)[0] * 1e3
+    cm_i, cm_q, level = mean((ip + in_) / 2.0), mean((qp + qn) / 2.0), mean(vcm)
     return {
         "bb_offset_i_mv": offset_i,
         "bb_offset_q_mv": offset_q,
         "bb_cm_i_v": cm_i,
         "bb_cm_q_v": cm_q,
-        "vcm_v": vcm,
+        "vcm_v": level,
         "bb_offset_mv": max(abs(offset_i), abs(offset_q)),
-        "bb_cm_error_mv": max(abs(cm_i - vcm), abs(cm_q - vcm)) * 1e3,
+        "bb_cm_error_mv": max(abs(cm_i - level), abs(cm_q - level)) * 1e3,
     }
 
 
