@@ -43,14 +43,14 @@ echo "rest_idd_ma = $&rest_idd_ma"
 let sample = v(mismatch)
 set sample = "$&sample"
 
-* Wanted channel: 45 ns to settle from the operating point, then a 30 ns window, in
+* Wanted channel: 50 ns to settle from the operating point, then a 25 ns window, in
 * which the command fits a constant and the IF to each output. Against a Fourier sum
 * over one whole IF period ending at 260 ns (400 ns at tt), the fit read the gains
-* within 0.015 dB and the I/Q phase within 0.03 degree at tt, slow and fast (design
+* within 0.008 dB and the I/Q phase within 0.005 degree at tt, slow and fast (design
 * notes, Sign-off cost). Saving starts a little early so that the window lies inside
 * the data.
-tran 2p 75n 43n 10p
-meas tran idd avg i(vdd) from=45n to=75n
+tran 2p 75n 48n 10p
+meas tran idd avg i(vdd) from=50n to=75n
 let idd_core_ma = -idd*1e3
 echo "idd_core_ma = $&idd_core_ma"
 wrdata chain.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
@@ -59,9 +59,9 @@ wrdata chain_dc.dat v(outip) v(outin) v(outqp) v(outqn) v(x1.vcm)
 * image, LO - 6 MHz, at the same EMF
 if $sample > 0.5
   let emf = v(emfp) - v(emfn)
-  meas tran emf_peak max emf from=45n to=75n
+  meas tran emf_peak max emf from=50n to=75n
   alter @vemf[sin] = [ 0 $&emf_peak 2.438e9 ]
-  tran 2p 75n 43n 10p
+  tran 2p 75n 48n 10p
   wrdata chain_image.dat v(emfp)-v(emfn) v(outip)-v(outin) v(outqp)-v(outqn)
 end
 echo "image_run = $sample"

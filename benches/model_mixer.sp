@@ -11,11 +11,11 @@ set num_threads=1
 let norton_current = 30e-6
 echo "@@ norton_current = $&norton_current"
 
-* 45 ns to settle, then a 30 ns window in which the extraction fits a constant and
+* 50 ns to settle, then a 25 ns window in which the extraction fits a constant and
 * the IF, as the chain bench does. The hold nodes are within 0.001 dB of their final
 * phasor after 40 ns.
-tran 2p 75n 43n 10p
-meas tran idd avg i(vdd) from=45n to=75n
+tran 2p 75n 48n 10p
+meas tran idd avg i(vdd) from=50n to=75n
 let idd_ma = -idd*1e3
 echo "@@ idd_ma = $&idd_ma"
 set wr_singlescale

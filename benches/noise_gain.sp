@@ -12,8 +12,8 @@ vss vss 0 0
 vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
 .include receiving_core.spice
 
-* 45 ns to settle, then a 30 ns window for the fit, as in the chain bench
-.tran 2p 75n 43n 10p
+* 50 ns to settle, then a 25 ns window for the fit, as in the chain bench
+.tran 2p 75n 48n 10p
 .save v(emfp) v(emfn) v(outip) v(outin) v(outqp) v(outqn)
 
 .control

@@ -661,21 +661,24 @@ The channel filter doubled the chain's transients
 
 A fitted window in place of a whole IF period
   A whole IF period (166.7 ns) after 50 ns of settling made each transient 220 ns. A
-  least-squares fit of a constant and the IF over 30 ns, a fifth of a period, after
-  45 ns of settling reads the gains within 0.015 dB and the I/Q phase within 0.03
-  degree at tt, slow and fast (0.0017, 0.0146 and 0.0019 dB on the worse path; 0.0073,
-  0.030 and 0.0017 degree), against a Fourier sum over the last IF period of 400 ns
+  least-squares fit of a constant and the IF over 25 ns, a seventh of a period, after
+  50 ns of settling reads the gains within 0.008 dB and the I/Q phase within 0.005
+  degree at tt, slow and fast (0.0022, 0.0077 and 0.0019 dB on the worse path; 0.0027,
+  0.0046 and 0.0042 degree), against a Fourier sum over the last IF period of 400 ns
   (tt) and 260 ns (slow, fast) runs of the noise command's transient deck outside
-  signoff. After 50 ns of settling it read within 0.005 dB and 0.015 degree, and a
-  50 ns window after 50 ns within 0.002 dB and 0.009 degree. The I path settles last,
-  from the step that the LO's start gives its hold capacitors: after 40 ns the 30 ns
-  fit read 0.12 degree off at slow. Fitting the IF's second and third harmonics as
-  well made it worse (0.1 degree at 40 ns at tt), since they are far below the IF and
-  only take up the last of the settling. The chain, the noise command's transient and
-  the model's single-tone mixer run now take 75 ns. The mixer's two-tone run keeps its
-  333 ns window: tones 3 MHz apart cannot be fitted apart over a shorter one
-  (condition number 2e4 at 167 ns), and the products, 80 dB under the tones, came out
-  wrong by 38 dB.
+  signoff. The I path settles last, from the turn-on of the tone and the step that the
+  LO's start gives its hold capacitors: after 40 ns a 30 ns fit read 0.12 degree off
+  at slow, and after 45 ns 0.0146 dB low. A CI run with 45 ns of settling and a 30 ns
+  window (commit 1a3d249) read the conversion gain at ss, 1.62 V, 85 C with high
+  passives 0.023 dB under the run with 50 ns and a 50 ns window, which took that
+  corner's noise figure at the IF outputs from 9.985 to 10.002 dB, so the settling
+  went back to 50 ns and the window to 25 ns, at the same cost. Fitting the IF's
+  second and third harmonics as well made it worse (0.1 degree at 40 ns at tt), since
+  they are far below the IF and only take up the last of the settling. The chain, the
+  noise command's transient and the model's single-tone mixer run now take 75 ns. The
+  mixer's two-tone run keeps its 333 ns window: tones 3 MHz apart cannot be fitted
+  apart over a shorter one (condition number 2e4 at 167 ns), and the products, 80 dB
+  under the tones, came out wrong by 38 dB.
 
 Offsets and common mode over a short window
   The first fitted window took each output's constant from its own fit of a constant
@@ -684,9 +687,9 @@ Offsets and common mode over a short window
   CM error of 31.6 mV where the settled value is 33.4 mV. The common mode carries no
   IF, so it is now the plain mean of the two outputs, and only the offset, whose
   difference carries the IF, comes from the fit. Against the means over the last IF
-  period of a 260 ns run of the same sample, the offsets then read within 0.005 mV and
-  the CM errors within 0.06 mV (7.062 and 15.055 against 7.062 and 15.060 mV; 33.387
-  and 2.660 against 33.435 and 2.716 mV).
+  period of a 260 ns run of the same sample, the offsets then read within 0.006 mV and
+  the CM errors within 0.06 mV over the 25 ns window (7.062 and 15.054 against 7.062
+  and 15.060 mV; 33.489 and 2.738 against 33.435 and 2.716 mV).
 
 Parallel instances in the baseband op-amp
   The baseband op-amp's core was written as 42 transistor instances, its tail, input

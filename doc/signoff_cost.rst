@@ -211,7 +211,7 @@ What was done, each with its figures in the design notes (Sign-off cost):
   grounds at vcm standing in for it, for the transients. The command checks that the
   two runs drew the same mismatch.
 * Every transient that reads the IF (the chain's, the noise command's, the model's
-  single-tone mixer run) fits a constant and the IF over 30 ns after 45 ns of
+  single-tone mixer run) fits a constant and the IF over 25 ns after 50 ns of
   settling, 75 ns in all against 220 ns.
 * The baseband op-amp's groups of parallel devices are one instance each (m and
   mult), 60 fewer transistors in every run of the LO.

@@ -29,8 +29,8 @@ RF_FREQUENCY = 2.450e9
 LO_FREQUENCY = 2.444e9
 IF_FREQUENCY = RF_FREQUENCY - LO_FREQUENCY
 IMAGE_FREQUENCY = 2.0 * LO_FREQUENCY - RF_FREQUENCY
-# The transients settle for 45 ns and fit the last 30 ns (design notes, Sign-off cost).
-WINDOW = 30e-9
+# The transients settle for 50 ns and fit the last 25 ns (design notes, Sign-off cost).
+WINDOW = 25e-9
 # The first stage's outputs at rest, in the two runs: the filter's load moves them by
 # microvolts, a different mismatch draw by millivolts.
 REST_TOLERANCE_MV = 0.05

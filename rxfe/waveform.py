@@ -39,13 +39,9 @@ def read_wrdata(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def fourier(time, signal, frequency, start, stop):
-    """Complex amplitude of signal at frequency over [start, stop].
-
-    The window must hold a whole number of periods of every tone that matters.
-    Trapezoidal sums on the simulator's own time points, with the window's ends
-    interpolated, so a variable time step needs no resampling.
-    """
+def window_samples(time, signal, start, stop):
+    """The simulator's time points inside [start, stop], with the ends interpolated, and
+    the signal at them."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if stop <= start:
@@ -55,7 +51,17 @@ def fourier(time, signal, frequency, start, stop):
                                f"({time[0]:.4g} to {time[-1]:.4g} s)")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, signal)
+    return grid, np.interp(grid, time, signal)
+
+
+def fourier(time, signal, frequency, start, stop):
+    """Complex amplitude of signal at frequency over [start, stop].
+
+    The window must hold a whole number of periods of every tone that matters.
+    Trapezoidal sums on the simulator's own time points, with the window's ends
+    interpolated, so a variable time step needs no resampling.
+    """
+    grid, values = window_samples(time, signal, start, stop)
     phasor = values * np.exp(-2j * math.pi * frequency * grid)
     integral = np.sum(0.5 * (phasor[1:] + phasor[:-1]) * np.diff(grid))
     return 2.0 * integral / (stop - start)
@@ -71,16 +77,7 @@ def fit_tones(time, signal, frequencies, start, stop):
     conditioning is checked, and a window too short for them fails. A phasor P
     stands for the real signal |P| cos(2 pi f t + arg P), as fourier's does.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if stop <= start:
-        raise MeasurementError("empty window")
-    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
-        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the data "
-                               f"({time[0]:.4g} to {time[-1]:.4g} s)")
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(grid, time, signal)
+    grid, values = window_samples(time, signal, start, stop)
     steps = np.diff(grid)
     weight = np.sqrt(np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2.0)
     columns = [np.ones_like(grid)]
@@ -98,7 +95,7 @@ def fit_tones(time, signal, frequencies, start, stop):
 # Above this condition number of the fit's basis, what the fit leaves out (the LO's
 # remainder, the last of the settling) may come through amplified that many times.
 # A constant and one tone over whole periods stand near 1.4; the chain's fit of a
-# constant and the IF over 30 ns, a fifth of its period, near 40.
+# constant and the IF over 25 ns, a seventh of its period, near 60.
 FIT_CONDITION_LIMIT = 100.0
 
 

@@ -2,6 +2,10 @@
 
 Run after `signoff run signoff/rxfe.toml` (or `make chain`), from the project root:
 PYTHONPATH=. python3 doc/figures/plot_chain.py build/signoff/rxfe/spec/chain/tt/chain.dat
+
+The committed plot is from the clean-clone CI run of 633e696, whose chain bench wrote
+one IF period after 50 ns of settling. The bench now writes 32 ns from 43 ns, so a
+plot redrawn from it shows a fifth of an IF period.
 """
 
 import sys

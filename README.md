@@ -71,9 +71,12 @@ which stands open in `signoff/pending`.
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
-The plot shows the chain bench's data at tt from the same run (drawn by
-`doc/figures/plot_chain.py`), one IF period after 50 ns of settling: a 2 mV source EMF at 2.450 GHz gives I and Q at 6 MHz,
-with Q leading I by 90 degrees because the LO sits below the RF.
+The plot shows the chain bench's data at tt from the clean-clone CI run of 633e696,
+before the channel filter was added, when the bench still wrote one IF period after
+50 ns of settling (drawn by `doc/figures/plot_chain.py`): a 2 mV source EMF at
+2.450 GHz gives I and Q at 6 MHz at the first stage's outputs, with Q leading I by 90
+degrees because the LO sits below the RF. The filter, as a load, moves the first
+stage's gain by a few hundredths of a dB.
 
 ![rxcore as drawn](doc/figures/rxcore_layout.png)
 
