@@ -339,9 +339,11 @@ extracted core with the other blocks as schematics (extracted), the real-number 
 
 Runs behind the table:
 
-The table comes from run A, made before the channel filter was added. The filter's own
-figures, and what it changes at the first stage (0.02 dB of gain, 1.1 mA of supply
-current at tt), are given in the channel filter section.
+The table comes from run A, made before the channel filter was added, and has not been
+redrawn since. The filter's own figures, and what it changes at the first stage
+(0.02 dB of gain, 1.1 mA of supply current at tt), are given in the channel filter
+section; the README gives the whole chain's figures from the clean-clone CI run of
+856f6da.
 
 A. ``.ci/run`` on a clean clone of 633e696: ``signoff run`` on ``signoff/rxfe.toml``
    and ``signoff/rxfe_range.toml``. It holds the chain and block benches, the model
@@ -450,11 +452,10 @@ the response stands about 3 dB over the +6 MHz gain near 7.2 MHz at tt.
 The trimmed filter's response at tt over positive and negative IF, each point against
 the gain at +6 MHz (``make figures``).
 
-The filter adds noise. The estimate at the IF outputs reads 7.81, 6.66 and 9.19 dB at
-tt, slow and fast, 0.53 to 0.68 dB over the first stage's (``.ci/run`` on a clean clone
-of e753afe), and at ff, 1.62 V,
-85 C with low passives it reads 10.004 dB against 10 dB (``signoff sim`` of the noise
-command), which stands open. By estimate the IF outputs clip near -45 dBm of input in the
+The filter adds noise. The estimate at the IF outputs reads 7.81, 6.67 and 9.19 dB at
+tt, slow and fast, 0.53 to 0.68 dB over the first stage's, and at ff, 1.62 V, 85 C
+with low passives it reads 10.002 dB against 10 dB, which stands open (``.ci/run`` on a
+clean clone of 856f6da). By estimate the IF outputs clip near -45 dBm of input in the
 pass band, because 41 dB of gain lie before them; no bench measures this yet.
 
 The real-number model

@@ -654,10 +654,11 @@ The channel filter doubled the chain's transients
   trim and its transfer), and the receiver without the filter, its 20 kohm input
   resistors into virtual grounds at vcm standing in for it, for the transients. The
   filter comes last in rxfe, so the shared devices draw the same mismatch in both; the
-  command checks it by the first stage's outputs at rest, which agreed within 10 uV at
-  tt sample 1 (a different draw moves them by millivolts). The supply current is the
+  command checks it by the first stage's outputs at rest, which agreed within 18 uV in
+  the ten samples of the CI run of 856f6da (a different draw moves them by millivolts;
+  the check allows 50 uV). The supply current is the
   transient's plus the filter's at rest (the difference of the two operating points,
-  1.13 mA at tt); it read 14.166 mA against 14.170 mA with the filter in the transient.
+  1.13 mA at tt); it read 14.166 mA (signoff sim at tt) against 14.170 mA with the filter in the transient (CI run of e753afe).
 
 A fitted window in place of a whole IF period
   A whole IF period (166.7 ns) after 50 ns of settling made each transient 220 ns. A
@@ -684,7 +685,7 @@ Offsets and common mode over a short window
   The first fitted window took each output's constant from its own fit of a constant
   and the IF. The common mode still drifts by about 1 mV in the window, and a fit over
   a fifth of a period passes such a drift into its constant: at tt sample 4 it read a
-  CM error of 31.6 mV where the settled value is 33.4 mV. The common mode carries no
+  CM error of 31.6 mV (CI run of 0ee928a) where the settled value is 33.4 mV. The common mode carries no
   IF, so it is now the plain mean of the two outputs, and only the offset, whose
   difference carries the IF, comes from the fit. Against the means over the last IF
   period of a 260 ns run of the same sample, the offsets then read within 0.006 mV and

@@ -219,6 +219,39 @@ What was done, each with its figures in the design notes (Sign-off cost):
 * rxcore, rxfe and rxfe_range run side by side, the two chain configurations on six
   and three of the eight cores, and the unit tests beside them.
 
+Clean-clone runs of ``.ci/run`` on this machine (``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - What changed
+     - Wall (min)
+     - CPU (min)
+   * - e753afe
+     - the filter in the chain's transients; stopped at rxfe, range not run
+     - 56.2
+     - 411
+   * - 0ee928a
+     - the chain as two runs, a 30 ns fit after 50 ns, the op-amp's instances merged,
+       configurations side by side
+     - 34.5
+     - 254
+   * - 1a3d249
+     - 45 ns of settling, the common mode as a mean, start-up at 40 ps and trtol 20,
+       six and three cores, the unit tests beside
+     - 28.8
+     - 224
+   * - 856f6da
+     - 50 ns of settling and a 25 ns window, for the gain at slow corners
+     - 31.7
+     - 246
+
+The last two runs do the same work, 75 ns a transient, so the machine's own spread
+is about 10%, and CI stands at the 30 minutes that it aims at. The longest single run
+is the model bench at a corner (1091 s in the last run), whose two-tone mixer run
+needs 333 ns for tones 3 MHz apart. The README gives each bench's share of that run.
+
 The filter's own benches are short, because they run no LO. At tt on a loaded machine
 ``cfilter`` took about 8 s, ``cf_stability`` about 8 s and ``cf_startup``, three
 10 us runs, about 27 s. The noise command runs the filter bench for its trim code and

@@ -29,45 +29,43 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-The channel filter is built and judged on transistors, but the project is not signed
-off on it yet. One run of `.ci/run` on a clean clone of e753afe (`signoff/rxcore.toml`,
-then `signoff/rxfe.toml`) printed SIGNOFF PASS for rxcore and SIGNOFF FAIL for rxfe,
-so the range configuration did not run. rxfe failed only on the model: a merge left
-the model's filter sweep passing its trim code in a form that the deck helper no
-longer took, so the model bench failed at every corner, and with it the rows `iip3`
-and `model_agreement` and the three goals on the model's IF gain. That slip is fixed
-in the commit after it (the helper now refuses anything but `.param` lines), and
-`signoff sim` of the model bench at tt then gives an IIP3 of -8.16 dBm, 0.009 dB of
-gain error against the chain and an IF gain of 40.88 dB against the chain's 40.83 dB.
-CI has not been run again. The run took 56 minutes of wall time and 411 CPU minutes on
-this machine, against the 30 minutes that CI must keep (sign-off cost, below).
+`.ci/run` on a clean clone of 856f6da (`../shared` beside it, an empty HOME, CI=true,
+no stdin) exited 0 and printed SIGNOFF PASS for rxcore and rxfe, and SIGNOFF OPEN for
+rxfe_range, whose one failing row, `nf_if_range`, stands in `signoff/pending`. It took
+31.7 minutes of wall time and 246 CPU minutes on 8 cores (`/usr/bin/time`, 14630 s
+user and 157 s system). The run before it, of 1a3d249, which differs only in where
+the 75 ns transients put their fitted window (45 + 30 ns against 50 + 25 ns), took
+28.8 minutes and 224 CPU minutes, so CI stands at the specification's 30 minutes and
+not clearly within them (sign-off cost, below).
 
-Every other row of the rxfe configuration was met in that run. Figures from it, with
-the filter trimmed at each corner (the mismatch rows are the worst of ten fixed-seed
-samples at tt):
+Figures from the run of 856f6da, with the filter trimmed at each corner (the mismatch
+rows are the worst of ten fixed-seed samples at tt):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.25 | 27.01 | 24.76 |
-| Conversion gain to the IF outputs, lesser of I and Q (dB) | at least 36 | 40.83 | 42.26 | 38.41 |
-| Supply current, LO running, filter included (mA) | at most 20 | 14.17 | 11.21 | 17.28 |
-| I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.073, 0.47 | | |
-| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 37.7 | | |
+| Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.23 | 27.00 | 24.73 |
+| Conversion gain to the IF outputs, I path (dB) | at least 36 | 40.81 | 42.24 | 38.37 |
+| Supply current, LO running, filter included (mA) | at most 20 | 14.16 | 11.20 | 17.28 |
+| I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.047, 0.57 | | |
+| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 42.4 | | |
 | Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.24 | 6.13 | 8.51 |
-| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.81 | 6.66 | 9.19 |
+| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.81 | 6.67 | 9.19 |
+| In-band IIP3, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
+| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 7.3, 29.6 | | |
 | Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 5.96, 4.24 to 7.69 | | |
 | Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 33.7, 52.5, 57.4 | | |
 | Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 52.8, 89.1 | | |
-| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 26.9, 40.8, 6.4, 47.1 | | |
-| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 292 | | |
+| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 263 | 293 | 211 |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
-| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.59 | -0.63 |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.58 | -0.61 |
 
-Where one value stands in the table it is the worst of the three corners. The
-filter's own rows hold over the thirteen corners of both configurations in the runs
-of `signoff sim` recorded in the datasheet, and the range configuration's noise
-estimate at the IF outputs reads 10.004 dB at ff, 1.62 V, 85 C with low passives,
-which stands open in `signoff/pending`.
+Where one value stands in the table it is the worst of the three corners. The range
+configuration's rows hold at its ten corners except the noise estimate at the IF
+outputs, which reads 10.002 dB at ff, 1.62 V, 85 C with low passives and 9.994 dB at
+ss, 1.62 V, 85 C with high passives, against 10 dB. The image rejection's worst sample
+read 37.7 dB in the run of e753afe and 42.4 dB now: the baseband op-amp's parallel
+devices became one instance each, which draws new mismatch for the op-amps and what
+follows them (design notes, Sign-off cost).
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
@@ -114,30 +112,30 @@ make chain    # draws rxcore, then the whole chain at the typical corner with it
 make test     # unit tests, then the layout and signoff run on each configuration in signoff/
 ```
 
-`make chain` takes about 4 minutes on 8 cores. `.ci/run` took 17.8 minutes of wall
-time and 126 CPU minutes (`/usr/bin/time`, user plus system) on 8 cores in the run
-above, against 68.5 minutes and several hundred CPU minutes before the benches were
-made cheaper. The second run, on a72ad5f, took 18.9 minutes and 133 CPU minutes. The
-rxfe configuration's spec check took 10.3 minutes and its four planted
-faults 20 seconds, and the range configuration 6.8 minutes. On 2 cores CI should take
-about an hour. What each bench costs:
+`make test` runs the unit tests beside the three `signoff run`s, which themselves run
+side by side: rxfe on three quarters of the cores and rxfe_range on three eighths,
+rxcore beside them (`Makefile`). `make chain` has not been timed since the chain bench
+became a command. What each bench cost in the CI run of 856f6da, as wall seconds of its
+runs from their run folders, with nine simulations sharing the eight cores:
 
-| Bench | Runs in CI | CPU s a run | CPU min in CI |
+| Bench | Runs in CI | Wall s, all runs | Longest run (s) |
 |---|---|---|---|
-| chain | 13 | 108 | 23.5 |
-| noise (command) | 14 | 110 | 25.6 |
-| model (command) | 3 | 333 | 16.7 |
-| model_irr (command), a sample | 10 | 109 | 18.2 |
-| startup | 12 | 112 | 22.5 |
-| lo | 65 | 5.8 | 6.3 |
-| testmode | 26 | 5.3 | 2.3 |
-| model_test (command) | 6 | 3.7 | 0.4 |
-| seq_flow, seq_sim (commands) | 3 | 84, 16.7 | 2.0 |
-| lna, lna_input, stability, bb_opamp, rxcore | 33 | 1 to 6 | 1.2 |
+| chain (command) | 13 | 3630 | 322 |
+| model (command) | 3 | 3221 | 1091 |
+| startup | 12 | 3130 | 309 |
+| noise (command) | 14 | 2581 | 207 |
+| model_irr (command), a sample each | 10 | 1714 | 183 |
+| lo | 62 | 892 | 18 |
+| testmode | 23 | 321 | 22 |
+| seq_flow, seq_sim (commands) | 2 | 302 | 253 |
+| cf_startup, cf_stability, cfilter | 39 | 495 | 27 |
+| lna_input, stability, model_test | 27 | 84 | 8 |
 
-Each figure is one run at tt from `signoff sim CONFIG BENCH --corner tt -j 1`.
-`doc/signoff_cost.rst` gives the costs before the change and every row's figure before
-and after it.
+Runs slow down when they share the machine: an 80 ns transient of the receiver took
+88 s of CPU with one other run beside it and about 128 s with eight others.
+`doc/signoff_cost.rst` gives what was done to bring the filter's cost down, and the
+earlier costs; the design notes (Sign-off cost) give each change's effect on the
+figures.
 
 `signoff run` simulates every bench at the typical, slow and fast corners, with a
 fixed-seed mismatch run where matching matters, and holds each figure to the
