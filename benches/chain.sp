@@ -7,20 +7,12 @@
 * stage at the IF: its input resistors into virtual grounds at vcm stand in for it
 * here, and its own transfer comes from the whole rxfe at the same corner and draw
 * (chain_filter.sp). With the filter's devices in it, this run took 1.9 times as long.
-* The rest as in receiving.spice.
 .param rf_freq=2.450e9
 .param emf_amplitude=2m
 vdd vdd 0 {vdd}
 vss vss 0 0
 vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
-xsource emfp emfn rfp rfn rf_source
-xiref iref vdd iref_source
-xlo0 lo0 lo_phase delay=0
-xlo90 lo90 lo_phase delay={lo_period/4} extra={lo_skew90}
-xlo180 lo180 lo_phase delay={lo_period/2}
-xlo270 lo270 lo_phase delay={3*lo_period/4}
-x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
-+ outip outin outqp outqn rxfe_core
+.include receiving_core.spice
 xfin outip outin outqp outqn x1.vcm vss filter_inputs
 
 * The image run is made only in mismatch samples, where its row is judged.
@@ -34,12 +26,7 @@ set wr_vecnames
 
 * at rest, as in chain_filter.sp
 op
-let rest_i_mv = (v(outip) - v(outin))*1e3
-let rest_q_mv = (v(outqp) - v(outqn))*1e3
-let rest_idd_ma = -i(vdd)*1e3
-echo "rest_i_mv = $&rest_i_mv"
-echo "rest_q_mv = $&rest_q_mv"
-echo "rest_idd_ma = $&rest_idd_ma"
+.include rest.control
 let sample = v(mismatch)
 set sample = "$&sample"
 

@@ -34,12 +34,7 @@ let if_offset_mv = max(abs(if_offset_i_mv), abs(if_offset_q_mv))
 let if_cm_error_mv = max(abs(if_cm_i_v - vcm_v), abs(if_cm_q_v - vcm_v))*1e3
 echo "if_offset_mv = $&if_offset_mv"
 echo "if_cm_error_mv = $&if_cm_error_mv"
-let rest_i_mv = (v(outip) - v(outin))*1e3
-let rest_q_mv = (v(outqp) - v(outqn))*1e3
-let rest_idd_ma = -i(vdd)*1e3
-echo "rest_i_mv = $&rest_i_mv"
-echo "rest_q_mv = $&rest_q_mv"
-echo "rest_idd_ma = $&rest_idd_ma"
+.include rest.control
 
 * trim, with the test currents in quadrature
 alter @iinjip[acmag] = 1

@@ -11,6 +11,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vemf emfp emfn sin(0 {emf_amplitude} {rf_freq})
 .include receiving_core.spice
+xloads outip outin outqp outqn vss next_stage_loads
 
 * 50 ns to settle, then a 25 ns window for the fit, as in the chain bench
 .tran 2p 75n 48n 10p

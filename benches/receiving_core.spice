@@ -1,5 +1,6 @@
-* rxfe without its channel filter behind a differential EMF: source impedance, LO phases,
-* and the filter's input stand-in as the first stage's load
+* rxfe without its channel filter behind a differential EMF: source impedance and LO
+* phases. The deck that includes it loads the first stage's outputs with its own
+* stand-in for the filter.
 xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 
@@ -11,4 +12,3 @@ xlo270 lo270 lo_phase delay={3*lo_period/4}
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref vss vss vss vss vss vss vss atest
 + outip outin outqp outqn rxfe_core
 
-xloads outip outin outqp outqn vss next_stage_loads

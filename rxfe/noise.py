@@ -189,7 +189,7 @@ def filter_noise_factor(factor, filter_psd, filter_gain, conversion_gain):
 
 
 def chain_gain(folder, header, netlist, parameters=()):
-    """Conversion gain of I and Q from the short transient, over one IF period."""
+    """Conversion gain of I and Q from the short transient, fitted over its last window as the chain's."""
     run_ngspice(fill_deck(BENCHES / "noise_gain.sp", header, netlist, parameters), folder, "noise_gain")
     return conversion_of(Path(folder) / "noise_gain.dat")
 

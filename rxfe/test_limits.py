@@ -24,7 +24,7 @@ WIDTH = 92
 
 
 def rf_gain(path):
-    """Conversion gain of I and Q over the last IF period of a noise_gain.dat."""
+    """Conversion gain of I and Q of a noise_gain.dat, fitted over its last window as the chain's."""
     figures = conversion_of(path)
     return {name: figures[name] for name in RF_FIGURES}
 
@@ -215,8 +215,8 @@ def record(config, parts, conditions, build="build"):
         "and temperature. For each process part we take the four test-mode gains at the tester's condition "
         "(testmode bench, one LO phase held on, AC at 100 kHz) and the RF conversion gain of I and Q at that "
         "condition and at the four crossings of supply and temperature (noise_gain bench, the noise command's "
-        "own short chain transient, Fourier sums over the last IF period). rxcore is extracted with its wiring "
-        "capacitance, the other blocks are schematics, and gains are referred to the source EMF.")
+        "own short chain transient, a constant and the IF fitted over its last 25 ns). rxcore is extracted with "
+        "its wiring capacitance, the other blocks are schematics, and gains are referred to the source EMF.")
     paragraph(
         "A phase's difference is its test gain less the least RF gain of its own path (I for 0 and 180, Q for "
         f"90 and 270). A part whose test gains all reach {SPECIFICATION_DB:g} dB plus the largest difference "
