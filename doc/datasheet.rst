@@ -455,7 +455,7 @@ the gain at +6 MHz (``make figures``).
 The filter adds noise. The estimate at the IF outputs reads 7.81, 6.67 and 9.19 dB at
 tt, slow and fast, 0.53 to 0.68 dB over the first stage's, and at ff, 1.62 V, 85 C
 with low passives it reads 10.002 dB against 10 dB, which stands open (``.ci/run`` on a
-clean clone of 856f6da). By estimate the IF outputs clip near -45 dBm of input in the
+clean clone of 856f6da, and the same in the run of 58f594f). By estimate the IF outputs clip near -45 dBm of input in the
 pass band, because 41 dB of gain lie before them; no bench measures this yet.
 
 The real-number model

@@ -246,8 +246,12 @@ Clean-clone runs of ``.ci/run`` on this machine (``/usr/bin/time``):
      - 50 ns of settling and a 25 ns window, for the gain at slow corners
      - 31.7
      - 246
+   * - 58f594f
+     - deck lines moved into shared files, the same benches and figures
+     - 29.6
+     - 231
 
-The last two runs do the same work, 75 ns a transient, so the machine's own spread
+The last three runs do the same work, 75 ns a transient, so the machine's own spread
 is about 10%, and CI stands at the 30 minutes that it aims at. The longest single run
 is the model bench at a corner (1091 s in the last run), whose two-tone mixer run
 needs 333 ns for tones 3 MHz apart. The README gives each bench's share of that run.

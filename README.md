@@ -29,16 +29,17 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-`.ci/run` on a clean clone of 856f6da (`../shared` beside it, an empty HOME, CI=true,
-no stdin) exited 0 and printed SIGNOFF PASS for rxcore and rxfe, and SIGNOFF OPEN for
-rxfe_range, whose one failing row, `nf_if_range`, stands in `signoff/pending`. It took
-31.7 minutes of wall time and 246 CPU minutes on 8 cores (`/usr/bin/time`, 14630 s
-user and 157 s system). The run before it, of 1a3d249, which differs only in where
-the 75 ns transients put their fitted window (45 + 30 ns against 50 + 25 ns), took
-28.8 minutes and 224 CPU minutes, so CI stands at the specification's 30 minutes and
-not clearly within them (sign-off cost, below).
+`.ci/run` on a clean clone of 58f594f (`../shared` beside it, an empty HOME, CI=true,
+no stdin, nothing else running) exited 0 and printed SIGNOFF PASS for rxcore and rxfe,
+and SIGNOFF OPEN for rxfe_range, whose one failing row, `nf_if_range`, stands in
+`signoff/pending`. It took 29.6 minutes of wall time and 231 CPU minutes on 8 cores
+(`/usr/bin/time`, 13694 s user and 159 s system). The run of 856f6da, whose benches
+and figures are the same (58f594f only moves deck lines into shared files), took 31.7
+minutes and 246 CPU minutes, and the run of 1a3d249, with the same work a transient,
+28.8 minutes: this machine's own spread is about 10%, so CI stands at the
+specification's 30 minutes and not clearly within them (sign-off cost, below).
 
-Figures from the run of 856f6da, with the filter trimmed at each corner (the mismatch
+Figures from the run of 58f594f (the same in the run of 856f6da), with the filter trimmed at each corner (the mismatch
 rows are the worst of ten fixed-seed samples at tt):
 
 | Figure | Limit | tt | slow | fast |
