@@ -26,8 +26,8 @@ xadc yp3 yn3 yp6 yn6 0 adc_loads
 * Op-amps, each opened at its outputs and at its CMFB output, xpk and xnk on the
 * driving side. The n-side probes are turned round, so equal AC magnitudes inject a
 * pure difference.
-xcore1 s1ip s1in xp1 xn1 cmy1 vbp1 ib vdd 0 cf_opamp_core
-xcmfb1 yp1 yn1 vcm cmx1 vbp1 vdd 0 cf_cmfb
+xcore1 s1ip s1in xp1 xn1 cmy1 vbp1 ib vdd 0 cf_opamp_double_core
+xcmfb1 yp1 yn1 vcm cmx1 vbp1 vdd 0 cf_cmfb_double
 vpp1 yp1 xp1 dc 0 ac 0
 vpn1 xn1 yn1 dc 0 ac 0
 ipp1 0 xp1 dc 0 ac 0
@@ -53,8 +53,8 @@ ipn3 xn3 0 dc 0 ac 0
 vpc3 cmy3 cmx3 dc 0 ac 0
 ipc3 0 cmx3 dc 0 ac 0
 
-xcore4 s1qp s1qn xp4 xn4 cmy4 vbp4 ib vdd 0 cf_opamp_core
-xcmfb4 yp4 yn4 vcm cmx4 vbp4 vdd 0 cf_cmfb
+xcore4 s1qp s1qn xp4 xn4 cmy4 vbp4 ib vdd 0 cf_opamp_double_core
+xcmfb4 yp4 yn4 vcm cmx4 vbp4 vdd 0 cf_cmfb_double
 vpp4 yp4 xp4 dc 0 ac 0
 vpn4 xn4 yn4 dc 0 ac 0
 ipp4 0 xp4 dc 0 ac 0

@@ -71,6 +71,17 @@ vlo raw 0 pulse(0 {vdd} {delay+extra} {edge} {edge} {duty*lo_period-edge} {lo_pe
 rs raw out 50
 .ends lo_phase
 
+* The same phase as a behavioural source, for the benches that run the receiver
+* with an RF tone. The pulse source puts a breakpoint at every corner of its edges,
+* and the simulator restarts from a 1 ps step after each, so a 75 ns chain run took
+* 11740 steps where this one takes 7510 at the 10 ps ceiling. Against runs with a
+* 2 ps ceiling it also reads the conversion gain closer (design notes, Sign-off cost).
+.subckt lo_trap out delay=0 duty={lo_duty} edge={lo_edge} extra=0
+.param start={delay+extra}
+blo raw 0 v={time < start ? 0 : vdd*max(0, min(1, min((time - start - lo_period*floor((time - start)/lo_period))/edge, (duty*lo_period + edge - (time - start - lo_period*floor((time - start)/lo_period)))/edge)))}
+rs raw out 50
+.ends lo_trap
+
 * The same phase with tanh edges of 30 ps (10 to 90%), so that the simulator
 * takes no breakpoints at the edges. It crosses half swing at the same times as
 * lo_phase and saves a fifth of a run, but the edge shape moves the chain's gain

@@ -83,7 +83,8 @@ cw3n s3n 0 10f
 .subckt cfilter inip inin inqp inqn outip outin outqp outqn vcm ibias
 + t0 t1 t2 t3 t4 t5 vdd vss
 
-* bias, 20 uA into a 4/1 um diode for the six op-amps
+* bias, 20 uA into a 4/1 um diode for the six op-amps, mirrored 1:4 into each
+* op-amp and 1:2 into each first integrator's
 xmb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * networks
@@ -92,11 +93,11 @@ xni inip inin s1ip s1in s2ip s2in s3ip s3in x1ip x1in x2ip x2in outip outin
 xnq inqp inqn s1qp s1qn s2qp s2qn s3qp s3qn x1qp x1qn x2qp x2qn outqp outqn
 + x1in x1ip x2in x2ip outin outip t0 t1 t2 t3 t4 t5 vss cf_network
 
-* op-amps
-xa1i s1ip s1in x1ip x1in vcm ibias vdd vss cf_opamp
+* op-amps, the first integrators at twice the current for less noise at node 1
+xa1i s1ip s1in x1ip x1in vcm ibias vdd vss cf_opamp_double
 xa2i s2ip s2in x2ip x2in vcm ibias vdd vss cf_opamp
 xa3i s3ip s3in outip outin vcm ibias vdd vss cf_opamp
-xa1q s1qp s1qn x1qp x1qn vcm ibias vdd vss cf_opamp
+xa1q s1qp s1qn x1qp x1qn vcm ibias vdd vss cf_opamp_double
 xa2q s2qp s2qn x2qp x2qn vcm ibias vdd vss cf_opamp
 xa3q s3qp s3qn outqp outqn vcm ibias vdd vss cf_opamp
 .ends cfilter

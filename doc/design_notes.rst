@@ -484,9 +484,22 @@ The filter took the noise figure past 10 dB at two crossings
   17%. Node 1 now sits at 480 kohm and swings twice as far as the other nodes, which
   halves its loss and shift resistors' noise and lowers the gain at which its op-amp's
   noise reaches the input from 1.94 to 1.48 (attempt 2). The estimate reads 9.98 dB at
-  ss_hot_high and 10.004 dB at ff_hot_low, which stays open. A first integrator at twice
+  ss_hot_high and 10.004 dB at ff_hot_low, which stayed open. A first integrator at twice
   the current, the next step, was first tried as an ``m=2`` instance, which the kit's
   resistor models do not take.
+
+  The first integrators are now ``cf_opamp_double``: every transistor doubled, every
+  core resistor as two in parallel, so the bias points stay those of ``cf_opamp`` and
+  the input pair's noise power halves (attempt 3). Plain doubling of the Miller
+  capacitor with half the zero resistor left 45.5 degrees at sf_cold and ss_cold_high,
+  because the doubled second stage drives the same network. Three times the capacitor
+  and a third of the resistor give at least 73.6 degrees differential and 73.9 degrees
+  CM at every corner (``cf_stability`` on the doubled op-amp). The estimate at the IF
+  outputs now reads 9.937 dB at ss_hot_high and 9.900 dB at ff_hot_low, and the
+  filter adds 0.51 dB at tt. The filter draws 1.50 mA at tt against 1.13 mA, and its
+  gain rises by 0.6 dB (``noise`` and ``chain``, ``signoff sim`` at those corners).
+  ``cf_stability`` named the op-amp's core and CMFB for each of its six loops, so it
+  had to be told of the new pair for loops 1 and 4.
 
 Layout
 ------
@@ -721,6 +734,27 @@ Options that did not shorten a run
   by 17% with the same figures to the last printed digit, so every transient deck uses
   it. The noise deck stays on the default solver, since KLU breaks ``.noise``.
 
+LO breakpoints set the step, and cost accuracy too
+  The pulse sources of the LO put a breakpoint at each corner of their 30 ps edges,
+  eight a period, and the simulator restarts from a 1 ps step after each: a 75 ns
+  transient took 11740 steps and 46939 iterations at tt, where the 10 ps ceiling alone
+  gives 7500. The same trapezoid written as a behavioural source (``lo_trap`` in the
+  fixture) takes no breakpoints, 7510 steps and 33613 iterations, and cut the noise
+  command's gain transient by 27 to 31% of CPU (tt, slow, fast, ss_hot_high, each pair
+  side by side). Against runs of both sources with a 2 ps ceiling, which agree within
+  0.0005 dB, the pulse read the gain 0.006, 0.034, 0.021 and 0.018 dB low at tt, slow,
+  fast and ss_hot_high, and the behavioural source 0.008, 0.012, 0.008 and 0.017 dB
+  low, with the I/Q phase error within 0.013 degree of the fine runs in both. Both read
+  low, so the noise estimates that divide by the gain stay on the safe side. The chain,
+  the noise command's gain run and the plots' benches (``receiving_core`` and
+  ``receiving``) now use it. The absolute IF phase moves by up to 1 degree, a delay of
+  about 1 ps common to all four phases, which no figure reads. The lo bench keeps the
+  pulse source and its fine step for the gap. The model's mixer decks keep it too:
+  with the behavioural source the two-tone run read the switches' intercept at 4.59
+  against 3.59 V at tt, which moved the model's IIP3 from -8.16 to -7.69 dBm, and
+  products 80 dB under the tones were not checked against a fine run, which would take
+  about 40 minutes.
+
 Smooth LO edges move the gain at slow
   Phases with tanh edges of the same 30 ps and the same half-swing crossings take no
   breakpoints and cut a chain run by a quarter. The gain then moved by +0.014 dB at tt,
@@ -743,6 +777,14 @@ Start-up run length
   and reads 261.8 ns and 22.64 mV against 261.3 ns and 22.63 mV at 800 ns. A tail
   still moving by more than 1 mV in 50 ns without closing geometrically counts as not
   settled.
+
+  Most corners settle long before 500 ns, so the run now pauses at 450 ns and takes
+  the figures there when every output and vcm closes geometrically over 300 to 450 ns
+  and every output left its 20 mV band by 400 ns. Otherwise it goes on to 600 ns as
+  before. At tt the first look read 263.16 ns and 5.152 mV against 263.16 ns and
+  5.157 mV for the whole run. At slow and fast it read 290.7 and 210.9 ns, against 293
+  and 211 ns in the CI run of 58f594f, and ff_passives_high (373.9 ns) went on to
+  600 ns (``startup``, ``signoff sim``).
 
 lo bench step
   The lo bench's 0.5 ps time step set its ceiling too. A 2 ps ceiling moved the gaps by

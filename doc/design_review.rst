@@ -465,3 +465,42 @@ without it) went to one reviewer who saw only the requirements and that plan. Ca
      - Kept: on transistors a symmetric pair centred 40 kHz low, and the op-amps tilt
        the pass band. The trimmed centre is within 80 kHz of 6 MHz at every corner.
      - ``cf_centre`` at every corner.
+
+Review of the doubled first integrator
+--------------------------------------
+
+The first integrators at twice the current, with their compensation and bias, were
+read against the specification and the plan alone, with operating-point, noise and
+loop-gain runs of node 1 of one path at tt and at the slow, fast and skewed corners.
+The bias points, the 1:2 mirror, the differential loop (74 degrees or more at code 63)
+and the supply current held. The whole filter, its start-up and a mismatch run were
+not part of that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The doubled op-amp's comments gave 10 and 250 uA for its bias and tail, doubled
+       from cf_opamp's own 5 and 125 uA. With 20 uA on vbn the runs read 8.7 and 155 uA
+       at tt, and cf_opamp 4.35 and 78 uA.
+     - minor
+     - The comments give the simulated currents. The supply current was right (0.38 mA
+       more for the pair).
+     - ``chain`` (``idd_filter_ma``) at every corner.
+   * - The CMFB's comment said that the halved degeneration keeps the CM loop gain. The
+       doubled loads against the same network raise it from 16.9 to 21.6 dB at sf,
+       1.62 V, -40 C.
+     - minor
+     - The comment is corrected. The CM margin stays at 84 degrees or more.
+     - ``cf_stability`` CM loops 1 and 4, every corner.
+   * - Doubling the op-amp buys at most about 0.2 dB even with a noiseless op-amp, and
+       the change bought 0.1 dB. The least margin left on the noise row at the IF
+       outputs is about 0.06 dB, at ss, 1.62 V, 85 C with high passives.
+     - moderate
+     - No further op-amp current. More margin must come from the 20 kohm inputs or from
+       the stages ahead of the filter.
+     - ``nf_if_range`` at every range corner; pending ``filter-noise-aim``.

@@ -354,7 +354,8 @@ def lo_record(config, corners, points, build="build", fixture=FIXTURE):
         out.extend(textwrap.wrap(text, WIDTH) + [""])
 
     paragraph(
-        "The LO phases reach the chip from the fixture's lo_phase source, a linear-edged pulse through 50 ohm. "
+        "The LO phases reach the chip through 50 ohm as linear-edged trapezoids, a pulse source in the lo bench "
+        "and the same waveform as a behavioural source in the chain. "
         f"Its nominal waveform has {100 * defaults['lo_duty']:g}% duty at half swing, "
         f"{defaults['lo_edge'] * 1e12:g} ps edges (the whole ramp, so {0.8 * defaults['lo_edge'] * 1e12:g} ps "
         "from 10 to 90%) and no skew. Each setting below moves one factor from there: the duty of every "
