@@ -153,8 +153,8 @@ The testbenches carry 200 fF per RF pin for the pad. The IP allows 300 fF per pi
 all outside it, so 100 fF for ESD, package and board. At ff, 1.62 V, 85 C with low
 passives the first-stage noise estimate reads 9.22 dB at 200 fF, 9.78 dB at 300 fF and
 10.36 dB at 400 fF, and reaches 10 dB at 339 fF (``make pad-capacitance``, record
-``doc/pad_capacitance.txt``). Note that at the IF outputs that corner has no margin
-left at 200 fF (below).
+``doc/pad_capacitance.txt``). Note that at the IF outputs that corner has only 0.1 dB
+of margin left at 200 fF (below).
 
 Electrical characteristics
 --------------------------
@@ -341,9 +341,9 @@ Runs behind the table:
 
 The table comes from run A, made before the channel filter was added, and has not been
 redrawn since. The filter's own figures, and what it changes at the first stage
-(0.02 dB of gain, 1.1 mA of supply current at tt), are given in the channel filter
+(0.02 dB of gain, 1.5 mA of supply current at tt), are given in the channel filter
 section; the README gives the whole chain's figures from the clean-clone CI run of
-856f6da.
+dfb7156.
 
 A. ``.ci/run`` on a clean clone of 633e696: ``signoff run`` on ``signoff/rxfe.toml``
    and ``signoff/rxfe_range.toml``. It holds the chain and block benches, the model
@@ -396,8 +396,9 @@ channel at +6 MHz, where Q leads I by a quarter cycle, while it stops the image 
 -6 MHz and the neighbouring IEEE 802.15.4 channels. It is a third-order 1 dB Chebyshev
 low-pass with its ripple edge at 1.6 MHz, built as a three-integrator leapfrog ladder
 in each path, and every integrator's pole is shifted to +6 MHz by resistors from the
-other path. Six op-amps, the baseband op-amp's design at a quarter of its current, draw
-0.7 to 1.7 mA together. The inputs are 20 kohm to a virtual ground at vcm, the load
+other path. Six op-amps draw 1.5 mA together at tt. Four are the baseband op-amp's
+design at a quarter of its current, and the two first integrators run at twice that,
+because node 1's op-amp noise reaches the input with the most gain. The inputs are 20 kohm to a virtual ground at vcm, the load
 that the first stage was designed for, and the pass-band gain is about 15 dB.
 
 The filter's frequencies move with the product of the resistors and capacitors, which
@@ -411,34 +412,34 @@ search exists yet.
 .. list-table::
    :header-rows: 1
 
-   * - Filter figure, trimmed, 13 corners (``signoff sim`` of each corner)
+   * - Filter figure, trimmed, 13 corners (``.ci/run`` on a clean clone of dfb7156)
      - Limit
      - Worst
      - Typ (tt)
    * - Centre of the -3 dB band (MHz)
      - 5.5 to 6.5
-     - 5.92
-     - 5.96
+     - 5.89
+     - 5.95
    * - Lower and upper -3 dB edge (MHz)
      - at most 4.5, at least 7.5
-     - 4.38, 7.66
-     - 4.24, 7.69
+     - 4.34, 7.64
+     - 4.22, 7.68
    * - Attenuation at +1 and +11 MHz, adjacent channels (dB)
      - at least 30
-     - 33.5
-     - 34.2, 35.8
+     - 34.2
+     - 34.7, 36.5
    * - Attenuation at -4 and +16 MHz, alternate channels (dB)
      - at least 45
-     - 52.2
-     - 53.2, 53.7
+     - 53.1
+     - 53.8, 54.5
    * - Attenuation at -6 MHz, the image (dB)
      - at least 50
-     - 57.1
-     - 58.0
+     - 57.9
+     - 58.7
    * - Least phase margin, differential and common-mode loops (degrees)
      - at least 45
-     - 49.6, 60.4
-     - 52.8, 99.0
+     - 49.6, 61.0
+     - 52.8, 92.8
    * - Output common mode after start-up, against vcm (mV)
      - at most 50
      - 18.6
@@ -452,10 +453,11 @@ the response stands about 3 dB over the +6 MHz gain near 7.2 MHz at tt.
 The trimmed filter's response at tt over positive and negative IF, each point against
 the gain at +6 MHz (``make figures``).
 
-The filter adds noise. The estimate at the IF outputs reads 7.81, 6.67 and 9.19 dB at
-tt, slow and fast, 0.53 to 0.68 dB over the first stage's, and at ff, 1.62 V, 85 C
-with low passives it reads 10.002 dB against 10 dB, which stands open (``.ci/run`` on a
-clean clone of 856f6da, and the same in the run of 58f594f). By estimate the IF outputs clip near -45 dBm of input in the
+The filter adds noise. The estimate at the IF outputs reads 7.75, 6.60 and 9.09 dB at
+tt, slow and fast, 0.48 to 0.59 dB over the first stage's, and 9.937 dB at its worst,
+at ss, 1.62 V, 85 C with high passives (``.ci/run`` on a clean clone of dfb7156). The
+first integrators run at twice the current of the other op-amps for that, because
+node 1's op-amp noise reaches the input with the most gain. By estimate the IF outputs clip near -45 dBm of input in the
 pass band, because 41 dB of gain lie before them; no bench measures this yet.
 
 The real-number model

@@ -250,9 +250,20 @@ Clean-clone runs of ``.ci/run`` on this machine (``/usr/bin/time``):
      - deck lines moved into shared files, the same benches and figures
      - 29.6
      - 231
+   * - dfb7156
+     - the LO of the chain and noise transients as a behavioural trapezoid, the start-up
+       run decided at 450 ns where it can, the first integrators at twice the current
+     - 29.7
+     - 232
 
 The last three runs do the same work, 75 ns a transient, so the machine's own spread
-is about 10%, and CI stands at the 30 minutes that it aims at. The longest single run
+is about 10%, and CI stands at the 30 minutes that it aims at. In the run of dfb7156 the chain,
+noise and start-up runs took 3045, 2293 and 2622 s in all against 3630, 2581 and
+3130 s, while the model and model_irr runs, whose work did not change, took 3383 and
+1924 s against 3221 and 1714 s, so the saving did not show in the total. The pulse
+sources of the LO had cost a third of the steps of every RF transient in breakpoints,
+and the behavioural source that replaces them there reads the gain closer to a 2 ps
+run (design notes, Sign-off cost). The longest single run
 is the model bench at a corner (1091 s in the last run), whose two-tone mixer run
 needs 333 ns for tones 3 MHz apart. The README gives each bench's share of that run.
 

@@ -29,44 +29,46 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-`.ci/run` on a clean clone of 58f594f (`../shared` beside it, an empty HOME, CI=true,
-no stdin, nothing else running) exited 0 and printed SIGNOFF PASS for rxcore and rxfe,
-and SIGNOFF OPEN for rxfe_range, whose one failing row, `nf_if_range`, stands in
-`signoff/pending`. It took 29.6 minutes of wall time and 231 CPU minutes on 8 cores
-(`/usr/bin/time`, 13694 s user and 159 s system). The run of 856f6da, whose benches
-and figures are the same (58f594f only moves deck lines into shared files), took 31.7
-minutes and 246 CPU minutes, and the run of 1a3d249, with the same work a transient,
-28.8 minutes: this machine's own spread is about 10%, so CI stands at the
-specification's 30 minutes and not clearly within them (sign-off cost, below).
+`.ci/run` on a clean clone of dfb7156 (`../shared` beside it, an empty HOME, CI=true,
+no stdin, nothing else running) exited 0 and printed SIGNOFF PASS for rxcore, rxfe and
+rxfe_range. It took 29.7 minutes of wall time and 232 CPU minutes on 8 cores
+(`/usr/bin/time`, 13740 s user and 173 s system), the same as the run of 58f594f
+(29.6 minutes, 231 CPU minutes) although the chain, noise and start-up benches do less
+work now: their runs took 11 to 16% less time in all, and the model and model_irr
+runs, whose work did not change, 5 to 12% more. The runs of the same work before
+spread by about 10% on this machine, so CI stands at the specification's 30 minutes
+and not clearly within them (sign-off cost, below).
 
-Figures from the run of 58f594f (the same in the run of 856f6da), with the filter trimmed at each corner (the mismatch
+Figures from the run of dfb7156, with the filter trimmed at each corner (the mismatch
 rows are the worst of ten fixed-seed samples at tt):
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.23 | 27.00 | 24.73 |
-| Conversion gain to the IF outputs, I path (dB) | at least 36 | 40.81 | 42.24 | 38.37 |
-| Supply current, LO running, filter included (mA) | at most 20 | 14.16 | 11.20 | 17.28 |
-| I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.047, 0.57 | | |
-| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 42.4 | | |
-| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.24 | 6.13 | 8.51 |
-| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.81 | 6.67 | 9.19 |
+| Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.23 | 27.02 | 24.74 |
+| Conversion gain to the IF outputs, I path (dB) | at least 36 | 41.42 | 42.71 | 39.22 |
+| Supply current, LO running, filter included (mA) | at most 20 | 14.55 | 11.43 | 17.84 |
+| I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.047, 0.60 | | |
+| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 42.8 | | |
+| Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.24 | 6.12 | 8.50 |
+| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.75 | 6.60 | 9.09 |
 | In-band IIP3, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
-| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 7.3, 29.6 | | |
-| Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 5.96, 4.24 to 7.69 | | |
-| Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 33.7, 52.5, 57.4 | | |
-| Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 52.8, 89.1 | | |
-| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 263 | 293 | 211 |
+| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 11.6, 31.4 | | |
+| Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 5.95, 4.22 to 7.68 | | |
+| Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 34.5, 53.3, 58.2 | | |
+| Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 52.8, 89.4 | | |
+| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 263 | 291 | 211 |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
-| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.58 | -0.61 |
+| Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.56 | -0.63 |
 
-Where one value stands in the table it is the worst of the three corners. The range
-configuration's rows hold at its ten corners except the noise estimate at the IF
-outputs, which reads 10.002 dB at ff, 1.62 V, 85 C with low passives and 9.994 dB at
-ss, 1.62 V, 85 C with high passives, against 10 dB. The image rejection's worst sample
-read 37.7 dB in the run of e753afe and 42.4 dB now: the baseband op-amp's parallel
-devices became one instance each, which draws new mismatch for the op-amps and what
-follows them (design notes, Sign-off cost).
+Where one value stands in the table it is the worst of the three corners. Every row of
+the range configuration holds at its ten corners. Its closest is the noise estimate at
+the IF outputs, 9.937 dB at ss, 1.62 V, 85 C with high passives and 9.900 dB at ff,
+1.62 V, 85 C with low passives, against 10 dB, since the filter's first integrators
+run at twice the current of the other four op-amps (design notes, channel filter). The
+chain and noise benches now drive the LO from a behavioural trapezoid of the same
+shape, which reads the gain within 0.017 dB of runs with a 2 ps step and up to
+0.02 dB higher than the pulse source did at slow and fast (design notes, Sign-off
+cost).
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
@@ -116,21 +118,22 @@ make test     # unit tests, then the layout and signoff run on each configuratio
 `make test` runs the unit tests beside the three `signoff run`s, which themselves run
 side by side: rxfe on three quarters of the cores and rxfe_range on three eighths,
 rxcore beside them (`Makefile`). `make chain` has not been timed since the chain bench
-became a command. What each bench cost in the CI run of 856f6da, as wall seconds of its
-runs from their run folders, with nine simulations sharing the eight cores:
+became a command. What each bench cost in the CI run of dfb7156, as wall seconds of its
+runs from their run folders, with nine simulations sharing the eight cores (the run of
+856f6da in brackets):
 
 | Bench | Runs in CI | Wall s, all runs | Longest run (s) |
 |---|---|---|---|
-| chain (command) | 13 | 3630 | 322 |
-| model (command) | 3 | 3221 | 1091 |
-| startup | 12 | 3130 | 309 |
-| noise (command) | 14 | 2581 | 207 |
-| model_irr (command), a sample each | 10 | 1714 | 183 |
-| lo | 62 | 892 | 18 |
-| testmode | 23 | 321 | 22 |
-| seq_flow, seq_sim (commands) | 2 | 302 | 253 |
-| cf_startup, cf_stability, cfilter | 39 | 495 | 27 |
-| lna_input, stability, model_test | 27 | 84 | 8 |
+| model (command) | 3 | 3383 (3221) | 1154 |
+| chain (command) | 13 | 3045 (3630) | 271 |
+| startup | 12 | 2622 (3130) | 270 |
+| noise (command) | 14 | 2293 (2581) | 191 |
+| model_irr (command), a sample each | 10 | 1924 (1714) | 214 |
+| lo | 62 | 962 (892) | 19 |
+| testmode | 23 | 339 (321) | 21 |
+| seq_flow, seq_sim (commands) | 2 | 306 (302) | 257 |
+| cf_startup, cf_stability, cfilter | 39 | 525 (495) | 25 |
+| lna_input, stability, model_test | 27 | 83 (84) | 8 |
 
 Runs slow down when they share the machine: an 80 ns transient of the receiver took
 88 s of CPU with one other run beside it and about 128 s with eight others.
