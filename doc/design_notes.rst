@@ -755,6 +755,15 @@ LO breakpoints set the step, and cost accuracy too
   products 80 dB under the tones were not checked against a fine run, which would take
   about 40 minutes.
 
+Shorter settling that did not hold
+  The outputs' settling after the tone starts is mostly one pole of about 5 ns, the
+  baseband stage's, excited by the tone's step at turn-on. A 20 ns window after 50 ns
+  read the I gain 0.013 dB low at slow against a whole-period sum of a 300 ns run, and
+  a fit that adds a decaying exponential of fitted time constant read up to 0.09 dB
+  and 0.5 degree off from 25 ns on at slow, because a second, slower mode remains. An
+  RF tone whose amplitude rises over 10 or 20 ns left the outputs' constant millivolts
+  off at 50 ns. The transients keep 50 ns and a 25 ns window.
+
 Smooth LO edges move the gain at slow
   Phases with tanh edges of the same 30 ps and the same half-swing crossings take no
   breakpoints and cut a chain run by a quarter. The gain then moved by +0.014 dB at tt,
