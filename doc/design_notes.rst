@@ -761,8 +761,9 @@ Shorter settling that did not hold
   read the I gain 0.013 dB low at slow against a whole-period sum of a 300 ns run, and
   a fit that adds a decaying exponential of fitted time constant read up to 0.09 dB
   and 0.5 degree off from 25 ns on at slow, because a second, slower mode remains. An
-  RF tone whose amplitude rises over 10 or 20 ns left the outputs' constant millivolts
-  off at 50 ns. The transients keep 50 ns and a 25 ns window.
+  RF tone whose amplitude rises over 10 or 20 ns settled more slowly than a plain
+  start, 0.04 dB and 0.3 mV off after 50 ns at slow. The transients keep 50 ns and a
+  25 ns window.
 
 Smooth LO edges move the gain at slow
   Phases with tanh edges of the same 30 ps and the same half-swing crossings take no
