@@ -6,6 +6,15 @@
 .param first_current=30u second_current=0
 .include model_mixer_circuit.spice
 
+* The LO as the chain's behavioural trapezoid. Runs of both sources with a 2 ps ceiling
+* at tt differ by 0.005 dB and 0.05 degree; this one reads within 0.007 dB and 0.06
+* degree of both, as the pulse source does at 10 ps, with a quarter less CPU (design
+* notes, Sign-off cost).
+xlo0 lo0 lo_trap delay=0
+xlo90 lo90 lo_trap delay={lo_period/4}
+xlo180 lo180 lo_trap delay={lo_period/2}
+xlo270 lo270 lo_trap delay={3*lo_period/4}
+
 .control
 set num_threads=1
 let norton_current = 30e-6

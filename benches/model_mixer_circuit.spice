@@ -8,10 +8,7 @@ vemf emfp emfn dc 0
 xsource emfp emfn rfp rfn rf_source
 xiref iref vdd iref_source
 
-xlo0 lo0 lo_phase delay=0
-xlo90 lo90 lo_phase delay={lo_period/4}
-xlo180 lo180 lo_phase delay={lo_period/2}
-xlo270 lo270 lo_phase delay={3*lo_period/4}
+* the four LO phases lo0 to lo270 come from the deck that includes this file
 
 vtm tm 0 0
 x1 vdd vss rfp rfn lo0 lo90 lo180 lo270 iref tm vss vss vss vss vss vss atest

@@ -6,6 +6,15 @@
 .param first_current=100u second_current=100u
 .include model_mixer_circuit.spice
 
+* The LO as pulse sources. At the 10 ps ceiling the products, 80 dB under the tones,
+* carry the step's error: against runs with a 2 ps ceiling (4.11 and 4.13 V at tt, both
+* sources) the pulse reads the switches' intercept 13% low and the behavioural
+* trapezoid 11% high. The low side is kept (design notes, Sign-off cost).
+xlo0 lo0 lo_phase delay=0
+xlo90 lo90 lo_phase delay={lo_period/4}
+xlo180 lo180 lo_phase delay={lo_period/2}
+xlo270 lo270 lo_phase delay={3*lo_period/4}
+
 .control
 set num_threads=1
 let norton_current = 100e-6

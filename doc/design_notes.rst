@@ -749,11 +749,25 @@ LO breakpoints set the step, and cost accuracy too
   the noise command's gain run and the plots' benches (``receiving_core`` and
   ``receiving``) now use it. The absolute IF phase moves by up to 1 degree, a delay of
   about 1 ps common to all four phases, which no figure reads. The lo bench keeps the
-  pulse source and its fine step for the gap. The model's mixer decks keep it too:
-  with the behavioural source the two-tone run read the switches' intercept at 4.59
-  against 3.59 V at tt, which moved the model's IIP3 from -8.16 to -7.69 dBm, and
-  products 80 dB under the tones were not checked against a fine run, which would take
-  about 40 minutes.
+  pulse source and its fine step for the gap.
+
+  The model's two decks of the mixer alone were run at tt with both sources, at the
+  10 ps ceiling and at 2 ps (the tt decks of the model benches of the CI run of
+  dfb7156, run by ngspice directly, seven runs side by side). The single tone of ``model_mixer``, which the mismatch samples of
+  ``model_irr`` run, read the I gain at -1.7854 dB with the trapezoid and -1.7843 dB
+  with the pulse at 10 ps, against -1.7835 and -1.7789 dB at 2 ps, and the I/Q phase
+  error at 0.121 and 0.131 degree against 0.132 and 0.182 degree. It took 85 s of CPU
+  against 112 s, so that deck now uses the trapezoid. The two-tone of
+  ``model_mixer_ip3`` is another matter: its products lie 80 dB under the tones, and
+  the step's error reaches them. At 2 ps both sources read the switches' intercept at
+  4.11 and 4.13 V; at 10 ps the pulse read 3.59 V, 13% low, the trapezoid 4.59 V, 11%
+  high, and the trapezoid at 5 ps 4.21 V. Interpolating the 2 ps waveform onto the
+  10 ps runs' time points moved it by less than 0.2%, so the error is the simulator's
+  and not the Fourier sum's. The two-tone keeps the pulse source at 10 ps, the low
+  side: the model of the CI run of dfb7156 at tt, rerun with the mean of the 2 ps
+  intercepts (4.119 V) in place of 3.590 V, gives an IIP3 of -7.87 against -8.16 dBm,
+  so the published figure is 0.28 dB under. A 5 ps trapezoid would read within 2.4%
+  but took 649 s of CPU against 386 s at 10 ps.
 
 Shorter settling that did not hold
   The outputs' settling after the tone starts is mostly one pole of about 5 ns, the
