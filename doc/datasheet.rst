@@ -149,12 +149,15 @@ only.
 RF pins
 ~~~~~~~
 
-The testbenches carry 200 fF per RF pin for the pad. The IP allows 300 fF per pin in
-all outside it, so 100 fF for ESD, package and board. At ff, 1.62 V, 85 C with low
-passives the first-stage noise estimate reads 9.22 dB at 200 fF, 9.78 dB at 300 fF and
-10.36 dB at 400 fF, and reaches 10 dB at 339 fF (``make pad-capacitance``, record
-``doc/pad_capacitance.txt``). Note that at the IF outputs that corner has only 0.1 dB
-of margin left at 200 fF (below).
+The testbenches carry 200 fF per RF pin for the pad. The IP allows 215 fF per pin in
+all outside it, so no more than 15 fF for ESD, package and board beyond that pad: the
+noise estimate at the IF outputs sets it. At ff, 1.62 V, 85 C with low passives that
+estimate reads 9.90 dB at 200 fF, 10.47 dB at 300 fF and 11.05 dB at 400 fF, and
+reaches 10 dB at 218 fF; at the first stage's outputs it reads 9.25, 9.81 and 10.39 dB
+and reaches 10 dB at 333 fF (``make pad-capacitance`` on e736f81, record
+``doc/pad_capacitance.txt``). A system that takes its noise figure at the first
+stage's outputs may allow 300 fF per pin. The conversion gain stays above 22 dB up to
+400 fF.
 
 Electrical characteristics
 --------------------------

@@ -501,6 +501,16 @@ The filter took the noise figure past 10 dB at two crossings
   ``cf_stability`` named the op-amp's core and CMFB for each of its six loops, so it
   had to be told of the new pair for loops 1 and 4.
 
+The IF outputs' noise left no room for the package on the RF pins
+  With 0.1 dB of margin at ff_hot_low, the noise estimate at the IF outputs rises by
+  0.57 dB for each 100 fF more on each RF pin, and reaches 10 dB at 218 fF where the
+  estimate at the first stage's outputs reaches it at 333 fF (``make pad-capacitance``
+  on e736f81). The datasheet had allowed 300 fF per pin outside the IP, from the first
+  stage's figure alone; it now allows 215 fF, which leaves at most 15 fF for ESD and
+  package beyond the benches' 200 fF pad. The cause is the same as the open
+  ``filter-noise-aim``: the filter adds 0.65 dB there (9.90 against 9.25 dB) and
+  0.51 dB at tt. No design change was made for it in this turn.
+
 Layout
 ------
 

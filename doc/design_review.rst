@@ -417,13 +417,15 @@ without it) went to one reviewer who saw only the requirements and that plan. Ca
        40 dB under its pass band, so its own op-amps set its offset.
      - Rows ``bb_offset``, ``bb_cm``, ``if_offset`` and ``if_cm`` (chain, 10 samples).
    * - The RF pin capacitance had no budget. At ff, 1.62 V, 85 C with low passives, 400 fF
-       per pin gives 10.36 dB against the 10 dB row.
+       per pin gives 10.39 dB against the 10 dB row, and 300 fF 10.47 dB at the IF outputs.
      - serious
-     - 300 fF per pin outside the IP (the 200 fF pad of the testbenches and 100 fF for
-       ESD and package). The estimate reaches 10 dB at 339 fF. At the IF outputs the
-       same corner has no margin left (below).
-     - ``make pad-capacitance`` (``doc/pad_capacitance.txt``), noise and chain at
-       ff_hot_low with 200, 300 and 400 fF. ss_hot_high was not swept.
+     - 215 fF per pin outside the IP (the 200 fF pad of the testbenches and at most
+       15 fF for ESD and package), set by the noise estimate at the IF outputs, which
+       reaches 10 dB at 218 fF. At the first stage's outputs it reaches 10 dB at 333 fF,
+       so a system that takes the noise figure there may allow 300 fF. The allowance is
+       tight; the datasheet states both.
+     - ``make pad-capacitance`` on e736f81 (``doc/pad_capacitance.txt``), noise and chain
+       at ff_hot_low with 200, 300 and 400 fF. ss_hot_high was not swept.
    * - By a hand model with single-pole op-amps, the ladder goes unstable below about
        140 MHz of op-amp bandwidth at code 32, and the stability bench looked only at
        code 63.

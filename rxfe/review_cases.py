@@ -18,7 +18,7 @@ WIDTH = 92
 
 LO_FIGURES = ("gap_ps", "pulse_min_ps", "gate_peak_pct")
 CHAIN_FIGURES = ("gain_db", "iq_gain_error_db", "iq_phase_error_deg", "idd_ma")
-NOISE_FIGURES = ("nf_db", "gain_i_db", "gain_q_db")
+NOISE_FIGURES = ("nf_db", "nf_if_db", "gain_i_db", "gain_q_db")
 LO_PARAMETERS = ("lo_duty", "lo_edge", "lo_skew90")
 LO_BARS = ("lo_gap_corners", "lo_pulse_slow", "lo_gate_peak", "conv_gain", "iq_gain_error_nominal",
            "iq_phase_error_nominal", "supply_current")
@@ -437,6 +437,9 @@ def pad_record(config, corner, points, build="build", fixture=FIXTURE, limits=LI
     default = fixture_defaults([PAD_PARAMETER], fixture)[PAD_PARAMETER]
     nf_limit = limit_of("nf", limits)
     gain_limit = limit_of("conv_gain", limits)
+    (_, _, _, nf_if_limit, _), = read_bars(config, ["nf_if"])
+    if nf_if_limit is None:
+        raise MeasurementError(f"{config}: row nf_if has no upper bar")
     runs = read_runs(build, {"noise": NOISE_FIGURES, "chain": CHAIN_FIGURES}, ("noise", "chain"), [corner], points,
                      stretch_rows(config))
     pads = {}
@@ -467,27 +470,30 @@ def pad_record(config, corner, points, build="build", fixture=FIXTURE, limits=LI
         "configuration's other corners, ss_hot_high among them, are not swept.")
     paragraph(
         "The noise figure is the noise command's estimate from .noise with 25% harmonic folding (not a periodic "
-        "noise analysis), and the conversion gain is the chain bench's, the lesser of I and Q. rxcore is "
+        "noise analysis), at the first stage's outputs (NF) and at the filter's outputs, its own noise "
+        "added (NF IF). The conversion gain is the chain bench's, the lesser of I and Q. rxcore is "
         "extracted with its wiring capacitance and the other blocks are schematics.")
 
     out += ["Runs", ""] + run_listing(runs)
 
     out += [f"Pad capacitance at {corner}", ""]
     rows = []
-    curve_nf, curve_gain = [], []
+    curve_nf, curve_nf_if, curve_gain = [], [], []
     for point in points:
         noise, chain = runs["noise", corner, point], runs["chain", corner, point]
         rows.append([f"{pads[point] * 1e15:g}", cell(noise["values"], "nf_db", 2),
-                     cell(noise["values"], "gain_i_db", 2), cell(chain["values"], "gain_db", 2),
-                     verdict(noise, chain)])
+                     cell(noise["values"], "nf_if_db", 2), cell(noise["values"], "gain_i_db", 2),
+                     cell(chain["values"], "gain_db", 2), verdict(noise, chain)])
         if noise["values"]:
             curve_nf.append((pads[point], noise["values"]["nf_db"]))
+            curve_nf_if.append((pads[point], noise["values"]["nf_if_db"]))
         if chain["values"]:
             curve_gain.append((pads[point], chain["values"]["gain_db"]))
-    out += table(["pad fF", "NF dB", "noise gain I dB", "chain gain dB", "rows"], rows) + [""]
+    out += table(["pad fF", "NF dB", "NF IF dB", "noise gain I dB", "chain gain dB", "rows"], rows) + [""]
 
     out += ["Allowed pad capacitance", ""]
     for name, curve, limit, unit in (("noise figure", curve_nf, nf_limit, "dB"),
+                                     ("noise figure at the IF outputs", curve_nf_if, nf_if_limit, "dB"),
                                      ("conversion gain", curve_gain, gain_limit, "dB")):
         if len(curve) < 2:
             paragraph(f"The {name} has fewer than two runs with figures, so no crossing of {limit:g} {unit} "
