@@ -756,8 +756,9 @@ LO breakpoints set the step, and cost accuracy too
   fast and ss_hot_high, and the behavioural source 0.008, 0.012, 0.008 and 0.017 dB
   low, with the I/Q phase error within 0.013 degree of the fine runs in both. Both read
   low, so the noise estimates that divide by the gain stay on the safe side. The chain,
-  the noise command's gain run and the plots' benches (``receiving_core`` and
-  ``receiving``) now use it. The absolute IF phase moves by up to 1 degree, a delay of
+  the noise command's gain run and the plots' benches now use it. The two-tone of
+  ``make linearity`` had taken it through the shared ``receiving`` file since dfb7156
+  without a run; it is back on the pulse source with which its record was made (below). The absolute IF phase moves by up to 1 degree, a delay of
   about 1 ps common to all four phases, which no figure reads. The lo bench keeps the
   pulse source and its fine step for the gap.
 

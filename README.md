@@ -155,10 +155,12 @@ with `TEST_LIMIT_JOBS=7`).
 
 `make crossings` runs the block benches, the noise estimate and the chain at four
 crossing corners of the supply, temperature and passive ranges, outside CI, four
-corners side by side, and rewrites `doc/crossings.txt` (about 12 minutes on 8 cores).
-On the design above the chain gives 23.70 to 28.00 dB and 12.8 to 13.1 mA there, and
-every locked row that one corner can judge is met. The stretch noise row of 7 dB is
-missed at the two fast crossings (9.22 and 8.96 dB).
+corners side by side, and rewrites `doc/crossings.txt` (about 10 minutes on 8 cores).
+In the current record the chain gives 23.71 to 28.00 dB at the first stage and 38.0
+to 43.6 dB at the IF outputs, and 13.9 to 15.1 mA with the filter, and every locked
+row that one corner can judge is met. The noise estimate at the IF outputs reads 9.90
+and 9.61 dB at the two fast crossings, and the stretch noise row of 7 dB is missed
+there (9.25 and 8.99 dB).
 
 `make figures` reruns the benches behind the hold-node plot and the channel filter's
 response in `doc/figures`.
