@@ -182,7 +182,10 @@ also runs the model bench at both corners: the model gives -8.16 and -12.03 dBm,
 within 0.29 dB of the transistors. At 50 uA the slow corner read -14.8 dBm with most
 of the product at the hold nodes, which pointed at the switches. The LNA at 55 uA
 gives them more overdrive, and the record now puts most of the product after the hold
-nodes at both corners.
+nodes at both corners. The record's chain runs predate the channel filter, whose input
+resistors now load the first stage's outputs where the record reads them, and have not
+been rerun: with the filter in the chain, one run at tt and 10 mV took more than 20
+minutes of CPU against 434 s and was stopped before it ended.
 
 The model bench also drives two blockers at +11 and +16 MHz (2.455 and 2.460 GHz),
 whose product falls on the channel, and reads it at the filter's outputs. The model
