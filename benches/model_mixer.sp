@@ -6,10 +6,11 @@
 .param first_current=30u second_current=0
 .include model_mixer_circuit.spice
 
-* The LO as the chain's behavioural trapezoid. Runs of both sources with a 2 ps ceiling
-* at tt differ by 0.005 dB and 0.05 degree; this one reads within 0.007 dB and 0.06
-* degree of both, as the pulse source does at 10 ps, with a quarter less CPU (design
-* notes, Sign-off cost).
+* The LO as the chain's behavioural trapezoid. At the nominal tt corner, runs of both
+* sources with a 2 ps ceiling differ by 0.005 dB and 0.05 degree, and this one reads
+* within 0.007 dB and 0.06 degree of both, as the pulse source does at 10 ps, with a
+* quarter less CPU. On mismatch samples the 10 ps ceiling reads the I/Q balance up to
+* 0.2 dB and 0.5 degree off with either source (design notes, Sign-off cost).
 xlo0 lo0 lo_trap delay=0
 xlo90 lo90 lo_trap delay={lo_period/4}
 xlo180 lo180 lo_trap delay={lo_period/2}

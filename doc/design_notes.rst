@@ -780,6 +780,23 @@ LO breakpoints set the step, and cost accuracy too
   so the published figure is 0.28 dB under. A 5 ps trapezoid would read within 2.4%
   but took 649 s of CPU against 386 s at 10 ps.
 
+The 10 ps ceiling under mismatch
+  The single tone of ``model_mixer`` agreed with 2 ps runs at the nominal tt corner, but
+  not on mismatch samples. Samples 2 and 7 of ``model_irr`` at tt (``signoff sim`` on
+  5c9c909 and on 8a8d438, whose deck had the pulse source, then each sample's deck run
+  again by ngspice with a 2 ps ceiling): at 2 ps the two sources agree within 0.02
+  degree and 0.0001 in gain, and give the I-Q phase difference as 269.745 and 269.868
+  degrees. At 10 ps the trapezoid read 269.873 and 269.836 degrees, the pulse 269.271
+  and 269.480, and both read the I/Q gain ratio 0.12 to 0.19 dB off the 2 ps runs and
+  sample 2's I gain 0.39 dB (trapezoid) and 0.34 dB (pulse) low. So the 10 ps ceiling
+  carries errors of a few tenths of a degree and of a dB into every mismatch figure of
+  the mixer deck, with either source, which the nominal check had not shown. The chain
+  bench's mismatch samples run at the same ceiling and were not checked this way. The
+  I/Q limits (0.5 dB, 3 degrees) and the 35 dB image rows keep margins larger than
+  these errors (0.047 dB, 0.60 degree and 42.8 dB in the CI run of 5c9c909), but the
+  mismatch figures are read to about 0.2 dB and 0.5 degree, not to the digits printed.
+  Not fixed in this turn: a 2 ps ceiling costs about 2.5 times the CPU of a run.
+
 Shorter settling that did not hold
   The outputs' settling after the tone starts is mostly one pole of about 5 ns, the
   baseband stage's, excited by the tone's step at turn-on. A 20 ns window after 50 ns

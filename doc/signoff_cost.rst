@@ -1,7 +1,7 @@
 Sign-off cost
 =============
 
-CI runs ``signoff run`` on the three configurations in ``signoff/`` one after another.
+CI runs ``signoff run`` on the three configurations in ``signoff/`` side by side.
 The benches that run the LO at 2.444 GHz cost almost all of it, because the LO's edges
 set the time step. We cut their simulated time and their cost per nanosecond without
 dropping a row, a corner or a mismatch sample (design notes, Sign-off cost).
@@ -255,17 +255,25 @@ Clean-clone runs of ``.ci/run`` on this machine (``/usr/bin/time``):
        run decided at 450 ns where it can, the first integrators at twice the current
      - 29.7
      - 232
+   * - 5c9c909
+     - the model's single-tone mixer deck, which each mismatch sample of model_irr runs,
+       on the behavioural LO; the two-tone deck kept on the pulse source
+     - 28.3
+     - 218
 
-The last three runs do the same work, 75 ns a transient, so the machine's own spread
-is about 10%, and CI stands at the 30 minutes that it aims at. In the run of dfb7156 the chain,
+Runs of the same work spread by about 10% on this machine. In the run of dfb7156 the chain,
 noise and start-up runs took 3045, 2293 and 2622 s in all against 3630, 2581 and
 3130 s, while the model and model_irr runs, whose work did not change, took 3383 and
 1924 s against 3221 and 1714 s, so the saving did not show in the total. The pulse
 sources of the LO had cost a third of the steps of every RF transient in breakpoints,
 and the behavioural source that replaces them there reads the gain closer to a 2 ps
-run (design notes, Sign-off cost). The longest single run
-is the model bench at a corner (1091 s in the last run), whose two-tone mixer run
-needs 333 ns for tones 3 MHz apart. The README gives each bench's share of that run.
+run (design notes, Sign-off cost). In the run of 5c9c909 the model_irr runs took
+1417 s against 1924 s, and CI 28.3 minutes. The longest single run is the model bench
+at a corner (1057 s in that run), whose two-tone mixer run needs 333 ns for tones 3 MHz
+apart and keeps the pulse source: at the 10 ps ceiling the behavioural source read its
+products' intercept 11% high against 2 ps runs, the pulse 13% low, and a 5 ps ceiling
+that reads within 2.4% costs more than the pulse at 10 ps (design notes, Sign-off
+cost). The README gives each bench's share of that run.
 
 The filter's own benches are short, because they run no LO. At tt on a loaded machine
 ``cfilter`` took about 8 s, ``cf_stability`` about 8 s and ``cf_startup``, three

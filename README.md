@@ -29,17 +29,16 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-`.ci/run` on a clean clone of dfb7156 (`../shared` beside it, an empty HOME, CI=true,
+`.ci/run` on a clean clone of 5c9c909 (`../shared` beside it, an empty HOME, CI=true,
 no stdin, nothing else running) exited 0 and printed SIGNOFF PASS for rxcore, rxfe and
-rxfe_range. It took 29.7 minutes of wall time and 232 CPU minutes on 8 cores
-(`/usr/bin/time`, 13740 s user and 173 s system), the same as the run of 58f594f
-(29.6 minutes, 231 CPU minutes) although the chain, noise and start-up benches do less
-work now: their runs took 11 to 16% less time in all, and the model and model_irr
-runs, whose work did not change, 5 to 12% more. The runs of the same work before
-spread by about 10% on this machine, so CI stands at the specification's 30 minutes
-and not clearly within them (sign-off cost, below).
+rxfe_range. It took 28.3 minutes of wall time and 218 CPU minutes on 8 cores
+(`/usr/bin/time`, 12892 s user and 168 s system), against 29.7 minutes and 232 CPU
+minutes for the run of dfb7156. The model's single-tone mixer deck, which each of the
+ten mismatch samples of model_irr runs, now drives the LO from the behavioural
+trapezoid as the chain does, and the model_irr runs took 1417 s in all against 1924 s
+(sign-off cost, below). The runs of the same work spread by about 10% on this machine.
 
-Figures from the run of dfb7156, with the filter trimmed at each corner (the mismatch
+Figures from the run of 5c9c909, with the filter trimmed at each corner (the mismatch
 rows are the worst of ten fixed-seed samples at tt):
 
 | Figure | Limit | tt | slow | fast |
@@ -60,15 +59,17 @@ rows are the worst of ten fixed-seed samples at tt):
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
 | Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.56 | -0.63 |
 
-Where one value stands in the table it is the worst of the three corners. Every row of
-the range configuration holds at its ten corners. Its closest is the noise estimate at
-the IF outputs, 9.937 dB at ss, 1.62 V, 85 C with high passives and 9.900 dB at ff,
-1.62 V, 85 C with low passives, against 10 dB, since the filter's first integrators
-run at twice the current of the other four op-amps (design notes, channel filter). The
-chain and noise benches now drive the LO from a behavioural trapezoid of the same
-shape, which reads the gain within 0.017 dB of runs with a 2 ps step and up to
-0.02 dB higher than the pulse source did at slow and fast (design notes, Sign-off
-cost).
+Where one value stands in the table it is the worst of the three corners. The mismatch
+rows are read at the 10 ps step ceiling, which on two samples of the model's mixer deck
+checked against 2 ps runs read the I/Q balance up to 0.2 dB and 0.5 degree off, with
+either LO source (design notes, Sign-off cost). Every row of the range configuration
+holds at its ten corners. Its closest is the noise estimate at the IF outputs, 9.937 dB
+at ss, 1.62 V, 85 C with high passives and 9.900 dB at ff, 1.62 V, 85 C with low
+passives, against 10 dB, since the filter's first integrators run at twice the current
+of the other four op-amps (design notes, channel filter). The chain and noise benches
+now drive the LO from a behavioural trapezoid of the same shape, which reads the gain
+within 0.017 dB of runs with a 2 ps step at nominal corners and up to 0.02 dB higher than the pulse source
+did at slow and fast (design notes, Sign-off cost).
 
 ![I and Q outputs of the chain at tt](doc/figures/chain_outputs.png)
 
@@ -118,22 +119,22 @@ make test     # unit tests, then the layout and signoff run on each configuratio
 `make test` runs the unit tests beside the three `signoff run`s, which themselves run
 side by side: rxfe on three quarters of the cores and rxfe_range on three eighths,
 rxcore beside them (`Makefile`). `make chain` has not been timed since the chain bench
-became a command. What each bench cost in the CI run of dfb7156, as wall seconds of its
+became a command. What each bench cost in the CI run of 5c9c909, as wall seconds of its
 runs from their run folders, with nine simulations sharing the eight cores (the run of
-856f6da in brackets):
+dfb7156 in brackets):
 
 | Bench | Runs in CI | Wall s, all runs | Longest run (s) |
 |---|---|---|---|
-| model (command) | 3 | 3383 (3221) | 1154 |
-| chain (command) | 13 | 3045 (3630) | 271 |
-| startup | 12 | 2622 (3130) | 270 |
-| noise (command) | 14 | 2293 (2581) | 191 |
-| model_irr (command), a sample each | 10 | 1924 (1714) | 214 |
-| lo | 62 | 962 (892) | 19 |
-| testmode | 23 | 339 (321) | 21 |
-| seq_flow, seq_sim (commands) | 2 | 306 (302) | 257 |
-| cf_startup, cf_stability, cfilter | 39 | 525 (495) | 25 |
-| lna_input, stability, model_test | 27 | 83 (84) | 8 |
+| model (command) | 3 | 3112 (3383) | 1057 |
+| chain (command) | 13 | 3104 (3045) | 285 |
+| startup | 12 | 2410 (2622) | 256 |
+| noise (command) | 14 | 2295 (2293) | 213 |
+| model_irr (command), a sample each | 10 | 1417 (1924) | 152 |
+| lo | 62 | 941 (961) | 18 |
+| testmode | 23 | 329 (338) | 22 |
+| seq_flow, seq_sim (commands) | 2 | 300 (306) | 248 |
+| cf_startup, cf_stability, cfilter | 39 | 471 (525) | 25 |
+| lna_input, stability, model_test | 27 | 79 (83) | 7 |
 
 Runs slow down when they share the machine: an 80 ns transient of the receiver took
 88 s of CPU with one other run beside it and about 128 s with eight others.
