@@ -179,47 +179,61 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - Source
      - Run
    * - Conversion gain, 2.450 GHz to 6 MHz, from the EMF, lesser of I and Q
-     - 24.71
-     - 26.22
-     - 27.00
+     - 24.74
+     - 26.23
+     - 27.02
      - dB
      - extracted
-     - A
+     - F
    * - Conversion gain over the supply, temperature and passive corners of the range
      - 23.70
      -
      - 28.00
      - dB
      - extracted
-     - A
+     - F
    * - Supply current, LO running
-     - 10.54
-     - 13.03
-     - 15.66
+     - 11.43
+     - 14.55
+     - 17.84
      - mA
      - extracted
-     - A (tt), B
+     - F
    * - Noise figure at the 200 ohm port, DSB per path, estimate from .noise
      - 6.12
-     - 7.23
-     - 8.48
+     - 7.24
+     - 8.50
      - dB
      - extracted
-     - A
+     - F
    * - Noise figure estimate, worst over the range configuration
      -
      -
-     - 9.33
+     - 9.36
      - dB
      - extracted
-     - A
+     - F
+   * - Noise figure estimate referred to the IF outputs, the filter's noise added
+     - 6.60
+     - 7.75
+     - 9.09
+     - dB
+     - extracted
+     - F
+   * - Noise figure estimate at the IF outputs, worst over the range configuration
+     -
+     -
+     - 9.94
+     - dB
+     - extracted
+     - F
    * - In-band IIP3, tones at 2.452 and 2.454 GHz, available power
      - -12.03
      - -8.16
      - -6.95
      - dBm
      - model
-     - A
+     - F
    * - In-band IIP3 of the transistor chain, tt and slow
      - -11.95
      - -7.87
@@ -229,81 +243,81 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - D
    * - I/Q gain error, worst of 10 mismatch samples at tt
      -
-     - 0.079
+     - 0.047
      -
      - dB
      - extracted
-     - A
+     - F
    * - I/Q phase error, worst of 10 mismatch samples at tt
      -
-     - 0.68
+     - 0.60
      -
      - deg
      - extracted
-     - A
+     - F
    * - Image rejection with ideal I/Q combination, worst of 10 samples at tt
-     - 43.3
+     - 39.7
      -
      -
      - dB
      - model
-     - A
+     - F
    * - Baseband bandwidth, one-pole fit at 6 MHz
      - 23.1
      - 27.9
      - 33.5
      - MHz
      - extracted
-     - B
+     - F (model)
    * - Least gap between LO phases at the switch gates
      - 9.27
      -
      -
      - ps
      - extracted
-     - A
+     - F
    * - Least LO gap over the range, and worst of 40 mismatch samples at the skewed corners
-     - 5.40
+     - 5.16
      -
      -
      - ps
      - extracted
-     - A
+     - F
    * - Baseband loop phase margin, differential and common mode
      - 75.3
      -
      -
      - deg
      - schematic
-     - A
+     - F
    * - Settling after the supply ramp
      - 211
      - 263
-     - 292
+     - 291
      - ns
      - extracted
-     - A
+     - F
    * - Output common mode after start-up, against vcm
      -
-     - 4.6
-     - 25.9
+     - 5.2
+     - 26.7
      - mV
      - extracted
-     - A
+     - F
    * - Test-mode gain at 100 kHz, each held phase
      - 29.24
      - 31.36
      - 32.71
      - dB
      - extracted
-     - A
+     - F
    * - Test-mode gain minus conversion gain, against its typical value, over both configurations
-     - -0.61
+     - -0.63
      - 0
-     - 0.72
+     - 0.73
      - dB
      - extracted
-     - A
+     - F
    * - Test-mode gain at 100 kHz at 1.8 V and 27 C, seven process parts
      - 29.47
      - 31.36
@@ -317,36 +331,36 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - 0.934
      - V
      - extracted
-     - B
+     - F (model)
    * - atest, LNA output common mode (sel 10)
      - 0.479
      - 0.529
      - 0.620
      - V
      - extracted
-     - B
+     - F (model)
    * - Sequencer setup slack, slow Liberty, 5% derate
      - 37.51
      -
      -
      - ns
      - layout
-     - A
+     - F
    * - Sequencer hold slack, fast Liberty, 5% derate
      - 0.111
      -
      -
      - ns
      - layout
-     - A
+     - F
 
 Runs behind the table:
 
-The table comes from run A, made before the channel filter was added, and has not been
-redrawn since. The filter's own figures, and what it changes at the first stage
-(0.02 dB of gain, 1.5 mA of supply current at tt), are given in the channel filter
-section; the README gives the whole chain's figures from the clean-clone CI run of
-dfb7156.
+The table comes from run F, with the channel filter in the chain and trimmed at each
+corner. The mismatch rows are read at the benches' 10 ps step ceiling, which on two
+samples of the model's mixer deck read the I/Q balance up to 0.2 dB and 0.5 degree off
+against 2 ps runs (design notes, Sign-off cost). Run A made the plots below, before the
+filter was added.
 
 A. ``.ci/run`` on a clean clone of 633e696: ``signoff run`` on ``signoff/rxfe.toml``
    and ``signoff/rxfe_range.toml``. It holds the chain and block benches, the model
@@ -355,8 +369,12 @@ A. ``.ci/run`` on a clean clone of 633e696: ``signoff run`` on ``signoff/rxfe.to
 B. The same run's model bench. The supply current at slow and fast, the mux readings
    and the bandwidth are parameters that its block simulations extract.
 C. ``make crossings``, recorded in ``doc/crossings.txt``.
-D. ``make linearity``, recorded in ``doc/linearity.txt``.
+D. ``make linearity``, recorded in ``doc/linearity.txt``; its chain runs predate the
+   channel filter in the chain.
 E. ``make test-limits``, recorded in ``doc/test_limits.txt``.
+F. ``.ci/run`` on a clean clone of 5c9c909: ``signoff run`` on ``signoff/rxfe.toml`` and
+   ``signoff/rxfe_range.toml``, with the filter. The rows marked F (model) are
+   parameters that its model bench extracts from block simulations at the corner.
 
 Main curves
 -----------
