@@ -122,7 +122,7 @@ build/test_limits/%.txt: FORCE
 
 test-limits: setup layout
 	$(MAKE) -j $(TEST_LIMIT_JOBS) $(TEST_LIMIT_RUNS:%=build/test_limits/%.txt)
-	$(PYTHON) -m rxfe.test_limits record --config benches/test_limits.toml --parts $(TEST_PARTS) \
+	$(PYTHON) -m rxfe.production_limits record --config benches/test_limits.toml --parts $(TEST_PARTS) \
 	  --conditions $(TEST_CONDITIONS) --output doc/test_limits.txt
 
 # design-review sweeps of the LO inputs and the RF pad capacitance, outside CI
@@ -157,12 +157,12 @@ build/review_cases/%.txt: FORCE
 
 lo-inputs: setup layout
 	$(MAKE) -j $(REVIEW_JOBS) $(LO_INPUT_RUNS:%=build/review_cases/%.txt)
-	$(PYTHON) -m rxfe.review_cases lo-inputs --corners $(LO_INPUT_CORNERS) --points $(LO_INPUT_POINTS) \
+	$(PYTHON) -m rxfe.review_records lo-inputs --corners $(LO_INPUT_CORNERS) --points $(LO_INPUT_POINTS) \
 	  --output doc/lo_inputs.txt
 
 pad-capacitance: setup layout
 	$(MAKE) -j $(REVIEW_JOBS) $(PAD_RUNS:%=build/review_cases/%.txt)
-	$(PYTHON) -m rxfe.review_cases pad-capacitance --corner $(PAD_CORNER) --points $(PAD_POINTS) \
+	$(PYTHON) -m rxfe.review_records pad-capacitance --corner $(PAD_CORNER) --points $(PAD_POINTS) \
 	  --output doc/pad_capacitance.txt
 
 # rxcore layout, drawn with klayout.db

@@ -11,7 +11,7 @@ xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140
 
 * First-stage outputs, held at 0.35 vdd by their own CMFB. The stage's closed-loop
 * output impedance, tens of ohms at 6 MHz, is left out against the 20 kohm inputs.
-vstage stage 0 {0.35*vdd}
+estage stage 0 vdd 0 0.35
 vip outip stage dc 0 ac 0.5
 vin outin stage dc 0 ac 0.5 180
 vqp outqp stage dc 0 ac 0.5 90
@@ -22,7 +22,7 @@ xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn 0 if_side
 
 .control
 set num_threads=1
-save outip outin outqp outqn ifip ifin ifqp ifqn vdd i(vdd)
+save outip outin outqp outqn ifip ifin ifqp ifqn vdd i(vdd) xif.corner_temp
 op
 let idd_filter_ma = -i(vdd)*1e3
 echo "idd_filter_ma = $&idd_filter_ma"
@@ -48,6 +48,20 @@ let band_high_mhz = f_high/1e6
 let gain_db = db(centre_gain)
 let iq_gain_error_db = abs(db(centre_gain/centre_gain_q))
 set centre_gain = "$&centre_gain"
+
+* flatness: the peak over 3 to 10 MHz and the ripple and group delay over 5 to 7 MHz
+let peaking_db = db(vecmax(mag)/centre_gain)
+let inner = (frequency >= 5e6)*(frequency <= 7e6)
+let inner_max = vecmax(mag*inner)
+let inner_min = vecmin(mag*inner + 1e12*(1 - inner))
+let ripple_db = db(inner_max/inner_min)
+let delay = -deriv(cph(v(ifip) - v(ifin)))/(2*pi)
+let delay_max = vecmax(delay*inner - 1*(1 - inner))
+let delay_min = vecmin(delay*inner + 1*(1 - inner))
+let delay_spread_ns = (delay_max - delay_min)*1e9
+echo "peaking_db = $&peaking_db"
+echo "ripple_db = $&ripple_db"
+echo "delay_spread_ns = $&delay_spread_ns"
 echo "gain_db = $&gain_db"
 echo "iq_gain_error_db = $&iq_gain_error_db"
 echo "centre_mhz = $&centre_mhz"

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 xiref ib vdd iref_source
 xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=260
 xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140
-vstage stage 0 {0.35*vdd}
+estage stage 0 vdd 0 0.35
 vip outip stage dc 0 ac 0.5
 vin outin stage dc 0 ac 0.5 180
 vqp outqp stage dc 0 ac 0.5 90
@@ -18,7 +18,7 @@ xif ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn 0 if_side
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outip outin outqp outqn ifip ifin ifqp ifqn vdd
+save outip outin outqp outqn ifip ifin ifqp ifqn vdd xif.corner_temp
 op
 let supply = v(vdd)
 set supply = "$&supply"

@@ -107,6 +107,8 @@ vt5 t5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 * the IF side: trim code from the parameter ftune, and the ADC inputs
 .subckt if_side ft0 ft1 ft2 ft3 ft4 ft5 ifip ifin ifqp ifqn vss
 xcode ft0 ft1 ft2 ft3 ft4 ft5 trim_code code={ftune}
+* the simulation's temperature, for the trim search to come back to
+btemp corner_temp 0 v=temper
 xadc ifip ifin ifqp ifqn vss adc_loads
 .ends if_side
 

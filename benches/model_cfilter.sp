@@ -10,7 +10,7 @@ xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=260
 xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140
 
 * first-stage outputs in quadrature, Q leading I, 1 V differential on each path
-vstage stage 0 {0.35*vdd}
+estage stage 0 vdd 0 0.35
 vip outip stage dc 0 ac 0.5
 vin outin stage dc 0 ac 0.5 180
 vqp outqp stage dc 0 ac 0.5 90

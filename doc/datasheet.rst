@@ -26,8 +26,9 @@ Block diagram
                                                                        |
                                                                        +--> ifip ifin ifqp ifqn
 
-    strobe, clk, rst_n --> test_seq --> tm, hold0..hold270, lo_static0..lo_static270,
-                                        sel0, sel1, step[3:0]
+    strobe, clk, rst_n,         --> test_seq --> tm, hold0..hold270, lo_static0..lo_static270,
+    trim_strobe, trim_data,                      sel0, sel1, step[3:0],
+    ftune_in[5:0] (controller)                   ftune[5:0] --> ftune0..5
 
 The LNA, the eight switches and the four final LO drivers are drawn as one core
 (rxcore, 70 by 82 um). The other blocks, the channel filter among them, are schematics
@@ -72,10 +73,16 @@ Ports
      - IF outputs, the channel filter's, common mode at 0.35 vdd, for an ADC input of 1 pF per output and 40 kohm or more to its common mode
    * - ftune0 to ftune5
      - in
-     - Channel filter trim code, static CMOS, ftune5 the most significant bit. Each step adds 1.41% of nominal to every integrating capacitor, from 0.53 (code 0) to 1.42 (code 63)
+     - Channel filter trim code, static CMOS, ftune5 the most significant bit, driven by the sequencer's ftune[5:0]. Each step adds 1.41% of nominal to every integrating capacitor, from 0.53 (code 0) to 1.42 (code 63)
    * - clk, rst_n, strobe
      - in
      - Test sequencer clock (20 MHz), reset (active low) and tester strobe
+   * - trim_strobe, trim_data
+     - in
+     - Test sequencer trim register: each rising edge of trim_strobe shifts trim_data in, most significant bit first
+   * - ftune_in[5:0]
+     - in
+     - The radio controller's trim code, passed to ftune[5:0] in every sequencer step but the trim step
    * - step[3:0]
      - out
      - Test sequencer step, for the tester to read back
@@ -417,69 +424,98 @@ channel at +6 MHz, where Q leads I by a quarter cycle, while it stops the image 
 -6 MHz and the neighbouring IEEE 802.15.4 channels. It is a third-order 1 dB Chebyshev
 low-pass with its ripple edge at 1.6 MHz, built as a three-integrator leapfrog ladder
 in each path, and every integrator's pole is shifted to +6 MHz by resistors from the
-other path. Six op-amps draw 1.5 mA together at tt. Four are the baseband op-amp's
-design at a quarter of its current, and the two first integrators run at twice that,
-because node 1's op-amp noise reaches the input with the most gain. The inputs are 20 kohm to a virtual ground at vcm, the load
-that the first stage was designed for, and the pass-band gain is about 15 dB.
+other path. Six op-amps draw 1.57 mA together at tt, the two first integrators at
+twice the current of the others. A resistor in series with each integrating capacitor
+cancels the op-amps' phase lag, so the pass band stays flat at every corner. The
+inputs are 20 kohm to a virtual ground at vcm, and the gain at +6 MHz is about 18 dB.
 
 The filter's frequencies move with the product of the resistors and capacitors, which
-spans about 0.75 to 1.31 of typical over the corners, so each integrating capacitor
-has a 6-bit bank set by ``ftune``. The trim code must be found once for each part.
-The benches search for the code whose response stands equally high at 4.45 and
-7.65 MHz, on the flanks of the pass band, under quadrature drive, and the codes found
-run from 10 to 60 over the thirteen corners (29 at tt). No tester procedure for the
-search exists yet.
+spans about 0.75 to 1.31 of typical over process, so each integrating capacitor has a
+6-bit bank set by ``ftune``. The part is trimmed once, on the tester at 27 C and
+1.8 V (Production test, Filter trim), which gives a fine code in eighths. The
+resistors then drift by about -2.8% at -40 C and +3.3% at 85 C, more than the band's
+margin, so the radio's controller sets the code from the fine code F and its die
+temperature T (in C):
+
+    ftune = round((F + 37.5)/k(T) - 37.5), held within 0 to 63, with
+    k(T) = 1 + 5.04e-4 (T - 27) + 1.21e-6 (T - 27)^2
+
+The formula assumes a temperature sensor within 5 C, which moves the band by about
+0.3% at 85 C. The controller must change ftune only between frames, because a change
+of code steps the outputs of a DC-coupled path. At tt the fine code is about 26.4, and
+the codes over the thirteen corners run from 10 to 52 at 27 C and from 8 to 55 as
+applied at each corner. Every bench searches at 27 C and 1.8 V and applies this
+formula at its corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Filter figure, trimmed, 13 corners (``.ci/run`` on a clean clone of dfb7156)
+   * - Filter figure, trimmed at 27 C and 1.8 V, 13 corners (CIREF)
      - Limit
      - Worst
      - Typ (tt)
+   * - Gain at +6 MHz (dB)
+     -
+     - 16.7 to 18.8
+     - 18.2
    * - Centre of the -3 dB band (MHz)
      - 5.5 to 6.5
-     - 5.89
-     - 5.95
+     - 5.91
+     - 6.07
    * - Lower and upper -3 dB edge (MHz)
      - at most 4.5, at least 7.5
-     - 4.34, 7.64
-     - 4.22, 7.68
+     - 4.42, 7.60
+     - 4.35, 7.79
+   * - Gain from 3 to 10 MHz over the gain at +6 MHz (dB)
+     - at most 1
+     - 0.74
+     - 0.03
+   * - Highest less lowest gain from 5 to 7 MHz (dB)
+     - at most 1.5
+     - 1.05
+     - 0.68
+   * - Spread of the group delay from 5 to 7 MHz (ns)
+     -
+     - 87.6
+     - 47.3
    * - Attenuation at +1 and +11 MHz, adjacent channels (dB)
      - at least 30
-     - 34.2
-     - 34.7, 36.5
+     - 30.9
+     - 32.4, 32.2
    * - Attenuation at -4 and +16 MHz, alternate channels (dB)
      - at least 45
-     - 53.1
-     - 53.8, 54.5
+     - 49.1
+     - 50.9, 50.4
    * - Attenuation at -6 MHz, the image (dB)
      - at least 50
-     - 57.9
-     - 58.7
+     - 54.7
+     - 55.7
+   * - Output at 1 dB compression, differential peak, quadrature tone at +6 MHz (V)
+     - at least 0.5
+     - 0.59
+     - 0.73
    * - Least phase margin, differential and common-mode loops (degrees)
      - at least 45
-     - 49.6, 61.0
-     - 52.8, 92.8
+     - 53.4, 72.7
+     - 57.2, 94.7
    * - Output common mode after start-up, against vcm (mV)
      - at most 50
-     - 18.6
-     - 4.6
-
-The pass band is not flat. The op-amps' phase lag raises its upper ripple peak, and
-the response stands about 3 dB over the +6 MHz gain near 7.2 MHz at tt.
+     - 18.7
+     - 4.7
 
 .. image:: figures/cfilter_response.png
 
 The trimmed filter's response at tt over positive and negative IF, each point against
-the gain at +6 MHz (``make figures``).
+the gain at +6 MHz (``make figures`` on the final filter).
 
-The filter adds noise. The estimate at the IF outputs reads 7.75, 6.60 and 9.09 dB at
-tt, slow and fast, 0.48 to 0.59 dB over the first stage's, and 9.937 dB at its worst,
-at ss, 1.62 V, 85 C with high passives (``.ci/run`` on a clean clone of dfb7156). The
-first integrators run at twice the current of the other op-amps for that, because
-node 1's op-amp noise reaches the input with the most gain. By estimate the IF outputs clip near -45 dBm of input in the
-pass band, because 41 dB of gain lie before them; no bench measures this yet.
+The outputs compress when the output op-amps' nfet drivers reach triode, about 0.15 V
+above ground at 1.62 V. With the chain's gain to the IF outputs of GAINIF dB at tt,
+the IF outputs compress by 1 dB at about INPUTDBM dBm at the 200 ohm port, an
+estimate from the chain's gain and the ``cf_compression`` bench, not a whole-chain
+run.
+
+The filter adds noise. The estimate at the IF outputs reads NFIF at tt, slow and
+fast, and NFIFWORST at its worst (CIREF).
 
 The real-number model
 ---------------------
@@ -501,12 +537,13 @@ tt, slow and fast (run B).
 Production test
 ---------------
 
-The test needs only a supply, a 20 uA reference current, a 100 kHz sine source, a
-two-channel digitiser and a DC voltmeter. Every step is taken through the test
-sequencer, so the tester drives just clk, rst_n and strobe. The test checks every
-phase twice: once held on with tm high, and once turned on through its own LO input
-with tm low, so the LO devices of each predriver and the tm inverter are exercised as
-well as the hold path.
+The test needs only a supply, a 20 uA reference current, a signal source for a
+100 kHz tone and for a pair of tones at 4.45 and 7.65 MHz, a two-channel digitiser and a
+DC voltmeter. Every step is taken through the test sequencer, so the tester drives just
+clk, rst_n and strobe, and trim_strobe and trim_data to load the filter's trim code. The
+test checks every phase twice: once held on with tm high, and once turned on through its
+own LO input with tm low, so the LO devices of each predriver and the tm inverter are
+exercised as well as the hold path. The last step finds the channel filter's trim code.
 
 Set-up
 ~~~~~~
@@ -515,13 +552,17 @@ Set-up
 2. Connect lo_static0 to lo_static270 of the sequencer to lo0 to lo270. In a system
    the LO generator's static override takes these levels. The LO does not run during
    the test.
-3. Drive the RF pins from the 100 kHz source as a differential EMF of 5 mV peak behind
-   100 ohm per side, through 10 nF per side, as in the application. An RF balun
+3. Drive the RF pins from the source as a differential EMF of 5 mV peak at 100 kHz
+   behind 100 ohm per side, through 10 nF per side, as in the application. An RF balun
    passes no 100 kHz, so the load board has a wideband transformer or a differential
    source in its place. The blocks and the on-chip bias resistors put the input's
    high-pass corner below 2 kHz, so start the tone at least 1 ms before step 1.
-4. Load each output as in the application (20 kohm to 0.63 V and 0.5 pF), and connect
-   the digitiser differentially to outip/outin and outqp/outqn.
+4. The first-stage outputs already carry the channel filter's 20 kohm inputs, so the
+   tester adds no load to them. Connect the digitiser differentially to outip/outin and
+   outqp/outqn through probes of at most 0.5 pF per output. The gain limits assume this
+   load, and a second 20 kohm per output would read the gain 0.17 dB low at tt. For the
+   trim step the second channel moves from outqp/outqn to ifip/ifin, with at most 1 pF
+   per IF output.
 5. Run clk at 20 MHz, hold rst_n low for at least two clocks, then release it. The
    sequencer starts at step 0 (off).
 
@@ -578,6 +619,11 @@ measured one, which finds a phase that stays on after its step.
      - atest, DC; both outputs
      - 0.529 V; no tone
      - 0.37 to 0.71 V; both outputs 30 dB under step 1
+   * - 11
+     - trim, hold 0 with ftune from the trim code
+     - I output and ifip/ifin at 4.45 and 7.65 MHz
+     - trim code 27, as the benches' search
+     - none, the code is stored for the part
    * - 0
      - off
      - atest
@@ -622,3 +668,58 @@ and the planted ``lna_bias_unit`` fault, which takes the LNA to a little over ha
 current, reads 0.82 to 0.83 V on the output common mode there. The sequencer's own bench checks each step
 against the model (``seq_sim``), and ``doc/test_sequencer.rst`` describes the
 sequencer's logic.
+
+Filter trim
+~~~~~~~~~~~
+
+The channel filter's trim code is found in step 11, where the sequencer holds phase 0
+as in step 1 and drives ftune from its own trim code (Test sequencer, Trim code). A tone
+at the RF pins then passes the LNA, the held switches and the I path's first stage into
+the filter's I inputs alone. A real tone on one path is half at +f and half at -f, and
+the filter passes only the positive half, so the I output's amplitude at 4.45 MHz
+against 7.65 MHz makes the same flank comparison as the benches' search under
+quadrature drive. The first stage's own gain falls a little between the two tones
+(0.15 dB at tt, 0.24 dB at slow), which at slow is more than the margin between the two
+nearest codes, so each reading is the IF output over the first-stage output at the same
+tone.
+
+1. Enter step 11, and drive the RF pins through the network of set-up step 3 with two
+   tones at once, 4.45 and 7.65 MHz, each of 1 mV peak differential EMF. The first-stage
+   output is then about 37 mV peak and the IF output about 115 mV peak at tt.
+2. Load a code with six rising edges of trim_strobe, trim_data carrying the code's bits
+   from ftune5 down to ftune0. Each bit is set 150 ns before its strobe rises and held
+   until the strobe falls.
+3. Wait 10 us, then record outip/outin and ifip/ifin together for 20 us at 20 MS/s or
+   more. The record holds 89 and 153 whole periods of the two tones.
+4. At each tone take the ratio of the IF amplitude to the first-stage amplitude, and
+   the tilt T as 20 log10 of the ratio at 7.65 MHz over the ratio at 4.45 MHz. A
+   positive T means the pass band sits high, and a larger code lowers it.
+5. Bisect on the code. Start with low = 0 and high = 63, try floor((low + high)/2),
+   and make it the new low if T is positive and the new high otherwise, until high and
+   low are adjacent. Measure T at both (a code of 0 or 63 that was never tried is
+   measured), giving T_low and T_high.
+6. Store the fine code for the part, in eighths: low + round(8 T_low/(T_low - T_high))/8,
+   with the fraction held within 0 to 1. It is the code at which T crosses zero, and its
+   nearest whole code is the trim at 27 C. In use the radio's controller drives
+   ftune_in from the fine code and its die temperature (Channel filter), and ftune_in
+   reaches the filter in every step but the trim step.
+
+Six codes are tried, each in about 32 us (2 us to load, 10 us to settle, 20 us of
+record), so the step takes about 0.2 ms besides the tester's own computation.
+
+One code step moves T by 1.65 dB at tt and 2.23 dB at slow, so an error of 0.1 dB in
+T moves the fine code by at most a sixteenth of a step. The ratio
+removes the source's level and flatness but not the digitiser's, so the two channels
+must agree within 0.1 dB in their gain ratio at 4.45 and 7.65 MHz (calibrated on the
+load board). A code one step away from the right one moves the upper band edge by
+about 110 kHz.
+
+The ``trim_test`` bench runs this step on the transistors of the whole rxfe at 27 C
+and 1.8 V with the process and passives of tt and slow, as AC runs about the held
+operating point, and compares its code with the benches' own search at rest (row
+``trim_test_code``, difference exactly 0). Both find 26 at tt and 13 at slow. The
+tester's T differs from the filter's quadrature transfer by at most 0.016 dB, against
+margins of 0.36 dB at tt and 0.27 dB at slow between the two nearest codes
+(``signoff sim`` on the final filter). A transient of the step at tt on an earlier
+filter, with the code changed from 0 to 27, settled within 0.01 dB of its final T in
+3 us and agreed with the AC reading within 0.03 dB.

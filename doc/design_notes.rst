@@ -511,6 +511,88 @@ The IF outputs' noise left no room for the package on the RF pins
   ``filter-noise-aim``: the filter adds 0.65 dB there (9.90 against 9.25 dB) and
   0.51 dB at tt. No design change was made for it in this turn.
 
+The trim held only at its own temperature
+  The benches searched for the code at each corner's own temperature, where the part is
+  trimmed once, on the tester at 27 C and 1.8 V. res_high_po moves the RC product by
+  -2.8% at -40 C and +3.3% at 85 C against 27 C, and the MIM capacitor hardly moves.
+  Trimmed at 27 C and read at 85 C, the upper -3 dB edge fell to 7.455 MHz at fast
+  (``cfilter``, trim at 27 C, before the correction below). Together with the trim's half
+  step (up to 1% at low codes) the drift is wider than the band's margin, and widening
+  the band cost the adjacent-channel rows: the pass band would have to cover about
+  4.34 to 7.82 MHz, and ss_passives_low then read 27.7 dB at +11 MHz. We looked at four ways out.
+  Resistor geometry cannot cancel the drift, because short res_high_po units are
+  dominated by their heads' square-law term. res_xhigh_po has a negative body
+  coefficient in the kit's model card, but its body is a voltage-dependent resistor,
+  and ngspice drops the card's temperature terms for those: a 0.35 by 10 um unit read
+  73.52 kohm at -40, 27 and 85 C alike, so a composite could not be checked here. A
+  seventh bit halves the step but leaves the drift, and an on-chip tuning loop is a
+  block of its own. The radio's controller now moves the code with its temperature
+  sensor, by the datasheet's formula, and every bench applies the same formula at the
+  corner after the search at 27 C and 1.8 V. The codes move by up to three (49 to 46 at
+  85 C at fast), and the band edges stand at least 0.05 MHz outside 4.5 to 7.5 MHz
+  over the thirteen corners (``cfilter``, ``signoff sim`` on the final cell, both
+  configurations).
+
+The pass band peaked 2 to 7 dB above its 6 MHz gain
+  The op-amps' phase lag at the integrators raised the Q of the upper pole. Trimmed at
+  27 C, the response stood 3.7 dB over the 6 MHz gain at tt, 5.6 dB at slow and 6.8 dB
+  at ss_hot_high, and the band rows, read against the 6 MHz gain, were widened by it.
+  An integrator's excess phase is its frequency over its loop bandwidth, which at node
+  1 is about 24 MHz because the 20 kohm input holds the feedback factor near 0.18 with
+  a 130 MHz op-amp (open-loop runs at 27 C gave 128 to 136 MHz over process and
+  temperature). A resistor in series with each integrating capacitor leads by the
+  frequency times RzC, so the two cancel across the band. It is res_high_po, so RzC
+  holds when the trim follows the sheet resistance. With 4.6 kohm at node 1 the
+  peaking is at most 0.61 dB (ff_passives_high) and the ripple from 5 to 7 MHz at most
+  1.31 dB (slow) over the thirteen corners, on the final cell. The residue follows the
+  capacitance at the summing nodes, which the trim does not scale: high passives with
+  their small codes want more lead, and low passives less.
+
+The compensated filter took the IF noise past 10 dB again
+  Without the extra Q, the gain at 6 MHz fell from 15.2 to 12.8 dB at tt, because
+  the op-amps' 40 dB of DC gain adds loss at every integrator. The filter's noise
+  referred to its input rose, and the estimate at the IF outputs read 10.036 dB at
+  ss_hot_high (``noise``, attempt 1 of this change). Less loss at node 1 or 3 gave back
+  0.35 dB of gain but took the ripple at ss_hot_high to 1.56 and 1.62 dB. The
+  doubled op-amp at nodes 2 and 3 cut the filter's noise by 4.5%, but its threefold
+  Miller capacitor slows it, and the peaking at ff_passives_high rose to 1.22 to 1.45 dB
+  (attempt 2). The shift resistors of nodes 2 and 3 gave 23% of the filter's noise,
+  so those nodes now sit at 60 kohm with twice the capacitance, which halves their
+  resistors' noise power at the output (attempt 3). The estimate read 9.929 dB at
+  ss_hot_high and 9.916 dB at ff_hot_low, but the gain to the IF outputs at fast would
+  have stood about 0.2 dB over its 36 dB row, with the filter at 11.4 dB there. The
+  output is now scaled up 1.4 times against node 2 (R32 divided by 1.4 and R23
+  multiplied by it), which leaves the response as it was and raises the filter's gain
+  to 15.1 dB at tt and 14.2 dB at fast (attempt 4). The estimate at the IF outputs
+  reads 9.873 dB at ss_hot_high and 9.839 dB at ff_hot_low, against 9.937 and 9.900 dB
+  before this change (``noise``, ``signoff sim`` at those corners). The price of
+  attempt 3 is selectivity at low passives, where the adjacent channel above read
+  30.3 dB (ss_passives_low), against 31.5 dB before it.
+
+The outputs compressed at 0.44 V
+  The ``cf_compression`` bench steps a quadrature 6 MHz tone on the filter alone until
+  either output has fallen by 1 dB. The op-amps' outputs sit at vcm (0.35 vdd), where
+  the nfet driver of the second stage reaches triode 0.15 to 0.18 V above ground at
+  1.62 V. With node 1 at 480 kohm it swung 1.7 to 2.4 times the output and clipped
+  first, and the filter compressed at 0.38 V differential peak at ff_hot_low. With the
+  output scaled up 1.4 times, the output op-amps clipped first, loaded by the other
+  path's 7.9 kohm shift resistor, at 0.44 V there. Lowering node 1's impedance buys
+  swing at the cost of noise (360 kohm gave 0.50 V for about 0.04 dB more at the IF
+  outputs, by the filter's own .noise), and raising its common mode runs out of the
+  CMFB's input range at 1.62 V and -40 C. Node 3 now sits at 80 kohm and node 1 at 384
+  kohm, both exact rescalings of the ladder, which lightens the output's load and puts
+  2.6 dB more gain at the output. The filter now compresses at 0.59 V or more at every
+  corner, with the output op-amps clipping first, and its noise referred to its input
+  moved by less than 0.05 dB. The phase lead is then 15% under the full amount,
+  because the lower output impedance had left ss_passives_low at 29.97 dB at +11 MHz
+  (``cfilter``, attempt 1 of the rescaled filter). The plan's aim of 0.7 V is not met
+  at seven of the thirteen corners and stands in ``signoff/pending``.
+
+ngspice took a comparison in let for a redirection
+  A clamp written as ``let x = x*(x > 0)`` wrote an empty file named ``0)`` and left x
+  as it was. In a ``let`` the control language reads ``>`` as output redirection. The
+  trim's clamps use ``gt``.
+
 Layout
 ------
 

@@ -506,3 +506,114 @@ not part of that reading.
      - No further op-amp current. More margin must come from the 20 kohm inputs or from
        the stages ahead of the filter.
      - ``nf_if_range`` at every range corner; pending ``filter-noise-aim``.
+
+Review of the filter as the part is used
+----------------------------------------
+
+The trim at the test condition, the controller's temperature correction, the phase-lead
+resistors, the lower impedance of nodes 2 and 3, the tester's trim step and the
+sequencer's trim register were reviewed as a changed plan, by a reviewer who saw only
+the requirements and that plan. Its estimates assumed a common mode near mid-supply,
+where rxfe's vcm is 0.35 vdd, and a filter of the prototype's own response.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The tester rounds the code at 27 C and the controller rounds again after its
+       correction, so the code can be nearly a whole step off (code 9 at 85 C puts the
+       capacitance 2.2% high), against band edges about 1% inside their limits.
+     - serious
+     - The tester keeps the code in eighths, interpolated where the tilt crosses zero
+       between the last two codes, and the controller rounds once.
+     - ``cfilter`` rows at the thirteen corners with the corner code from that fine
+       code. A sweep of the resistors through one code at 85 C and -40 C was not run.
+   * - The trim switches at ss, 1.62 V, -40 C could have little overdrive at a mid-supply
+       virtual ground, and their resistance would then set the phase lead.
+     - serious
+     - None: the summing nodes sit at 0.35 vdd (0.57 V at 1.62 V), which leaves the
+       switches about 1 V of gate drive.
+     - ``cfilter`` flatness and band rows at slow, ss_cold_high and ss_passives_low.
+   * - A fixed phase lead cannot follow the op-amps over corners, and the flattest
+       response at the slowest op-amp over-compensates the fastest.
+     - serious
+     - Measured rather than assumed: the op-amp's unity-gain frequency spreads only
+       128 to 136 MHz over process and temperature at 1.8 V. The residue follows the
+       passives instead, and Rz is set between high and low passives.
+     - ``cf_peaking`` and ``cf_ripple`` at every corner. A sweep of the op-amps' bias
+       was not run.
+   * - 0.5 V of swing at the outputs would put the IIP3 near -20 dBm if the IIP3 row
+       were judged at the IF outputs, and node 1 swings twice the output.
+     - serious
+     - The IIP3 row is judged at the first stage's outputs. Node 1 now swings 1.4 times
+       the output, and the outputs' compression point is a row of its own.
+     - ``cf_compression`` at every corner, which prints each integrator's peak.
+   * - A change of code during reception steps the outputs and rings for some
+       microseconds, which loses chips of a frame.
+     - moderate
+     - The datasheet asks the controller to change ftune only between frames.
+     - No transient of a code step was run; pending ``filter-code-step``.
+   * - The sensor's error (about 5 C), the tester's own temperature and the real
+       resistor's temperature coefficient add about 0.3 to 0.7% that the benches,
+       which use the model's coefficient, cannot see.
+     - moderate
+     - The datasheet states the sensor accuracy assumed (5 C, 0.3% at 85 C).
+     - Analysis only. The band edges keep at least 1% to their limits.
+   * - The correction needs codes from about 2 to 60 at 27 C, or it clamps.
+     - moderate
+     - None needed: the codes found run from 10 to 52 at 27 C and from 8 to 55 at the
+       corners.
+     - ``cfilter`` prints ``trim_code``, ``fine_code`` and ``corner_code``.
+   * - Switched-off units and the switches' capacitance move the constant 37.5 of the
+       correction.
+     - moderate
+     - None: the formula's constant stays the design's.
+     - The ``cfilter`` rows with the corrected code at every corner. A fit of the
+       capacitance over all 64 codes was not run.
+   * - The tester step's readings carry the first stage's own tilt, a probe's load and
+       the image's residue, against a margin of about 0.2 dB between the last two codes.
+     - moderate
+     - Each IF reading is divided by the first-stage output at the same tone, and the
+       probe is at most 0.5 pF. The tones centre the band near 6.05 MHz, as the benches'
+       search does.
+     - Row ``trim_test_code`` at tt and slow (the tester's code equals the search's).
+       Mismatch and range corners were not run for it.
+   * - The sequencer's ftune mux could pass the trim register outside the trim step or
+       during reset, and a missed trim strobe misaligns the code silently.
+     - moderate
+     - The mux selects the register only in step 11, from a flop cleared by reset, and
+       the step's readings show a misloaded code.
+     - ``seq_sim`` (ftune equals ftune_in on every clock outside step 11, reset with
+       both strobes high) and ``seq_flow`` timing on the ftune_in to ftune path.
+   * - At 60 kohm, nodes 2 and 3 load their op-amps harder, which lowers their gain and
+       makes the integrators lossy.
+     - moderate
+     - The response, gain and noise were judged with the real op-amps.
+     - ``cfilter``, ``cf_stability`` and ``cf_compression`` at every corner.
+   * - The image row is judged only on nominal corners, where a complex filter's image
+       rejection is set by I/Q mismatch.
+     - moderate
+     - None in the filter bench.
+     - ``image_rejection_chain`` over ten mismatch samples, through the filter's own
+       transfer.
+   * - The controller's rounding at half codes could differ from the benches'.
+     - minor
+     - The datasheet gives the formula with its rounding.
+     - Not covered by a test.
+   * - The node 3 lead resistor is under one square and mostly contact head.
+     - minor
+     - None: its share of the lead is small.
+     - ``cfilter`` at every corner and ``image_rejection_chain`` under mismatch.
+   * - A whole-chain transient long enough for the filter to settle would not fit CI.
+     - minor
+     - The chain takes the filter's outputs from its 2 by 2 transfer, as before.
+     - ``chain`` cost record.
+   * - With every LO pin high in test mode, two phases on at once would short the
+       signal.
+     - minor
+     - Only the held phase's gate rises (unchanged).
+     - ``testmode`` bench.

@@ -4,7 +4,8 @@ Test sequencer
 The test sequencer (``rtl/test_seq.sv``) lets a tester with no RF source walk the
 receiver through its test mode with a single strobe line. It runs from a 20 MHz system
 clock on sky130hd standard cells. Each rising edge of the strobe moves it one step on,
-and after the last step it returns to off.
+and after the last step it returns to off. A second strobe line with a data line loads
+the channel filter's trim code, which the sequencer puts on ftune in its trim step.
 
 Each LO predriver computes NOT(hold OR (lo AND NOT tm)), so the receiver has two ways to
 turn a phase on without an RF LO. In the hold steps tm is high and the hold input turns
@@ -107,6 +108,14 @@ be wrong.
      - none
      - 10
      - LNA output common mode (vcm_lna) on atest
+   * - 11
+     - trim
+     - 1
+     - hold0
+     - all four
+     - 00
+     - filter's I output against the first stage's at 4.45 and 7.65 MHz, ftune from the
+       trim code
 
 Ports
 -----
@@ -126,6 +135,15 @@ Ports
    * - strobe
      - in
      - Tester strobe, asynchronous to clk
+   * - trim_strobe
+     - in
+     - Trim code strobe, asynchronous to clk. Each rising edge shifts trim_data into the code
+   * - trim_data
+     - in
+     - Trim code bit, most significant first, asynchronous to clk
+   * - ftune_in[5:0]
+     - in
+     - Trim code from the radio's controller
    * - tm
      - out
      - Test mode
@@ -138,6 +156,10 @@ Ports
    * - sel0, sel1
      - out
      - Analog test mux select
+   * - ftune[5:0]
+     - out
+     - Channel filter trim, to ftune0 to ftune5 of rxfe: the trim code in the trim step,
+       ftune_in in every other step
    * - step[3:0]
      - out
      - Current step, for the tester to read back
@@ -155,7 +177,7 @@ steps, and in every step at most one phase is on. A hold is only ever high with 
 an LO level is high with tm low only in its own LO step.
 
 Note that tm and the LO levels change on the same clock edge when the sequencer enters
-hold 0 from off and LO 0 from hold 270. For the skew between them, on the chip and
+hold 0 from off, LO 0 from hold 270 and trim from mux cm. For the skew between them, on the chip and
 through the load board, more than one phase can be on (for example phases 90 to 270
 while tm has fallen and their LO pins are still high). The switches then short the
 baseband inputs for that time, which does no harm, and the tester's settling time before
@@ -165,6 +187,28 @@ Reset clears every flop as soon as rst_n falls, so the outputs are off from powe
 It is released on a clock edge through two flops. The synchroniser flops reset high, so a
 strobe that is already high when reset is released is not taken for an edge, and the
 tester has to raise it again.
+
+Trim code
+~~~~~~~~~
+
+The trim step holds phase 0 exactly as hold 0 does, and drives ftune from a 6-bit code
+register. The register shifts left by one bit on each rising edge of trim_strobe, taking
+trim_data into bit 0, so six edges load a code with its most significant bit first. It can
+be loaded in any step, and it keeps its value across steps until the next load or reset,
+which clears it to 0. trim_strobe passes a synchroniser and edge detector like the step
+strobe's, with the same timing (150 ns high and low at least), and trim_data passes two
+flops beside it. trim_data must therefore be set at least 150 ns before trim_strobe rises
+and held until it falls. A trim strobe never moves the step, and the step strobe never
+changes the code.
+
+Outside the trim step ftune follows ftune_in through one mux, so in normal operation the
+controller's code reaches the filter with one cell's delay and no clock. This is the only
+output that is not a flop. Its select is a flop loaded from the next step, so it changes
+only on entering and leaving the trim step, and a glitch there on the static trim inputs
+does no harm. While a code is shifted in during the trim step, ftune passes through the
+partly shifted values, and the tester waits for the sixth bit before it measures (the
+datasheet's Production test gives the procedure). For example, code 29 (011101) is
+loaded with trim_data at 0, 1, 1, 1, 0, 1 on six successive trim strobes.
 
 Verification
 ------------
@@ -177,7 +221,12 @@ tone 500 kHz above the LO are applied throughout. The bench checks the following
 
 - After each strobe, the outputs and the step readback match the table, four clocks
   after the strobe rises, after it falls and again at the end of the step.
-- In each hold and LO step, the phase's own path (I for 0 and 180, Q for 90 and 270)
+- In the trim step, ftune equals the code last loaded (0 after a reset) on entry, and
+  each new code after its sixth trim strobe, while ftune_in changes. In every other step,
+  and on every clock, ftune equals ftune_in, which takes a new random value in each
+  step. Codes are loaded with seeded random strobe phases and widths in the trim step
+  and, in the first sequence, in LO 90, and no load may move the step.
+- In each hold, LO and trim step, the phase's own path (I for 0 and 180, Q for 90 and 270)
   has the signed gain in the parameter file within 1%, the magnitude with the sign of
   the phase's cosine. The gain is an in-phase Fourier sum over four test tone periods
   after two periods of settling. The other path stays below 1% of that gain, the RF tone
@@ -193,8 +242,13 @@ tone 500 kHz above the LO are applied throughout. The bench checks the following
 - Reset is asserted at power-up with every flop unknown, and released at an arbitrary
   phase. From then on, every output bit that is X or Z on a clock counts in
   ``unknown_outputs``. Reset is asserted again in the hold 180 step and later in the
-  LO 180 step. Each time, the outputs must be off 2 ns later and stay off with a strobe
-  held high across the release, and then the whole sequence is run again from off.
+  LO 180 step. Each time, the outputs must be off 2 ns later and stay off with both
+  strobes held high across the release (trim_data high), and then the whole sequence is
+  run again from off, where the trim step must find code 0.
+
+The model runs without its filter here, so the bench checks the trim step's gain at the
+first stage as for hold 0, and checks ftune at the sequencer's port. The ``trim_test``
+bench checks the step itself on the transistors.
 
 The bench prints ``failures`` and ``unknown_outputs``, and both must be 0.
 
@@ -223,9 +277,9 @@ Results
 -------
 
 The figures below come from ``signoff sim`` of ``seq_flow`` and of ``seq_sim``, each with
-one job, on the RTL as it now stands. The clean-clone CI run of 633e696 gave the same
-route violations, slack and failures. The faulted figure comes from ``benches/seq_sim/run.sh``
-on a copy of the tree with the fault patch applied.
+one job, on the RTL with the trim step. No clean-clone CI run has been made of it yet. The
+faulted figure comes from ``benches/seq_sim/run.sh`` on a copy of the RTL and bench with the
+fault patch applied.
 
 .. list-table::
    :header-rows: 1
@@ -234,28 +288,30 @@ on a copy of the tree with the fault patch applied.
      - Value
      - Run
    * - Cells after synthesis
-     - 91 (20 flops)
+     - 123 (32 flops)
      - seq_flow
    * - Cells in the routed block, taps and buffers included, fillers left out
-     - 140
+     - 187
      - seq_flow
    * - Route violations
      - 0
      - seq_flow
-   * - Worst setup slack (slow corner, step[2] to its port)
-     - 37.51 ns
+   * - Worst setup slack (slow corner, ftune_in[0] through the trim mux to ftune[0])
+     - 28.30 ns
      - seq_flow
-   * - Worst hold slack (fast corner, removal of strobe_last against the synchronised reset)
-     - 0.111 ns
+   * - Worst hold slack (fast corner, removal of trim_meta against the synchronised reset)
+     - 0.102 ns
      - seq_flow
    * - Setup and hold slack at the other corner (fast setup, slow hold)
-     - 39.00 ns, 0.438 ns
+     - 29.32 ns, 0.437 ns
      - seq_flow
    * - seq_sim failures, unknown outputs
      - 0, 0
      - seq_sim
    * - seq_sim failures with the planted fault
-     - 310
+     - 374
      - run.sh on the faulted copy
 
-The flow takes about 85 s on one thread, and the bench about 16 s.
+The setup slack is set by the combinational path from ftune_in to ftune, which has the
+port budgets of both ends (10 ns each) and no flop. On one thread of a shared machine the
+flow took 252 s and the bench 60 s, where the bench without the trim step took 41 s.

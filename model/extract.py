@@ -280,7 +280,7 @@ def cfilter(folder, header, netlist, figures=None):
     fit = channel_filter.fit_filter(frequency, values)
     band, spots = channel_filter.check_fit(fit, frequency, values)
     if figures is not None:
-        figures["cf_trim_code"] = code
+        figures["cf_corner_code"] = code
         figures["cf_fit_band_db"] = band
         figures["cf_fit_spot_db"] = max(abs(error) for error in spots.values())
     return channel_filter.as_params(fit)

@@ -157,10 +157,10 @@ def baseband_noise(values, switches=()):
 
 
 def filter_trim(folder, header, netlist, parameters=()):
-    """The filter bench's trim code and its gain at +6 MHz under quadrature drive."""
+    """The code that the filter bench applies at the corner, and its gain at +6 MHz under quadrature drive."""
     log = run_ngspice(fill_deck(BENCHES / "cfilter.sp", header, netlist, parameters), folder, "cfilter")
-    figures = {name: printed_once(log, name, "cfilter") for name in ("trim_code", "gain_db")}
-    code = figures["trim_code"]
+    figures = {name: printed_once(log, name, "cfilter") for name in ("corner_code", "gain_db")}
+    code = figures["corner_code"]
     if code != int(code) or not 0 <= code <= 63:
         raise MeasurementError(f"cfilter: trim code {code} out of range")
     return int(code), 10.0 ** (figures["gain_db"] / 20.0)
@@ -236,7 +236,7 @@ def main():
     print(f"filter_added_db = {10 * math.log10(filter_factor / factor):.3f}")
     print(f"filter_noise_nv = {math.sqrt(filter_psd) / filter_gain * 1e9:.2f}")
     print(f"filter_gain_db = {db(filter_gain):.3f}")
-    print(f"trim_code = {code}")
+    print(f"corner_code = {code}")
     print(f"lna_gain_db = {lna_gain:.3f}")
     print(f"baseband_gain_db = {baseband_gain:.3f}")
     print(f"gain_i_db = {gains['gain_i_db']:.3f}")

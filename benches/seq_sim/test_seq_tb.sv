@@ -37,6 +37,11 @@ module test_seq_tb;
   logic clk = 1'b0;
   logic rst_n = 1'bx;
   logic strobe = 1'b0;
+  logic trim_strobe = 1'b0;
+  logic trim_data = 1'b0;
+  logic [5:0] ftune_in = 6'd21;
+  logic [5:0] ftune;
+  logic [5:0] loaded_code = 6'd0;
   logic tm, hold0, hold90, hold180, hold270, sel0, sel1;
   logic lo_static0, lo_static90, lo_static180, lo_static270;
   logic [3:0] step;
@@ -49,7 +54,8 @@ module test_seq_tb;
   int illegal_states;
 
   test_seq dut (
-    .clk(clk), .rst_n(rst_n), .strobe(strobe),
+    .clk(clk), .rst_n(rst_n), .strobe(strobe), .trim_strobe(trim_strobe),
+    .trim_data(trim_data), .ftune_in(ftune_in), .ftune(ftune),
     .tm(tm), .hold0(hold0), .hold90(hold90), .hold180(hold180), .hold270(hold270),
     .lo_static0(lo_static0), .lo_static90(lo_static90), .lo_static180(lo_static180),
     .lo_static270(lo_static270), .sel0(sel0), .sel1(sel1), .step(step)
@@ -128,11 +134,12 @@ module test_seq_tb;
   end
 
   // expected outputs of each step, {tm, hold0..270, lo_static0..270, sel1, sel0}
-  localparam int STEPS = 11;
+  localparam int STEPS = 12;
+  localparam int TRIM = 11;
 
   function automatic logic [10:0] expected_outputs(input int index);
     case (index)
-      1:  return 11'b1_1000_1111_00;
+      1, TRIM: return 11'b1_1000_1111_00;
       2:  return 11'b1_0100_1111_00;
       3:  return 11'b1_0010_1111_00;
       4:  return 11'b1_0001_1111_00;
@@ -158,6 +165,7 @@ module test_seq_tb;
       8:  return "LO 270";
       9:  return "mux bias";
       10: return "mux cm";
+      TRIM: return "trim";
       default: return "off";
     endcase
   endfunction
@@ -175,9 +183,16 @@ module test_seq_tb;
                      expected_outputs(index)));
     if (step !== index[3:0])
       fail($sformatf("%s, %s: step reads %b, expected %0d", step_name(index), when, step, index));
+    if (index == TRIM && ftune !== loaded_code)
+      fail($sformatf("%s, %s: ftune %b, expected the loaded code %b", step_name(index), when,
+                     ftune, loaded_code));
+    if (index != TRIM && ftune !== ftune_in)
+      fail($sformatf("%s, %s: ftune %b, expected ftune_in %b", step_name(index), when, ftune,
+                     ftune_in));
   endtask
 
-  // every clock: the outputs agree with the step, one phase on at most, no unknowns
+  // every clock: the outputs agree with the step, one phase on at most, ftune follows
+  // ftune_in outside the trim step, no unknowns
   int illegal_seen = 0;
 
   always @(negedge clk) begin
@@ -201,13 +216,15 @@ module test_seq_tb;
         fail($sformatf("step reads %0d", step));
       else if (outputs() !== expected_outputs(step))
         fail($sformatf("step %0d with outputs %b", step, outputs()));
+      if (step != TRIM && ftune !== ftune_in)
+        fail($sformatf("step %0d with ftune %b against ftune_in %b", step, ftune, ftune_in));
     end
     if (illegal_states != illegal_seen) begin
       fail($sformatf("the model counted %0d illegal samples", illegal_states - illegal_seen));
       illegal_seen = illegal_states;
     end
     if (counting_unknowns)
-      unknown_outputs += $countbits({outputs(), step}, 1'bx, 1'bz);
+      unknown_outputs += $countbits({outputs(), step, ftune}, 1'bx, 1'bz);
   end
 
   // tester strobe, rising at a seeded random phase of the clock and held for 5 to 20 clocks
@@ -231,6 +248,26 @@ module test_seq_tb;
     join
     #(2.0 * CLOCK_NS);
     check_step(index, "after the strobe fell");
+  endtask
+
+  // trim code, most significant bit first, each bit set up before its strobe rises and held
+  // until it falls, at seeded random gaps and widths; the step must not move
+  task automatic load_code(input logic [5:0] value);
+    logic [3:0] step_before;
+    real gap_ns, width_ns;
+    step_before = step;
+    for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+      gap_ns = 300.0 + ({$random(seed)} % 50000) / 1000.0;
+      width_ns = 250.0 + ({$random(seed)} % 750000) / 1000.0;
+      trim_data = value[bit_index];
+      #(gap_ns) trim_strobe = 1'b1;
+      #(width_ns) trim_strobe = 1'b0;
+    end
+    #(LATENCY_CLOCKS * CLOCK_NS);
+    loaded_code = value;
+    trim_data = $random(seed);
+    if (step !== step_before)
+      fail($sformatf("loading code %0d moved the step from %0d to %0d", value, step_before, step));
   endtask
 
   // Held path's gain, an in-phase Fourier sum over whole tone periods, and the RF tone's
@@ -272,7 +309,7 @@ module test_seq_tb;
     real gain_i, gain_q, rf_out_i, rf_out_q, held, other, expected;
     int phase;
 
-    phase = (index <= 4) ? index - 1 : index - 5;
+    phase = (index == TRIM) ? 0 : (index <= 4) ? index - 1 : index - 5;
     measure(gain_i, gain_q, rf_out_i, rf_out_q);
 
     // phases 0 and 180 hold the I path, 90 and 270 the Q path
@@ -325,29 +362,49 @@ module test_seq_tb;
       fail($sformatf("%s: atest_on went wrong", step_name(index)));
   endtask
 
+  // The trim step keeps the code loaded before it, then takes two new ones. The controller's
+  // ftune_in changes in every step. In the first sequence a code is also loaded in LO 90,
+  // where it must not reach ftune. After a reset none is, so the trim step finds code 0.
+  bit load_in_lo90 = 1;
+
   task automatic run_step(input int index);
+    ftune_in = $random(seed);
     advance(index);
-    if (index >= 1 && index <= 8)
+    if ((index >= 1 && index <= 8) || index == TRIM)
       check_gain(index);
     else
       check_mux(index);
     if (index == 0)
       check_reception();
+    if ((index == 6 && load_in_lo90) || index == TRIM) begin
+      load_code($random(seed));
+      check_step(index, "after a code was loaded");
+    end
+    if (index == TRIM) begin
+      ftune_in = ~ftune_in;
+      load_code($random(seed));
+      check_step(index, "after a second code and a new ftune_in");
+    end
     check_step(index, "at the end of the step");
   endtask
 
   // reset in the given step, with a strobe held high across its release
   task automatic reset_within(input int last);
+    load_in_lo90 = 0;
     for (int index = 1; index <= last; index++)
       run_step(index);
     #(CLOCK_NS * 0.37) rst_n = 1'b0;
+    loaded_code = 6'd0;
     #2;
     check_step(0, $sformatf("2 ns into a reset in %s", step_name(last)));
+    trim_data = 1'b1;
     #(3.0 * CLOCK_NS) strobe = 1'b1;
+    trim_strobe = 1'b1;
     #(3.0 * CLOCK_NS + 21.1) rst_n = 1'b1;
     #(8.0 * CLOCK_NS);
-    check_step(0, "after a reset released with the strobe high");
+    check_step(0, "after a reset released with both strobes high");
     strobe = 1'b0;
+    trim_strobe = 1'b0;
     #(4.0 * CLOCK_NS);
 
     for (int index = 1; index <= STEPS; index++)

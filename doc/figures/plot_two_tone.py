@@ -15,7 +15,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-from rxfe import model
+from model import benches
 from rxfe.waveform import MeasurementError
 
 RECORD = Path(__file__).resolve().parent.parent / "linearity.txt"
@@ -38,13 +38,13 @@ def transistor_points(corner):
 
 
 def model_sweep(params, folder):
-    binary = model.compile_model(folder)
+    binary = benches.compile_model(folder)
     rows = []
     for index, level in enumerate(LEVELS):
-        data = model.run_model(binary, params, folder, f"sweep{index}", level, *model.TONES)
-        fundamental = abs(model.phasors(data, model.TONES[0])[0])
-        product = abs(model.phasors(data, 2 * model.TONES[0] - model.TONES[1])[0])
-        rows.append((model.available_power_dbm(level), 20 * np.log10(fundamental), 20 * np.log10(product)))
+        data = benches.run_model(binary, params, folder, f"sweep{index}", level, *benches.TONES)
+        fundamental = abs(benches.phasors(data, benches.TONES[0])[0])
+        product = abs(benches.phasors(data, 2 * benches.TONES[0] - benches.TONES[1])[0])
+        rows.append((benches.available_power_dbm(level), 20 * np.log10(fundamental), 20 * np.log10(product)))
     return np.array(rows)
 
 

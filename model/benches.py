@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.extract import extract, extract_linear, test_mode, write_params
 from rxfe.chain import IF_FREQUENCY
 from rxfe.decks import signoff_environment
 from rxfe.noise import available_power_dbm, chain_gain
@@ -160,8 +161,6 @@ def image_rejection(out_i, out_q):
 
 
 def bench_model():
-    from model.extract import extract, write_params
-
     folder, header, netlist = signoff_environment()
     params = folder / "model_params.txt"
     write_params(params, extract(folder, header, netlist))
@@ -191,8 +190,6 @@ def bench_model():
 
 def bench_model_irr():
     """The linear model of one mismatch sample; only the small-signal parameters matter here."""
-    from model.extract import extract_linear, write_params
-
     folder, header, netlist = signoff_environment()
     params = folder / "model_params.txt"
     write_params(params, extract_linear(folder, header, netlist))
@@ -243,8 +240,6 @@ def step_readings(log):
 
 def bench_model_test():
     """The model's readings of the production test at the corner, from the test path's block run."""
-    from model.extract import test_mode, write_params
-
     folder, header, netlist = signoff_environment()
     params = folder / "model_params.txt"
     write_params(params, test_mode(folder, header, netlist))
@@ -255,7 +250,7 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     benches = {"model": bench_model, "model_irr": bench_model_irr, "model_test": bench_model_test}
     if len(argv) != 1 or argv[0] not in benches:
-        print(f"usage: python3 -m rxfe.model {'|'.join(benches)}", file=sys.stderr)
+        print(f"usage: python3 -m model.benches {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
         figures = benches[argv[0]]()

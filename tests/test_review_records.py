@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from rxfe import review_cases
-from rxfe.review_cases import (crossing, figures_of, fixture_defaults, lo_record, lo_setting, pad_record, read_run,
-                               side_limit, spice_number)
+from rxfe import review_records
+from rxfe.review_records import (crossing, figures_of, fixture_defaults, lo_record, lo_setting, pad_record, read_run,
+                                 side_limit, spice_number)
 from rxfe.waveform import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -313,9 +313,9 @@ def test_pad_record_gives_the_allowed_pad(project):
 
 def test_record_fails_on_a_missing_run(project, capsys):
     write_run(project / "build" / "review_cases", "lo", "tt", "nominal", "", {"gap_ps": 9.0})
-    assert review_cases.main(["lo-inputs", "--corners", "tt", "--points", "nominal", "--output",
-                              str(project / "out.txt"), "--config", str(project / "review.toml"),
-                              "--build", str(project / "build")]) == 1
+    assert review_records.main(["lo-inputs", "--corners", "tt", "--points", "nominal", "--output",
+                                str(project / "out.txt"), "--config", str(project / "review.toml"),
+                                "--build", str(project / "build")]) == 1
     assert "chain-tt-nominal.txt: no such run log" in capsys.readouterr().err
     assert not (project / "out.txt").exists()
 

@@ -4,9 +4,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rxfe import test_limits
+from rxfe import production_limits
 from rxfe.chain import IF_FREQUENCY, RF_FREQUENCY
-from rxfe.test_limits import conditions_of, limits, read_corners, record, rf_gain
+from rxfe.production_limits import conditions_of, limits, read_corners, record, rf_gain
 from rxfe.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,7 +49,7 @@ def test_known_gains(tmp_path):
 def test_post_step_prints_both_paths(tmp_path, monkeypatch, capsys):
     write_chain(tmp_path / "noise_gain.dat", 10.0, 10.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert test_limits.main(["gain"]) == 0
+    assert production_limits.main(["gain"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["gain_i_db"]) == pytest.approx(20.0, abs=0.02)
     assert float(printed["gain_q_db"]) == pytest.approx(20.0, abs=0.02)
@@ -57,9 +57,9 @@ def test_post_step_prints_both_paths(tmp_path, monkeypatch, capsys):
 
 def test_garbled_or_missing_data_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert test_limits.main(["gain"]) == 1
+    assert production_limits.main(["gain"]) == 1
     write_chain(tmp_path / "noise_gain.dat", 10.0, 10.0, lines=(500, " 1.3e-07 0.001 garbled"))
-    assert test_limits.main(["gain"]) == 1
+    assert production_limits.main(["gain"]) == 1
 
 
 def test_configuration_has_every_corner():

@@ -59,6 +59,12 @@ rows are the worst of ten fixed-seed samples at tt):
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
 | Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.56 | -0.63 |
 
+Only rxcore (the LNA, the mixer and the four final LO drivers) is drawn and extracted
+with its wiring capacitance. The other five cells of the chain (lo_predriver,
+bb_stage, amux, bias and cfilter) are still schematics, which is why signoff's own
+table reads "met on the schematic" for the locked rows. No figure above is yet that of
+a fully drawn chain.
+
 Where one value stands in the table it is the worst of the three corners. The mismatch
 rows are read at the 10 ps step ceiling, which on two samples of the model's mixer deck
 checked against 2 ps runs read the I/Q balance up to 0.2 dB and 0.5 degree off, with
@@ -202,8 +208,8 @@ out-of-band section, leaving the chain runs as last recorded.
 | cells | One SPICE subcircuit a block. rxfe.spice is the top level |
 | layout | The rxcore layout script (klayout.db), run by `make layout` into build/gds; `signoff/rxcore.toml` signs the drawn core off on its own |
 | benches | ngspice testbenches and their shared fixture (source, reference current, LO phases, next-stage load) |
-| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept, the model's benches, the production-test limits |
-| model | The real-number model (rxfe_model.sv) and the extraction of its parameters from block simulations (extract.py) |
+| rxfe | Python measurement code: Fourier sums against the source EMF, the noise estimate, the two-tone intercept, the production-test limits |
+| model | The real-number model (rxfe_model.sv), the extraction of its parameters from block simulations (extract.py) and the model's benches (benches.py) |
 | rtl | The test sequencer (test_seq.sv); its bench and flow script are in benches/seq_sim and benches/seq_flow |
 | signoff | Sign-off configuration, the locked limits and the pending list |
 | tests | Unit tests of the measurement code, planted faults (tests/faults) |
