@@ -164,7 +164,9 @@ reaches 10 dB at 218 fF; at the first stage's outputs it reads 9.25, 9.81 and 10
 and reaches 10 dB at 333 fF (``make pad-capacitance`` on e736f81, record
 ``doc/pad_capacitance.txt``). A system that takes its noise figure at the first
 stage's outputs may allow 300 fF per pin. The conversion gain stays above 22 dB up to
-400 fF.
+400 fF. The filter of 2843524 lowered the estimate at the IF outputs there to 9.84 dB
+at 200 fF (run G), which would allow a little more, but the record has not been rerun
+and the allowance stays at 215 fF.
 
 Electrical characteristics
 --------------------------
@@ -191,56 +193,56 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - 27.02
      - dB
      - extracted
-     - F
+     - G
    * - Conversion gain over the supply, temperature and passive corners of the range
      - 23.70
      -
      - 28.00
      - dB
      - extracted
-     - F
+     - G
    * - Supply current, LO running
      - 11.43
      - 14.55
      - 17.84
      - mA
      - extracted
-     - F
+     - G
    * - Noise figure at the 200 ohm port, DSB per path, estimate from .noise
      - 6.12
      - 7.24
      - 8.50
      - dB
      - extracted
-     - F
+     - G
    * - Noise figure estimate, worst over the range configuration
      -
      -
-     - 9.36
+     - 9.35
      - dB
      - extracted
-     - F
+     - G
    * - Noise figure estimate referred to the IF outputs, the filter's noise added
-     - 6.60
-     - 7.75
-     - 9.09
+     - 6.55
+     - 7.69
+     - 9.03
      - dB
      - extracted
-     - F
+     - G
    * - Noise figure estimate at the IF outputs, worst over the range configuration
      -
      -
-     - 9.94
+     - 9.87
      - dB
      - extracted
-     - F
+     - G
    * - In-band IIP3, tones at 2.452 and 2.454 GHz, available power
      - -12.03
      - -8.16
      - -6.95
      - dBm
      - model
-     - F
+     - G
    * - In-band IIP3 of the transistor chain, tt and slow
      - -11.95
      - -7.87
@@ -254,77 +256,77 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      -
      - dB
      - extracted
-     - F
+     - G
    * - I/Q phase error, worst of 10 mismatch samples at tt
      -
      - 0.60
      -
      - deg
      - extracted
-     - F
+     - G
    * - Image rejection with ideal I/Q combination, worst of 10 samples at tt
      - 39.7
      -
      -
      - dB
      - model
-     - F
+     - G
    * - Baseband bandwidth, one-pole fit at 6 MHz
      - 23.1
      - 27.9
      - 33.5
      - MHz
      - extracted
-     - F (model)
+     - G (model)
    * - Least gap between LO phases at the switch gates
      - 9.27
      -
      -
      - ps
      - extracted
-     - F
+     - G
    * - Least LO gap over the range, and worst of 40 mismatch samples at the skewed corners
      - 5.16
      -
      -
      - ps
      - extracted
-     - F
+     - G
    * - Baseband loop phase margin, differential and common mode
      - 75.3
      -
      -
      - deg
      - schematic
-     - F
+     - G
    * - Settling after the supply ramp
      - 211
      - 263
      - 291
      - ns
      - extracted
-     - F
+     - G
    * - Output common mode after start-up, against vcm
      -
      - 5.2
      - 26.7
      - mV
      - extracted
-     - F
+     - G
    * - Test-mode gain at 100 kHz, each held phase
      - 29.24
      - 31.36
      - 32.71
      - dB
      - extracted
-     - F
+     - G
    * - Test-mode gain minus conversion gain, against its typical value, over both configurations
      - -0.63
      - 0
      - 0.73
      - dB
      - extracted
-     - F
+     - G
    * - Test-mode gain at 100 kHz at 1.8 V and 27 C, seven process parts
      - 29.47
      - 31.36
@@ -338,33 +340,33 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - 0.934
      - V
      - extracted
-     - F (model)
+     - G (model)
    * - atest, LNA output common mode (sel 10)
      - 0.479
      - 0.529
      - 0.620
      - V
      - extracted
-     - F (model)
+     - G (model)
    * - Sequencer setup slack, slow Liberty, 5% derate
-     - 37.51
+     - 28.30
      -
      -
      - ns
      - layout
-     - F
+     - G
    * - Sequencer hold slack, fast Liberty, 5% derate
-     - 0.111
+     - 0.102
      -
      -
      - ns
      - layout
-     - F
+     - G
 
 Runs behind the table:
 
-The table comes from run F, with the channel filter in the chain and trimmed at each
-corner. The mismatch rows are read at the benches' 10 ps step ceiling, which on two
+The table comes from run G, with the channel filter in the chain, trimmed at 27 C and
+1.8 V and set at each corner by the controller's correction. The mismatch rows are read at the benches' 10 ps step ceiling, which on two
 samples of the model's mixer deck read the I/Q balance up to 0.2 dB and 0.5 degree off
 against 2 ps runs (design notes, Sign-off cost). Run A made the plots below, before the
 filter was added.
@@ -379,8 +381,10 @@ C. ``make crossings``, recorded in ``doc/crossings.txt``.
 D. ``make linearity``, recorded in ``doc/linearity.txt``; its chain runs predate the
    channel filter in the chain.
 E. ``make test-limits``, recorded in ``doc/test_limits.txt``.
-F. ``.ci/run`` on a clean clone of 5c9c909: ``signoff run`` on ``signoff/rxfe.toml`` and
-   ``signoff/rxfe_range.toml``, with the filter. The rows marked F (model) are
+F. ``.ci/run`` on a clean clone of 5c9c909, before the filter's trim at the test
+   condition, which earlier versions of this table came from.
+G. ``.ci/run`` on a clean clone of 2843524: ``signoff run`` on ``signoff/rxfe.toml`` and
+   ``signoff/rxfe_range.toml``, with the filter. The rows marked G (model) are
    parameters that its model bench extracts from block simulations at the corner.
 
 Main curves
@@ -450,13 +454,13 @@ formula at its corner.
 .. list-table::
    :header-rows: 1
 
-   * - Filter figure, trimmed at 27 C and 1.8 V, 13 corners (CIREF)
+   * - Filter figure, trimmed at 27 C and 1.8 V, 13 corners (``.ci/run`` on a clean clone of 2843524)
      - Limit
      - Worst
      - Typ (tt)
    * - Gain at +6 MHz (dB)
      -
-     - 16.7 to 18.8
+     - 17.0 to 18.8
      - 18.2
    * - Centre of the -3 dB band (MHz)
      - 5.5 to 6.5
@@ -506,16 +510,17 @@ formula at its corner.
 .. image:: figures/cfilter_response.png
 
 The trimmed filter's response at tt over positive and negative IF, each point against
-the gain at +6 MHz (``make figures`` on the final filter).
+the gain at +6 MHz (``make figures`` on 2843524).
 
 The outputs compress when the output op-amps' nfet drivers reach triode, about 0.15 V
-above ground at 1.62 V. With the chain's gain to the IF outputs of GAINIF dB at tt,
-the IF outputs compress by 1 dB at about INPUTDBM dBm at the 200 ohm port, an
-estimate from the chain's gain and the ``cf_compression`` bench, not a whole-chain
-run.
+above ground at 1.62 V. With the chain's gain to the IF outputs of 44.4, 45.7 and
+42.0 dB at tt, slow and fast, the IF outputs compress by 1 dB at about -49.2, -51.5
+and -46.3 dBm at the 200 ohm port. These are estimates from the chain's gain and the
+``cf_compression`` bench, not a whole-chain run.
 
-The filter adds noise. The estimate at the IF outputs reads NFIF at tt, slow and
-fast, and NFIFWORST at its worst (CIREF).
+The filter adds noise. The estimate at the IF outputs reads 7.69, 6.55 and 9.03 dB at
+tt, slow and fast, 0.43 to 0.53 dB over the first stage's, and 9.87 dB at its worst, at
+ss, 1.62 V, 85 C with high passives (``.ci/run`` on a clean clone of 2843524).
 
 The real-number model
 ---------------------

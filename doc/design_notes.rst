@@ -528,10 +528,12 @@ The trim held only at its own temperature
   seventh bit halves the step but leaves the drift, and an on-chip tuning loop is a
   block of its own. The radio's controller now moves the code with its temperature
   sensor, by the datasheet's formula, and every bench applies the same formula at the
-  corner after the search at 27 C and 1.8 V. The codes move by up to three (49 to 46 at
-  85 C at fast), and the band edges stand at least 0.05 MHz outside 4.5 to 7.5 MHz
-  over the thirteen corners (``cfilter``, ``signoff sim`` on the final cell, both
-  configurations).
+  corner after the search at 27 C and 1.8 V. Rounding twice, once on the tester and
+  once in the controller, could leave the code nearly a whole step off (design review),
+  so the tester keeps the code in eighths, interpolated where the flank tilt crosses
+  zero, and the controller rounds once. The codes move by up to three (47.625 to 45 at
+  85 C at fast), and the band edges stand at least 0.08 MHz outside 4.5 to 7.5 MHz
+  over the thirteen corners (``cfilter``, CI run of 2843524).
 
 The pass band peaked 2 to 7 dB above its 6 MHz gain
   The op-amps' phase lag at the integrators raised the Q of the upper pole. Trimmed at
@@ -542,9 +544,10 @@ The pass band peaked 2 to 7 dB above its 6 MHz gain
   a 130 MHz op-amp (open-loop runs at 27 C gave 128 to 136 MHz over process and
   temperature). A resistor in series with each integrating capacitor leads by the
   frequency times RzC, so the two cancel across the band. It is res_high_po, so RzC
-  holds when the trim follows the sheet resistance. With 4.6 kohm at node 1 the
-  peaking is at most 0.61 dB (ff_passives_high) and the ripple from 5 to 7 MHz at most
-  1.31 dB (slow) over the thirteen corners, on the final cell. The residue follows the
+  holds when the trim follows the sheet resistance. In the final filter (node 1 at 384
+  kohm, 3.2 kohm of lead there) the peaking is at most 0.74 dB (ff_passives_high) and
+  the ripple from 5 to 7 MHz at most 1.05 dB (slow) over the thirteen corners (CI run of
+  2843524). The residue follows the
   capacitance at the summing nodes, which the trim does not scale: high passives with
   their small codes want more lead, and low passives less.
 
@@ -582,11 +585,27 @@ The outputs compressed at 0.44 V
   CMFB's input range at 1.62 V and -40 C. Node 3 now sits at 80 kohm and node 1 at 384
   kohm, both exact rescalings of the ladder, which lightens the output's load and puts
   2.6 dB more gain at the output. The filter now compresses at 0.59 V or more at every
-  corner, with the output op-amps clipping first, and its noise referred to its input
-  moved by less than 0.05 dB. The phase lead is then 15% under the full amount,
+  corner (0.593 V at ff_hot_low, CI run of 2843524), with the output op-amps clipping
+  first, and its noise referred to its input moved by less than 0.05 dB. The phase lead is then 15% under the full amount,
   because the lower output impedance had left ss_passives_low at 29.97 dB at +11 MHz
   (``cfilter``, attempt 1 of the rescaled filter). The plan's aim of 0.7 V is not met
-  at seven of the thirteen corners and stands in ``signoff/pending``.
+  at seven of the thirteen corners and stands in ``signoff/pending``. In the CI run of
+  2843524 the estimate at the IF outputs reads 9.87 dB at ss_hot_high and 9.83 dB at
+  ff_hot_low, and the filter adds 0.46 dB at tt.
+
+The tester reads the trim through one held phase
+  With phase 0 held, a tone at the RF pins reaches only the filter's I inputs. A real
+  tone splits into +f and -f and the filter passes only +f, so the I output's ratio
+  between 4.45 and 7.65 MHz makes the same flank comparison as the benches' search. The
+  held reading differs from the quadrature one by at most 0.016 dB at tt and slow
+  (``trim_test``). The first stage's own gain falls by 0.15 dB (tt) to 0.24 dB (slow)
+  between the tones, which at slow is close to the 0.27 dB that separates the two
+  nearest codes, so the step divides each IF reading by the first-stage output. The
+  test currents that the benches' search injects give quadrature only at rest: with
+  phase 0 held, Q's stage has another output impedance and Q read -0.35+0.25j of I, so
+  the bench runs its search at rest. A transient of the step needs a 1 ns step. At
+  5 ns, the trapezoidal integration moved the 7.65 MHz reading on the steep flank by
+  1 dB.
 
 ngspice took a comparison in let for a redirection
   A clamp written as ``let x = x*(x > 0)`` wrote an empty file named ``0)`` and left x

@@ -447,7 +447,9 @@ without it) went to one reviewer who saw only the requirements and that plan. Ca
      - serious
      - Not fixed. A filter gain of 1 would cost about 0.7 dB more noise figure, which the
        worst corners cannot take. The datasheet states the estimate.
-     - Pending ``filter-compression``.
+     - ``cf_compression`` at every corner (row of at least 0.5 V at the outputs), since
+       2843524. The datasheet gives the input at 1 dB compression from it and the
+       chain's gain.
    * - No gated row judged the IF outputs.
      - serious
      - Rows on the IF outputs at every corner: response, gain, noise.
@@ -458,9 +460,9 @@ without it) went to one reviewer who saw only the requirements and that plan. Ca
    * - The production test does not reach the filter (the 100 kHz tone is 51 dB down at
        the IF outputs), and nothing says how a tester sets the trim code.
      - moderate
-     - Not built. The same flank comparison can run on a tester with a held phase and a
-       tone at the two flank frequencies.
-     - Pending ``filter-trim-test``.
+     - The tester's trim step (datasheet, Production test, Filter trim): the same flank
+       comparison through a held phase, with the sequencer's trim register on ftune.
+     - Row ``trim_test_code`` at tt and slow, since 2843524.
    * - The flank frequencies 4.45 and 7.65 MHz average to 6.05 MHz, so by the ideal
        response the search centres 50 kHz high.
      - minor
@@ -549,8 +551,9 @@ where rxfe's vcm is 0.35 vdd, and a filter of the prototype's own response.
    * - 0.5 V of swing at the outputs would put the IIP3 near -20 dBm if the IIP3 row
        were judged at the IF outputs, and node 1 swings twice the output.
      - serious
-     - The IIP3 row is judged at the first stage's outputs. Node 1 now swings 1.4 times
-       the output, and the outputs' compression point is a row of its own.
+     - The IIP3 row is judged at the first stage's outputs. Node 1 now swings about as
+       far as the output, and the outputs' compression point is a row of its own
+       (0.59 V worst, against 0.5 V).
      - ``cf_compression`` at every corner, which prints each integrator's peak.
    * - A change of code during reception steps the outputs and rings for some
        microseconds, which loses chips of a frame.

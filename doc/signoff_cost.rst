@@ -260,6 +260,11 @@ Clean-clone runs of ``.ci/run`` on this machine (``/usr/bin/time``):
        on the behavioural LO; the two-tone deck kept on the pulse source
      - 28.3
      - 218
+   * - 2843524
+     - the filter trimmed at 27 C and 1.8 V, the cf_compression bench at every corner and
+       trim_test at tt and slow
+     - 28.1
+     - 217
 
 Runs of the same work spread by about 10% on this machine. In the run of dfb7156 the chain,
 noise and start-up runs took 3045, 2293 and 2622 s in all against 3630, 2581 and
@@ -279,3 +284,8 @@ The filter's own benches are short, because they run no LO. At tt on a loaded ma
 ``cfilter`` took about 8 s, ``cf_stability`` about 8 s and ``cf_startup``, three
 10 us runs, about 27 s. The noise command runs the filter bench for its trim code and
 one more ``.noise`` point, about 10 s more a run.
+
+In the run of 2843524 the new filter benches took 372 s of wall time (cf_compression
+285 s over thirteen runs, trim_test 87 s over two), and the chain and noise commands
+2765 and 2065 s against 3104 and 2295 s, with the same work in their transients. The
+rest is within the machine's spread.

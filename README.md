@@ -29,35 +29,40 @@ rfp rfn --> lna --(outp, outn)--> mixer, 8 switches --> bb_stage I --> outip out
 
 ## Results
 
-`.ci/run` on a clean clone of 5c9c909 (`../shared` beside it, an empty HOME, CI=true,
+`.ci/run` on a clean clone of 2843524 (`../shared` beside it, an empty HOME, CI=true,
 no stdin, nothing else running) exited 0 and printed SIGNOFF PASS for rxcore, rxfe and
-rxfe_range. It took 28.3 minutes of wall time and 218 CPU minutes on 8 cores
-(`/usr/bin/time`, 12892 s user and 168 s system), against 29.7 minutes and 232 CPU
-minutes for the run of dfb7156. The model's single-tone mixer deck, which each of the
-ten mismatch samples of model_irr runs, now drives the LO from the behavioural
-trapezoid as the chain does, and the model_irr runs took 1417 s in all against 1924 s
-(sign-off cost, below). The runs of the same work spread by about 10% on this machine.
+rxfe_range. It took 28.1 minutes of wall time and 217 CPU minutes on 8 cores
+(`/usr/bin/time`, 12833 s user and 169 s system), against 28.3 minutes and 218 CPU
+minutes for the run of 5c9c909. The new benches of the channel filter (cf_compression
+at every corner, trim_test at tt and slow) took 372 s of wall time in all, and the
+noise and chain commands less than before. The runs of the same work spread by about
+10% on this machine.
 
-Figures from the run of 5c9c909, with the filter trimmed at each corner (the mismatch
-rows are the worst of ten fixed-seed samples at tt):
+Figures from the run of 2843524. The filter is trimmed at 27 C and 1.8 V on each
+corner's process and passives and set at the corner by the controller's temperature
+correction (datasheet, Channel filter). The mismatch rows are the worst of ten
+fixed-seed samples at tt.
 
 | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Conversion gain, 2.45 GHz to 6 MHz at the first stage, lesser of I and Q (dB) | at least 22 | 26.23 | 27.02 | 24.74 |
-| Conversion gain to the IF outputs, I path (dB) | at least 36 | 41.42 | 42.71 | 39.22 |
+| Conversion gain to the IF outputs, I path (dB) | at least 36 | 44.41 | 45.69 | 42.02 |
 | Supply current, LO running, filter included (mA) | at most 20 | 14.55 | 11.43 | 17.84 |
 | I/Q gain and phase error, worst of 10 samples (dB, degrees) | at most 0.5, 3 | 0.047, 0.60 | | |
-| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 42.8 | | |
+| Image rejection at the IF outputs, transistors, worst of 10 samples (dB) | at least 35 | 42.3 | | |
 | Noise figure, DSB per path, estimate (dB) | at most 10 (stretch 7) | 7.24 | 6.12 | 8.50 |
-| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.75 | 6.60 | 9.09 |
+| Noise figure referred to the IF outputs, estimate (dB) | at most 10 | 7.69 | 6.55 | 9.03 |
 | In-band IIP3, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
-| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 11.6, 31.4 | | |
-| Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 5.95, 4.22 to 7.68 | | |
-| Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 34.5, 53.3, 58.2 | | |
-| Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 52.8, 89.4 | | |
+| First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 10.1, 26.3 | | |
+| Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 6.07, 4.35 to 7.79 | 5.99, 4.21 to 7.76 | 6.04, 4.42 to 7.65 |
+| Filter pass band: peak over 3 to 10 MHz and ripple over 5 to 7 MHz against +6 MHz (dB) | 1, 1.5 | 0.03, 0.68 | 0.21, 1.05 | 0.00, 0.96 |
+| Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 31.9, 50.1, 55.2 | | |
+| Filter output at 1 dB compression, differential peak (V) | at least 0.5 | 0.73 | 0.65 | 0.77 |
+| Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 57.2, 92.4 | | |
 | Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 263 | 291 | 211 |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
 | Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.56 | -0.63 |
+| Tester's trim code against the benches' search (codes) | exactly 0 | 0 | 0 | |
 
 Only rxcore (the LNA, the mixer and the four final LO drivers) is drawn and extracted
 with its wiring capacitance. The other five cells of the chain (lo_predriver,
@@ -69,10 +74,11 @@ Where one value stands in the table it is the worst of the three corners. The mi
 rows are read at the 10 ps step ceiling, which on two samples of the model's mixer deck
 checked against 2 ps runs read the I/Q balance up to 0.2 dB and 0.5 degree off, with
 either LO source (design notes, Sign-off cost). Every row of the range configuration
-holds at its ten corners. Its closest is the noise estimate at the IF outputs, 9.937 dB
-at ss, 1.62 V, 85 C with high passives and 9.900 dB at ff, 1.62 V, 85 C with low
-passives, against 10 dB, since the filter's first integrators run at twice the current
-of the other four op-amps (design notes, channel filter). The chain and noise benches
+holds at its ten corners. Its closest are the noise estimate at the IF outputs, 9.87 dB
+at ss, 1.62 V, 85 C with high passives and 9.83 dB at ff, 1.62 V, 85 C with low
+passives, against 10 dB, the filter's adjacent channel above at ss with low passives,
+30.85 dB against 30, and its upper band edge at ff, 1.62 V, 85 C with low passives,
+7.595 MHz against 7.5 (design notes, channel filter). The chain and noise benches
 now drive the LO from a behavioural trapezoid of the same shape, which reads the gain
 within 0.017 dB of runs with a 2 ps step at nominal corners and up to 0.02 dB higher than the pulse source
 did at slow and fast (design notes, Sign-off cost).
@@ -108,7 +114,7 @@ wiring.
 | atest | out | Analog mux output, high impedance when off |
 | outip, outin, outqp, outqn | out | First-stage I and Q outputs, common mode at vcm = 0.35 vdd, loaded on chip by the channel filter; they carry the production test |
 | ifip, ifin, ifqp, ifqn | out | IF outputs of the channel filter, common mode at vcm, for an ADC input of 1 pF and 40 kohm or more per output |
-| ftune0 to ftune5 | in | Channel filter trim code, static CMOS, found once per part |
+| ftune0 to ftune5 | in | Channel filter trim code, static CMOS, from the test sequencer's ftune, which passes the radio controller's code outside the trim step. The part is trimmed once on the tester at 27 C and 1.8 V, and the controller corrects the code for the die temperature (datasheet, Channel filter) |
 
 ## Using it
 
@@ -125,22 +131,24 @@ make test     # unit tests, then the layout and signoff run on each configuratio
 `make test` runs the unit tests beside the three `signoff run`s, which themselves run
 side by side: rxfe on three quarters of the cores and rxfe_range on three eighths,
 rxcore beside them (`Makefile`). `make chain` has not been timed since the chain bench
-became a command. What each bench cost in the CI run of 5c9c909, as wall seconds of its
+became a command. What each bench cost in the CI run of 2843524, as wall seconds of its
 runs from their run folders, with nine simulations sharing the eight cores (the run of
-dfb7156 in brackets):
+5c9c909 in brackets):
 
 | Bench | Runs in CI | Wall s, all runs | Longest run (s) |
 |---|---|---|---|
-| model (command) | 3 | 3112 (3383) | 1057 |
-| chain (command) | 13 | 3104 (3045) | 285 |
-| startup | 12 | 2410 (2622) | 256 |
-| noise (command) | 14 | 2295 (2293) | 213 |
-| model_irr (command), a sample each | 10 | 1417 (1924) | 152 |
-| lo | 62 | 941 (961) | 18 |
-| testmode | 23 | 329 (338) | 22 |
-| seq_flow, seq_sim (commands) | 2 | 300 (306) | 248 |
-| cf_startup, cf_stability, cfilter | 39 | 471 (525) | 25 |
-| lna_input, stability, model_test | 27 | 79 (83) | 7 |
+| model (command) | 3 | 3103 (3112) | 1061 |
+| chain (command) | 13 | 2765 (3104) | 252 |
+| startup | 12 | 2513 (2410) | 265 |
+| noise (command) | 14 | 2065 (2295) | 178 |
+| model_irr (command), a sample each | 10 | 1424 (1417) | 150 |
+| lo | 62 | 925 (941) | 19 |
+| cf_startup, cf_stability, cfilter | 39 | 483 (471) | 24 |
+| seq_flow, seq_sim (commands) | 2 | 332 (300) | 278 |
+| testmode | 23 | 316 (329) | 22 |
+| cf_compression | 13 | 285 (new) | 36 |
+| trim_test | 2 | 87 (new) | 44 |
+| lna_input, stability, model_test | 27 | 83 (79) | 7 |
 
 Runs slow down when they share the machine: an 80 ns transient of the receiver took
 88 s of CPU with one other run beside it and about 128 s with eight others.
@@ -170,7 +178,14 @@ and 9.61 dB at the two fast crossings, and the stretch noise row of 7 dB is miss
 there (9.25 and 8.99 dB).
 
 `make figures` reruns the benches behind the hold-node plot and the channel filter's
-response in `doc/figures`.
+response in `doc/figures`. Only the filter's half was rerun for 2843524.
+
+The records of `make crossings`, `make test-limits`, `make pad-capacitance` and `make
+linearity` were made before 2843524 changed the filter (trim at 27 C and 1.8 V with the
+controller's correction, the phase-lead resistors and the rescaled nodes, which raise
+the filter's gain by about 3 dB) and have not been rerun. The first stage's figures in
+them do not depend on the filter's inner nodes, but their figures at the IF outputs are
+those of the earlier filter.
 
 `make lo-inputs` moves the LO's duty cycle (24 and 26%), edges (60 and 100 ps) and the
 skew of phase 90 (3 ps either way), one at a time, at tt, slow and sf at 1.62 V and
