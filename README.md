@@ -36,7 +36,10 @@ rxfe_range. It took 28.1 minutes of wall time and 217 CPU minutes on 8 cores
 minutes for the run of 5c9c909. The new benches of the channel filter (cf_compression
 at every corner, trim_test at tt and slow) took 372 s of wall time in all, and the
 noise and chain commands less than before. The runs of the same work spread by about
-10% on this machine.
+10% on this machine: a second clean-clone run of 91f9b24, which changed only documents,
+printed SIGNOFF PASS for all three configurations but took 30.5 minutes and 236 CPU
+minutes (13956 s user and 184 s system), over the specification's 30 minutes, with the
+CPU time of the same work 9% higher. The cost has no margin against that spread.
 
 Figures from the run of 2843524. The filter is trimmed at 27 C and 1.8 V on each
 corner's process and passives and set at the corner by the controller's temperature
