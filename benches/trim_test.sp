@@ -71,58 +71,11 @@ alter vlo180 dc=1.8
 alter vlo270 dc=1.8
 alter @vemf[acmag] = 1
 
-* The tester's bisection, as the bench search but on the I outputs alone: the IF
-* output over the first stage's output at each tone. Reading the IF output alone would
+* The tester's bisection is the bench search's, on the same reading: the IF output over
+* the first stage's output on the I path at each tone. Reading the IF output alone would
 * add the first stage's own tilt (stage_tilt_db) to every step of the search.
-set low = 0
-set high = 63
-set final = 0
-while $final < 3
-  if $final = 0
-    let middle = floor(($low + $high)/2)
-    set code = "$&middle"
-  end
-  if $final = 1
-    set code = $low
-  end
-  if $final = 2
-    set code = $high
-  end
-  let rest = $code
-  foreach bit 0 1 2 3 4 5
-    let level = (rest - 2*floor(rest/2))*$supply
-    let rest = floor(rest/2)
-    alter @v.xif.xcode.vt{$bit}[dc] = $&level
-  end
-  ac lin 3 4.45e6 7.65e6
-  let mag = abs(v(ifip) - v(ifin))/abs(v(outip) - v(outin))
-  let tilt = db(mag[2]/mag[0])
-  let error = abs(tilt)
-  if $final = 0
-    if tilt > 0
-      set low = $code
-    else
-      set high = $code
-    end
-    if $high - $low < 2
-      set final = 1
-    end
-  else
-    if $final = 1
-      set low_error = "$&error"
-      set low_tilt = "$&tilt"
-    else
-      set high_error = "$&error"
-      set high_tilt = "$&tilt"
-    end
-    let next = $final + 1
-    set final = "$&next"
-  end
-end
-set test_code = $low
-if $high_error < $low_error
-  set test_code = $high
-end
+.include trim_search.control
+set test_code = $best
 
 * How far a common offset on every tilt may go before the choice between the last two
 * codes flips, and the tilt of one code step
