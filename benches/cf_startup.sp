@@ -6,7 +6,8 @@ cfilter start-up: supply ramp, inputs falling from the rail as the first stage's
 .param ramp=50n
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-* bias current and vcm, made as in the chain
+* vcm made as in the chain; the reference current feeds ibias directly, where in
+* rxfe it comes through the bias cell's icf mirror
 xiref ib vdd iref_source
 xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=260
 xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140

@@ -4,7 +4,8 @@ cfilter: trimmed complex response under quadrature drive, positive and negative 
 
 vdd vdd 0 {vdd}
 
-* bias current and vcm, made as in the chain
+* vcm made as in the chain; the reference current feeds ibias directly, where in
+* rxfe it comes through the bias cell's icf mirror
 xiref ib vdd iref_source
 xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=260
 xrvb vcm 0 0 sky130_fd_pr__res_high_po w=0.69 l=140

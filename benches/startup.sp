@@ -28,9 +28,9 @@ xloads outip outin outqp outqn vss next_stage_loads
 .ic v(outip)={vdd} v(outin)={vdd} v(outqp)={vdd} v(outqn)={vdd}
 .save v(outip) v(outin) v(outqp) v(outqn) v(rfp) v(x1.vcm)
 
-* The off-chip DC blocks charge through the gate bias resistors in about
-* 100 us, a board matter, so they start at their operating point and
-* everything on chip starts from zero.
+* The off-chip DC blocks charge through the LNA's 20 kohm gate feeds with a
+* time constant of about 0.2 ms, a board matter, so they start at their
+* operating point and everything on chip starts from zero.
 .control
 set num_threads=1
 op

@@ -299,7 +299,7 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - deg
      - schematic
      - G
-   * - Settling after the supply ramp
+   * - Settling of the baseband outputs within 20 mV after a 50 ns supply ramp, with the RF pins' DC blocks already charged
      - 211
      - 263
      - 291
@@ -362,6 +362,10 @@ extracted core with the other blocks as schematics (extracted), the real-number 
      - ns
      - layout
      - G
+
+From power-up the off-chip DC blocks charge through the LNA's 20 kohm gate feeds with
+a time constant of about 0.2 ms, so the receiver does not reach its conversion gain
+within 500 ns of the supply ramp.
 
 Runs behind the table:
 
@@ -430,7 +434,7 @@ low-pass with its ripple edge at 1.6 MHz, built as a three-integrator leapfrog l
 in each path, and every integrator's pole is shifted to +6 MHz by resistors from the
 other path. Six op-amps draw 1.57 mA together at tt, the two first integrators at
 twice the current of the others. A resistor in series with each integrating capacitor
-cancels the op-amps' phase lag, so the pass band stays flat at every corner. The
+cancels the op-amps' phase lag, which flattens the pass band. The
 inputs are 20 kohm to a virtual ground at vcm, and the gain at +6 MHz is about 18 dB.
 
 The filter's frequencies move with the product of the resistors and capacitors, which
@@ -454,7 +458,7 @@ formula at its corner.
 .. list-table::
    :header-rows: 1
 
-   * - Filter figure, trimmed at 27 C and 1.8 V, 13 corners (``.ci/run`` on a clean clone of 2843524)
+   * - Filter figure, trimmed at 27 C and 1.8 V, 13 corners (filter alone, its bias current fed directly from the reference rather than through the bias cell; ``.ci/run`` on a clean clone of 2843524)
      - Limit
      - Worst
      - Typ (tt)
@@ -506,6 +510,9 @@ formula at its corner.
      - at most 50
      - 18.7
      - 4.7
+
+Through the bias cell, as in rxfe, the filter gets less current at slow and its pass
+band peaks higher than the table gives there.
 
 .. image:: figures/cfilter_response.png
 

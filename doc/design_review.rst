@@ -620,3 +620,8 @@ where rxfe's vcm is 0.35 vdd, and a filter of the prototype's own response.
      - minor
      - Only the held phase's gate rises (unchanged).
      - ``testmode`` bench.
+   * - The start-up row starts with the DC blocks charged, and the filter table bypasses
+       the bias cell's icf mirror, so neither is the part as wired.
+     - minor
+     - Datasheet and README name both conditions.
+     - No run; documents only.

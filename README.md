@@ -58,11 +58,11 @@ fixed-seed samples at tt.
 | In-band IIP3, model (dBm) | at least -18 | -8.16 | -12.03 | -6.95 |
 | First-stage offset and CM error, IF offset and CM error, worst of 10 samples (mV) | 50, 50, 50, 100 | 25.7, 33.5, 10.1, 26.3 | | |
 | Filter centre and -3 dB band (MHz) | 5.5 to 6.5, 4.5 to 7.5 | 6.07, 4.35 to 7.79 | 5.99, 4.21 to 7.76 | 6.04, 4.42 to 7.65 |
-| Filter pass band: peak over 3 to 10 MHz and ripple over 5 to 7 MHz against +6 MHz (dB) | 1, 1.5 | 0.03, 0.68 | 0.21, 1.05 | 0.00, 0.96 |
+| Filter pass band: peak over 3 to 10 MHz and ripple over 5 to 7 MHz against +6 MHz (dB) (filter alone, its bias current fed directly from the reference rather than through the bias cell) | 1, 1.5 | 0.03, 0.68 | 0.21, 1.05 | 0.00, 0.96 |
 | Filter attenuation, worst of +1 and +11, of -4 and +16, and at -6 MHz (dB) | 30, 45, 50 | 31.9, 50.1, 55.2 | | |
 | Filter output at 1 dB compression, differential peak (V) | at least 0.5 | 0.73 | 0.65 | 0.77 |
 | Filter op-amp loops, least phase margin, differential and CM (degrees) | at least 45 | 57.2, 92.4 | | |
-| Start-up settling after the supply ramp (ns), receiver without the filter | at most 500 | 263 | 291 | 211 |
+| Start-up settling of the baseband outputs within 20 mV after a 50 ns supply ramp, with the RF pins' DC blocks already charged (ns), receiver without the filter | at most 500 | 263 | 291 | 211 |
 | Test-mode gain at 100 kHz, each held phase (dB) | | 31.36 | 32.71 | 29.24 |
 | Test-mode tracking against tt, worst phase (dB) | within 1 | 0 | 0.56 | -0.63 |
 | Tester's trim code against the benches' search (codes) | exactly 0 | 0 | 0 | |
