@@ -4,8 +4,9 @@ cfilter stability: each op-amp's differential and common-mode loop by Tian's met
 
 vdd vdd 0 {vdd}
 
-* vcm made as in the chain; the reference current feeds ibias directly, where in
-* rxfe it comes through the bias cell's icf mirror
+* vcm made as in the chain; the reference current feeds the filter's bias diode xmb
+* (copied from the cell) directly, where in rxfe it comes through the bias cell's
+* icf mirror
 xiref ib vdd iref_source
 xmb ib ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrvt vdd vcm 0 sky130_fd_pr__res_high_po w=0.69 l=260
