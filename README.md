@@ -40,6 +40,13 @@ noise and chain commands less than before. The runs of the same work spread by a
 printed SIGNOFF PASS for all three configurations but took 30.5 minutes and 236 CPU
 minutes (13956 s user and 184 s system), over the specification's 30 minutes, with the
 CPU time of the same work 9% higher. The cost has no margin against that spread.
+The latest run, of a2dbe1c (documents and bench comments only since 91ae4d1), on a
+clean clone with the same set-up, exited 0 with SIGNOFF PASS for all three
+configurations and the same item counts in 8.3 minutes of wall time and 62.5 CPU
+minutes (`/usr/bin/time`, 3638 s user and 112 s system), on 8 cores. Its user time is
+a 3.5th of that of 2843524 for the same work, so the cost depends on the machine far
+more than on the 10% spread of repeat runs; the cost figures below are those of
+2843524.
 
 Figures from the run of 2843524. The filter is trimmed at 27 C and 1.8 V on each
 corner's process and passives and set at the corner by the controller's temperature
